@@ -1,0 +1,36 @@
+# ------------------------------------------------------------------------------
+# Makefile: tests, sign-off and design runs of krihad
+# ------------------------------------------------------------------------------
+
+PYTHON  ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: test unit stimulus-check signoff sim clean
+
+test: unit stimulus-check signoff
+
+unit:
+	$(PYTHON) -m pytest -q
+
+stimulus-check:
+	$(PYTHON) -m krihad.stimulus --check
+
+# every configuration, whole; the pending list is printed even when one fails
+signoff: | build
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  echo "=== signoff run $$config"; \
+	  signoff run $$config 2>&1 | tee build/signoff-$$(basename $$config .toml).log || status=1; \
+	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq 'SIGNOFF (PASS|OPEN)$$' || status=1; \
+	done; \
+	echo "=== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+sim:
+	signoff sim signoff/krihad.toml taps --corner tt | grep -E 'tap|offset|power'
+
+clean:
+	rm -rf build spec
+
+build:
+	mkdir -p build

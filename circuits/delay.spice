@@ -1,0 +1,137 @@
+* ------------------------------------------------------------------------------
+* delay.spice: compensated ping-pong one-sample delay
+* ------------------------------------------------------------------------------
+
+.include ota.spice
+.include switch.spice
+.include unitcap.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* ------------------------------------------------------------------------------
+* One sample-and-hold branch
+* ------------------------------------------------------------------------------
+* Each phase is gated with the branch's own hold level. That level changes just
+* after 1B rises, while 1A, 2A, 2B and their early copies are low, so no decoded
+* phase can glitch. Reset leaves 1B out, because a product with 1B would pulse
+* before the hold level rises and short n to out while Ca still holds the
+* estimate.
+
+.subckt delay_branch vin vcm vd p1a_b p1ae_b p2a_b p2ae_b p2b_b hold hold_b
++ vbn vdd vss
+
+* switch decode
+xtrack          p1a_b  hold vss vss vdd vdd track          sky130_fd_sc_hd__nor2_1
+xtrack_early    p1ae_b hold vss vss vdd vdd track_early    sky130_fd_sc_hd__nor2_1
+xestimate       p2a_b  hold vss vss vdd vdd estimate       sky130_fd_sc_hd__nor2_1
+xestimate_early p2ae_b hold vss vss vdd vdd estimate_early sky130_fd_sc_hd__nor2_1
+xreset          p2b_b p1a_b hold vss vss vdd vdd reset     sky130_fd_sc_hd__a21oi_1
+
+xtrack_inv          track          vss vss vdd vdd track_b          sky130_fd_sc_hd__inv_1
+xtrack_early_inv    track_early    vss vss vdd vdd track_early_b    sky130_fd_sc_hd__inv_1
+xestimate_inv       estimate       vss vss vdd vdd estimate_b       sky130_fd_sc_hd__inv_1
+xestimate_early_inv estimate_early vss vss vdd vdd estimate_early_b sky130_fd_sc_hd__inv_1
+xreset_inv          reset          vss vss vdd vdd reset_b          sky130_fd_sc_hd__inv_1
+
+* capacitors
+* Cs_e is the estimate copy and Cs_o the output copy of the same sample. Ca
+* stores the OTA input error in the estimate phase and sits in series with
+* Cs_o during hold, so the summing node x stays at VCM.
+xcs_e right_e left_e vss unitcap
+xcs_o right_o left_o vss unitcap
+xca   n       x      vss unitcap
+
+* track
+* The right plates follow the early copy and open first (bottom-plate sampling).
+xtrack_left_e   left_e  vin track       track_b       vdd vss tg
+xtrack_left_o   left_o  vin track       track_b       vdd vss tg
+xtrack_right_e  right_e vcm track_early track_early_b vdd vss tg
+xtrack_right_o  right_o vcm track_early track_early_b vdd vss tg
+xdummy_right_e  right_e     track_early track_early_b vdd vss tgd
+xdummy_right_o  right_o     track_early track_early_b vdd vss tgd
+
+* estimate
+* n and x are switched by the early copy, so they are frozen before left_e
+* leaves the output.
+xestimate_right  right_e n   estimate_early estimate_early_b vdd vss tg
+xestimate_x      x       vcm estimate_early estimate_early_b vdd vss tg
+xestimate_left   left_e  out estimate       estimate_b       vdd vss tg
+xdummy_n         n           estimate_early estimate_early_b vdd vss tgd
+xdummy_x_est     x           estimate_early estimate_early_b vdd vss tgd
+
+* hold
+* In the idle 1B that follows a hold the OTA runs open loop and its output
+* rails. At ff_hot the off output switch then leaks about 0.1 uA into VD,
+* which the other branch holds 0.6 mV high until 1B ends.
+xhold_right  right_o x   hold hold_b vdd vss tg
+xhold_left   left_o  out hold hold_b vdd vss tg
+xhold_output out     vd  hold hold_b vdd vss tg
+
+* reset
+* Ca stays on n as the load in unity gain, because a bare follower has too
+* little phase margin.
+xreset_n       out n   reset reset_b vdd vss tg
+xreset_x       x   vcm reset reset_b vdd vss tg
+xdummy_x_reset x       reset reset_b vdd vss tgd
+
+* estimate pre-scale
+* A 40 fF copy of the sample adds 4 % of its charge in the estimate only, so
+* the estimate lands near the held value at the OTA's typical gain and the
+* residue left after Ca falls. Its ratio never reaches the held value.
+xcs_p right_p left_p sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xtrack_left_p     left_p  vin track          track_b          vdd vss tgs
+xtrack_right_p    right_p vcm track_early    track_early_b    vdd vss tgs
+xestimate_left_p  left_p  vcm estimate       estimate_b       vdd vss tgs
+xestimate_right_p right_p n   estimate_early estimate_early_b vdd vss tgs
+cw_left_p         left_p  vss 2f
+cw_right_p        right_p vss 2f
+
+* amplifier
+* ten tail fingers, as in the sections, so VD slews onto h0's 2 pF in 1B
+xamp vcm n out vbn vdd vss ota units=10
+
+* wire load estimates
+cw_n                n                vss 5f
+cw_x                x                vss 5f
+cw_out              out              vss 8f
+cw_left_e           left_e           vss 4f
+cw_left_o           left_o           vss 4f
+cw_right_e          right_e          vss 4f
+cw_right_o          right_o          vss 4f
+cw_track            track            vss 4f
+cw_track_b          track_b          vss 4f
+cw_track_early      track_early      vss 4f
+cw_track_early_b    track_early_b    vss 4f
+cw_estimate         estimate         vss 3f
+cw_estimate_b       estimate_b       vss 3f
+cw_estimate_early   estimate_early   vss 4f
+cw_estimate_early_b estimate_early_b vss 4f
+cw_reset            reset            vss 3f
+cw_reset_b          reset_b          vss 3f
+
+.ends delay_branch
+
+* ------------------------------------------------------------------------------
+* Delay
+* ------------------------------------------------------------------------------
+* Branch p serves even frames and drives VD while PHOLD is high, branch q
+* serves odd frames and drives VD while PHOLD is low.
+
+.subckt delay VIN VCM VD P1A_B P1AE_B P2A_B P2AE_B P2B_B PHOLD PHOLD_B VBN VDD VSS
+
+xp VIN VCM VD P1A_B P1AE_B P2A_B P2AE_B P2B_B PHOLD   PHOLD_B VBN VDD VSS delay_branch
+xq VIN VCM VD P1A_B P1AE_B P2A_B P2AE_B P2B_B PHOLD_B PHOLD   VBN VDD VSS delay_branch
+
+* wire load estimates
+cw_vin     VIN     VSS 10f
+cw_vcm     VCM     VSS 10f
+cw_vd      VD      VSS 20f
+cw_vbn     VBN     VSS 5f
+cw_p1a_b   P1A_B   VSS 6f
+cw_p1ae_b  P1AE_B  VSS 6f
+cw_p2a_b   P2A_B   VSS 6f
+cw_p2ae_b  P2AE_B  VSS 6f
+cw_p2b_b   P2B_B   VSS 6f
+cw_phold   PHOLD   VSS 10f
+cw_phold_b PHOLD_B VSS 10f
+
+.ends delay

@@ -1,0 +1,26 @@
+* ------------------------------------------------------------------------------
+* h1_section.spice: compensated difference band H1 = (1 - z^-1)/2
+* ------------------------------------------------------------------------------
+* The odd-sample copies are cleared in 1B and take VD delay-free, inverting,
+* in 2B and 1A while the delay still holds it. A swapped stored plate would
+* carry its parasitic and switch charge into Cf.
+
+.include section.spice
+
+.subckt h1_section vin vd vcm out
++ p1a p1a_b p2a p2a_b p1b p1b_b p1be p1be_b p2b p2b_b p2be p2be_b vbn vdd vss
+
+xcore vin vcm out odd_est odd_out
++ p1a p1a_b p2a p2a_b p1b p1b_b p1be p1be_b p2b p2b_b p2be p2be_b vbn vdd vss section
+
+* odd-sample input switches
+xs_odd_est_cm  odd_est vcm     p1b p1b_b vdd vss tg
+xs_odd_out_cm  odd_out vcm     p1b p1b_b vdd vss tg
+xs_odd_est_in  vd      odd_est p2b p2b_b vdd vss tg
+xs_odd_out_in  vd      odd_out p1a p1a_b vdd vss tg
+
+cw_vd       vd       vss 10f
+cw_odd_est  odd_est  vss 4f
+cw_odd_out  odd_out  vss 4f
+
+.ends h1_section

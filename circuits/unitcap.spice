@@ -1,0 +1,11 @@
+* ------------------------------------------------------------------------------
+* unitcap.spice: 1 pF MIM unit capacitor with bottom-plate load
+* ------------------------------------------------------------------------------
+* top is the capm plate and goes to the summing or holding side; bot is metal3.
+
+.subckt unitcap top bot vss
+* 22.2 um square gives 1.0 pF at 2 fF/um2; Cgg of the OTA pair is under a tenth of it
+xc top bot sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* bottom plate to substrate, metal3 area and fringe estimate
+cw_bot bot vss 8f
+.ends unitcap

@@ -1,0 +1,108 @@
+Design failures
+===============
+
+Each entry gives the symptom, the cause and the fix. Figures are from the
+runs named in each entry, at tt unless stated.
+
+OTA gain at the window edges
+----------------------------
+
+Symptom
+   A DC sweep of the five-transistor OTA (ota.spice sizes, tail 140 uA) gave
+   a gain of 84 V/V at a 0.9 V output but 33 V/V at 0.4 V and 55 V/V at
+   1.4 V. At ss, 1.62 V, -20 C the 1.4 V figure fell to 15 V/V, and at ff,
+   1.98 V, 85 C the 0.4 V figure to 19 V/V.
+
+Cause
+   With VCM at the gate the pair source sits near 0.12 V, so at a 0.4 V output
+   the pair has under 0.3 V of drain-source voltage. At the top the lvt
+   mirror has 0.22 V of headroom at 1.62 V. Longer pair channels break the
+   rule that one pair device's Cgg stays under Cu/10, and a mirror of
+   120/3 lowered the mirror pole enough to ring in the output phase.
+
+Fix
+   Not fixed. The sizes of ota.spice (pair 16/1, mirror 80/2, tail 80/0.5)
+   are the compromise, and the residue is cut at the capacitor level instead
+   (next two entries). The gain row of the design review stays open.
+
+Second-order residue of the sections
+------------------------------------
+
+Symptom
+   The section deck with bench-made phases and an ideal VD gave taps of
+   0.4982 to 0.4988 (-0.24 % to -0.36 %).
+
+Cause
+   The estimate settles with a feedback factor near 0.39, so its output is
+   short by about 2.6/A. What reaches the output is that shortfall divided by
+   the gain again, about 5.9/A^2, which is 0.15 % to 0.5 % for A between 35
+   and 60.
+
+Fix
+   Cf_e was made 1.91 pF instead of 2 Cu, so the estimate lands near the final
+   value at the typical gain. Its ratio does not reach the taps. The same deck
+   then gave 0.4996 to 0.4998.
+
+Delay residue
+-------------
+
+Symptom
+   The delay deck gave a held-value gain error of -0.18 % at tt, and VD was
+   up to 1.2 mV short at the end of 1B at the top of the range.
+
+Cause
+   The same second-order residue (about 2.6/A^2 for the flip-around branch)
+   and slewing of the 70 uA tail onto h0's two 1 pF odd-sample copies.
+
+Fix
+   A 40 fF pre-scale copy adds its charge in the estimate only, and the delay
+   OTAs got ten tail fingers like the sections. The gain error became
+   -0.008 %, with the offset moving from -3.1 mV to -3.9 mV.
+
+Reset of the sections
+---------------------
+
+Symptom
+   The first section kept its output-phase loop (Cf_o and Ca) through 2A and
+   1B. That loop has a feedback factor near 0.86 and only the wiring as load,
+   so its crossover would sit far above the mirror pole.
+
+Cause
+   A capacitive hold loop with no load is a unity-gain follower in effect.
+
+Fix
+   The OTA is reset in 2A and 1B through a triple-width switch from output to
+   input, with Cf_o from the output to VCM as its load. The stability bench
+   gives 103 degrees for this loop at tt.
+
+Next-stage kick at the end of 2B
+--------------------------------
+
+Symptom
+   The whole macro at tt gave taps of 0.60 to 0.69 and output offsets of
+   21 mV to 34 mV, with errors that depended on the previous output.
+
+Cause
+   The next stage closes its switch on the CLK rising edge, derived from CLK
+   and FRAME, about 2 ns before the sections freeze their estimate on the
+   early 2B edge. The 0.5 pF load, still holding the previous output, kicked
+   the estimate loop at the instant Ca sampled the OTA input.
+
+Fix
+   The section output pin is driven through a switch closed in 1A only, so the
+   next stage sees the output from the start of 1A and never during the
+   estimate.
+
+Stability bench coupling
+------------------------
+
+Symptom
+   The first stability deck gave loop gains with a positive sign and
+   crossovers above 150 MHz.
+
+Cause
+   All 24 loop copies shared one bias block, and the injections reached every
+   tail through VBN.
+
+Fix
+   Each loop copy has its own bias block.
