@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit stimulus-check signoff sim clean
+.PHONY: test unit stimulus-check signoff sim review clean
 
 test: unit stimulus-check signoff
 
@@ -28,6 +28,15 @@ signoff: | build
 
 sim:
 	signoff sim signoff/krihad.toml taps --corner tt | grep -E 'tap|offset|power'
+
+# design-review decks, outside CI; signoff run skips benches that no row uses
+REVIEW_BENCHES := clockgen_reset delay_hold sampling sections_vd headroom
+review:
+	@for bench in $(REVIEW_BENCHES); do \
+	  for corner in tt ss_cold ff_hot; do \
+	    signoff sim signoff/krihad.toml $$bench --corner $$corner --samples 0 --out build/review/$$bench-$$corner | head -n 1; \
+	  done; \
+	done
 
 clean:
 	rm -rf build spec

@@ -21,9 +21,11 @@ Cause
    120/3 lowered the mirror pole enough to ring in the output phase.
 
 Fix
-   Not fixed. The sizes of ota.spice (pair 16/1, mirror 80/2, tail 80/0.5)
-   are the compromise, and the residue is cut at the capacitor level instead
-   (next two entries). The gain row of the design review stays open.
+   Not fixed. The residue is cut at the capacitor level instead (next two
+   entries), and the pair was later changed to 22/0.7 for speed (see the
+   settling entry), which also raised the gain to 41, 102 and 67 V/V at
+   0.4 V, 0.9 V and 1.4 V. The headroom deck still gives 15.7 V/V at 1.4 V
+   at ss_cold, so the gain row of the design review stays open.
 
 Second-order residue of the sections
 ------------------------------------
@@ -91,7 +93,24 @@ Cause
 Fix
    The section output pin is driven through a switch closed in 1A only, so the
    next stage sees the output from the start of 1A and never during the
-   estimate.
+   estimate. The taps deck at tt then gave a worst tap error of 0.40 %.
+
+Settling at the default code
+----------------------------
+
+Symptom
+   With the output isolated the worst tap at tt was 0.40 % at code 7,
+   0.64 % at code 5 and 31 % at code 3.
+
+Cause
+   The sections' loops cross over near 30 MHz with a 16/1 pair, so the
+   output phase does not settle to 0.05 % in 44 ns after the next stage's
+   kick, and at low codes it slews for most of the phase.
+
+Fix
+   The pair became 22/0.7, the same gate area with a lower overdrive. The
+   crossover rose to 38 MHz to 40 MHz and the taps deck at tt gave 0.18 % at
+   code 7. Settling still sets the taps, as the trim search relies on.
 
 Stability bench coupling
 ------------------------
@@ -106,3 +125,55 @@ Cause
 
 Fix
    Each loop copy has its own bias block.
+
+Clock generator non-overlap
+---------------------------
+
+Symptom
+   The first clock generator, with its loops fed back from the delayed
+   phases, gave 0.6 ns to 0.8 ns of non-overlap (worked out from the measured
+   cell delays) against 1.5 ns, and its early lead equalled the non-overlap
+   plus one inverter, so both ranges could not be met. A trial copy built
+   that way ran the whole macro with almost no non-overlap and taps 25 % off.
+
+Cause
+   The nand and inverter pair into 100 fF takes 1.2 ns to 2.9 ns, longer
+   than the delay cells, so the loaded outputs and not the delay cells set
+   the timing.
+
+Fix
+   Each phase loop starts only when both complement outputs of the other
+   phase are high, and the early copies are gated by CLK directly. The
+   reset-sweep deck gives 1.75 ns to 3.42 ns of non-overlap and 0.71 ns to
+   1.03 ns of early lead over the three corners.
+
+Frame flop timing
+-----------------
+
+Symptom
+   A frame flop clocked from the end of phase 1 toggled while the phase-1
+   outputs were still falling and cut the phase-1 early lead by 0.2 ns to
+   0.5 ns. Clocked later, FRAME moved within 0.15 ns of the phase-1 edge at
+   ff_hot.
+
+Cause
+   A flop output racing the phase edges that it gates.
+
+Fix
+   The frame state is two set-reset latches written by the phase outputs,
+   each changing only while the phases that it gates are low.
+
+Reset synchroniser size
+-----------------------
+
+Symptom
+   Two flops on CLK falling, as first planned, bring clockgen to 222
+   MOSFETs against 200.
+
+Cause
+   Each dfrtp_1 is 28 MOSFETs.
+
+Fix
+   One flop on CLK rising drives RUN, and the frame latch takes RUN in half a
+   period later, so it acts as the second stage. The reset sweep shows no
+   order error for any release across the CLK period.

@@ -1,0 +1,153 @@
+Design review findings
+======================
+
+The plan was reviewed against the specification before design work, and a
+second reading of the plan added five cases. Each finding below gives the
+failing case, its severity, the fix and the test or run that covers it, with
+the result of that run on the first-cut schematic. Figures name their run.
+"Typical" means tt, 1.8 V, 27 C; "ss_cold" is ss, 1.62 V, -20 C with
+resistors and capacitors high; "ff_hot" is ff, 1.98 V, 85 C with both low.
+
+Findings R1 to R10 come from the first review and R11 to R15 from the second.
+The table lists what was run and what was not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R1
+     - One sampled charge per stage leaves a first-order residue: about
+       -0.83 % per tap at A = 200.
+     - blocks
+     - Every sampled charge exists twice (estimate and output copy) in the
+       delay branches and in both sections.
+     - ``delay_hold`` deck at tt, VIN 1.4 V DC: ``vd_error_dc_pct`` -0.77 %,
+       which is the -3.9 mV constant offset on 0.5 V; the staircase gives a
+       held-value gain error of -0.008 %. ``taps`` at tt: worst tap 0.18 %.
+       Met. The model test of the 1/A^2 law is not built yet.
+   * - R2
+     - H1's odd tap from a swapped stored plate carries its parasitic and
+       switch charge into Cf, 0.4 % to 1 %.
+     - blocks
+     - The delay holds x[2m-1] on VD through 2B and the next 1A, and H1 takes
+       it delay-free inverting.
+     - ``sections_vd`` deck at tt, VD stepped 0.4 V to 1.4 V: h0 tap 1
+       0.50007, h1 tap 1 -0.50036, gap 0.057 % against 0.05 %. Missed by
+       0.007 points.
+   * - R3
+     - An NMOS alone near VCM at ss_cold gives 5.3 kohm switches and a sample
+       1.8 % short.
+     - blocks
+     - lvt transmission gates 4.5/0.15 N with 9/0.35 P (at most 2.25 kohm at
+       ss_cold), half-size dummies on holding plates.
+     - ``sampling`` deck at ss_cold, empty pair, 0.5 V step: 0.0009 % short
+       at the early edge. Met. The offset part of the case is open
+       (see R11 and the pending list).
+   * - R4
+     - Unity-gain resets through a slow switch into the gate give 25 to 40
+       degrees.
+     - blocks
+     - Section reset through a triple-width switch with Cf_o as the load;
+       delay reset with Ca as the load; no bare follower.
+     - ``stability`` at tt: section reset 102.8 degrees, delay reset 89.2
+       degrees. The other corners are in the sign-off run.
+   * - R5
+     - A capacitive loop has no DC path, so the operating point drifts and the
+       loop gain has no real crossover.
+     - blocks the row
+     - A bench-only inductor from output to input, a 1 Gohm reference on
+       floating summing nodes, and a window check before the margin is read.
+     - ``stability`` prints each output operating point (0.902 V at tt) and
+       reports a zero margin outside 0.4 V to 1.4 V. Met.
+   * - R6
+     - Headroom read at 30 uA: at the real tail current the pair source falls
+       near 0.05 V at ss_cold and the mirror lowers the ceiling.
+     - blocks
+     - Pair nfet_01v8 22/0.7, mirror pfet_01v8_lvt 80/2, tail of 8/0.5
+       fingers.
+     - ``headroom`` deck, code 7, output 1.4 V: gain 15.7 V/V at ss_cold,
+       60 V/V at tt, 88 V/V at ff_hot against 100 V/V; tail margin 55.6 mV
+       at ss_cold against 50 mV. Gain missed; margin met. The ff, 85 C,
+       1.62 V crossing has not been run.
+   * - R7
+     - A bare 60 MHz GBW with beta 0.44 leaves tau near 6 ns, so 0.05 %
+       settling does not fit in 44 ns.
+     - costs margin
+     - Pair widened to 22/0.7 for gm, ten tail fingers in every OTA, and the
+       section output isolated from the next stage until 1A.
+     - ``stability`` at tt: beta x GBW (crossover) 38 MHz to 40 MHz for the
+       sections, 77 MHz to 95 MHz for the delay, against 40 MHz, so the
+       sections miss by up to 2 MHz. ``trim`` at tt: 0.15 % at code 3,
+       0.22 % at code 2 and 31 % at code 1, so below code 2 the output phase
+       no longer settles.
+   * - R8
+     - At equal code the bias spreads 0.63x to 1.65x, so the trimmed supply
+       lands outside 0.8 to 1.2.
+     - blocks two goals
+     - Bias core on an lvt and regular-threshold pair with res_high_po (0.84x
+       to 1.19x at equal code); trim bench with a corner by code table.
+     - ``trim`` bench, table in its run folder; figures in the sign-off
+       report.
+   * - R9
+     - Two frame dividers released one CLK apart put the next stage in a
+       reset phase.
+     - blocks the function
+     - One synchroniser and one frame divider, in clockgen. The synchroniser
+       is one flop on CLK rising followed by the frame latch, which takes RUN
+       half a period later; two flops do not fit in 200 MOSFETs.
+     - ``clockgen_reset`` deck, ten releases across one CLK period:
+       no order, FRAME or PHOLD error at tt, ss_cold and ff_hot; non-overlap
+       2.29 ns to 3.42 ns, ff_hot 1.75 ns. Met. The sequencer's bench is not
+       built yet.
+   * - R10
+     - About 66 whole-macro runs of 3 CPU minutes exceed 30 minutes on
+       8 cores.
+     - costs margin
+     - 0.5 ns output step at default tolerance, clockgen of 194 MOSFETs,
+       trim of at most 4 runs a corner.
+     - One ``taps`` run: 116 s at tt, one ngspice thread. The ss_cold figure
+       is in the README.
+   * - R11
+     - With default code 3 no typical code fits both trim goals.
+     - blocks two goals
+     - Default code 7, with the code-to-current law kept.
+     - ``trim`` at tt picks code 2 (0.22 %), so typical has five codes of
+       range above it. ss_cold misses 0.5 % even at code 7 (1.84 %), so the
+       ss_cold goal cannot be met yet. Open.
+   * - R12
+     - One fit over all frames averages the two delay branches and hides a
+       bad one.
+     - blocks
+     - Even and odd frames are fitted apart (five settled frames each) and
+       the worst tap and the larger offset, with its sign, are reported.
+     - ``tests/test_taps.py``: a 0.9 % error on either branch reads 0.9 %.
+       Met.
+   * - R13
+     - The extracted H0 section is held to one row, so its offset, yield and
+       margin are judged on the schematic only.
+     - costs margin
+     - The H0 section's own configuration will carry the tap, offset, yield
+       and phase-margin rows, simulated from the extracted netlist.
+     - Not built yet: the layout comes with the next stage of work.
+   * - R14
+     - FRAME has no defined level in 1A, so the sequencer can derive SAMPLE
+       from the wrong frame half.
+     - blocks the function
+     - FRAME is 0 throughout 1A and 1 throughout 1B and changes only at the
+       start of phase 2, while CLK is low.
+     - ``clockgen_reset`` checks FRAME in every 1A and 1B. Met for clockgen;
+       the sequencer check against transistor-level waveforms is not built
+       yet.
+   * - R15
+     - The start-up bench from all nodes at 0 V passes even with the start-up
+       device removed.
+     - blocks the row
+     - A second run starts from the dead state (PMOS gates at VDD, NMOS gates
+       at VSS) with VDD already up, and the lower IREF of the two is reported.
+     - ``startup`` at tt: 9.96 uA in both runs. With the start-up device
+       removed (a scratch copy) the dead-state run reads 5.5e-7 uA. Met.
