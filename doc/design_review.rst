@@ -26,10 +26,12 @@ The table lists what was run and what was not.
      - blocks
      - Every sampled charge exists twice (estimate and output copy) in the
        delay branches and in both sections.
-     - ``delay_hold`` deck at tt, VIN 1.4 V DC: ``vd_error_dc_pct`` -0.77 %,
-       which is the -3.9 mV constant offset on 0.5 V; the staircase gives a
-       held-value gain error of -0.008 %. ``taps`` at tt: worst tap 0.18 %.
-       Met. The model test of the 1/A^2 law is not built yet.
+     - ``delay_hold`` deck (``make review``), VIN 1.4 V DC: ``vd_error_dc_pct``
+       -0.78 % at tt, -0.61 % at ss_cold and -1.24 % at ff_hot, which is the
+       constant held offset (-4.1 mV, -3.3 mV, -6.0 mV) on 0.5 V. The staircase
+       gives a held-value gain error of +0.024 %, +0.044 % and -0.085 %.
+       ``taps`` at tt: worst tap 0.18 %. Met at tt. The model test of the
+       1/A^2 law is not built yet.
    * - R2
      - H1's odd tap from a swapped stored plate carries its parasitic and
        switch charge into Cf, 0.4 % to 1 %.
@@ -37,8 +39,8 @@ The table lists what was run and what was not.
      - The delay holds x[2m-1] on VD through 2B and the next 1A, and H1 takes
        it delay-free inverting.
      - ``sections_vd`` deck at tt, VD stepped 0.4 V to 1.4 V: h0 tap 1
-       0.50007, h1 tap 1 -0.50036, gap 0.057 % against 0.05 %. Missed by
-       0.007 points.
+       0.50007, h1 tap 1 -0.50036, gap 0.057 % against 0.05 %, missed by
+       0.007 points. The gap is 0.22 % at ss_cold and 0.11 % at ff_hot.
    * - R3
      - An NMOS alone near VCM at ss_cold gives 5.3 kohm switches and a sample
        1.8 % short.
@@ -46,7 +48,7 @@ The table lists what was run and what was not.
      - lvt transmission gates 4.5/0.15 N with 9/0.35 P (at most 2.25 kohm at
        ss_cold), half-size dummies on holding plates.
      - ``sampling`` deck at ss_cold, empty pair, 0.5 V step: 0.0009 % short
-       at the early edge. Met. The offset part of the case is open
+       at the early edge (0 % at tt and ff_hot). Met. The offset part of the case is open
        (see R11 and the pending list).
    * - R4
      - Unity-gain resets through a slow switch into the gate give 25 to 40
@@ -91,8 +93,11 @@ The table lists what was run and what was not.
      - blocks two goals
      - Bias core on an lvt and regular-threshold pair with res_high_po (0.84x
        to 1.19x at equal code); trim bench with a corner by code table.
-     - ``trim`` bench, table in its run folder; figures in the sign-off
-       report.
+     - ``trim`` bench in ``signoff run``: tt picks code 2 at
+       0.403 mA; ff_hot picks code 6 at 0.675 mA (ratio 1.68); ss_cold meets
+       no code (1.84 % at code 7, 0.492 mA, ratio 1.22). Both goals missed. At ff_hot the tap error
+       is not monotonic in the code (0.84 % at code 3, 2.99 % at code 5), so
+       the bisection's premise does not hold there yet.
    * - R9
      - Two frame dividers released one CLK apart put the next stage in a
        reset phase.

@@ -177,3 +177,18 @@ Fix
    One flop on CLK rising drives RUN, and the frame latch takes RUN in half a
    period later, so it acts as the second stage. The reset sweep shows no
    order error for any release across the CLK period.
+
+Trim not monotonic at ff_hot
+----------------------------
+
+Symptom
+   The trim bench at ff_hot gave 0.84 % at code 3, 2.99 % at code 5 and
+   0.32 % at code 6, so the bisection picked code 6 on a curve that is not
+   monotonic. At ss_cold no code met 0.5 % (1.84 % at code 7).
+
+Cause
+   Not found yet. The taps at ff_hot are not limited by slewing alone at
+   the middle codes, so the lowest passing code does not follow the current.
+
+Fix
+   Open, with the corner work. The trim goals stay on the pending list.

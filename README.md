@@ -62,9 +62,8 @@ period.
 ## 3 Results
 
 The table below gives the first-cut figures. All come from the schematic, with
-junction areas and estimated wire loads, in `signoff run signoff/krihad.toml`
-(the trim figure from `signoff sim signoff/krihad.toml trim --corner tt`); each
-row names its bench.
+junction areas and estimated wire loads, in `signoff run signoff/krihad.toml`; each row
+names its bench.
 
 | Row | Limit | Figure | Where | Run | Status |
 |---|---|---|---|---|---|
@@ -76,7 +75,8 @@ row names its bench.
 | Phase margin, every OTA in every loop phase | at least 55 deg | 80.4 deg worst | ff_hot | stability | met |
 | Reference current after start-up, worse of ramp and dead-state runs | at least 2 uA | 8.40 uA worst | ss_cold | startup | met |
 | Supply power | under 3.0 mW | 1.07 mW | tt, code 7 | taps | met |
-| Worst tap after trim | at most 0.5 % | 0.22 % at code 2 | tt | trim | missed at ss_cold |
+| Worst tap after trim | at most 0.5 % | 0.22 % (code 2), 1.84 % (code 7), 0.32 % (code 6) | tt, ss_cold, ff_hot | trim | missed at ss_cold |
+| Trimmed supply against tt | 0.8 to 1.2 | 1.22, 1.68 | ss_cold, ff_hot | trim | missed |
 | Worst tap at 20 MS/s (stretch) | at most 0.5 % | 2.06 % to 38.2 % | all corners | taps20 | missed |
 
 The output offset at tt, which no row holds, is 21 mV on OUT0 and 23 mV on
@@ -107,5 +107,5 @@ One whole-macro taps run at ss_cold with the deck's final options (0.5 ns
 output step, default tolerances) took 133 s on one ngspice thread
 (`signoff sim signoff/krihad.toml taps --corner ss_cold --samples 0`, with
 four other simulations on the machine), against the 2 CPU minutes planned. A
-whole `signoff run` of the configuration took 14 minutes of wall time on
+whole `signoff run` of the configuration took 21 minutes of wall time on
 8 cores for its simulations.
