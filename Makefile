@@ -15,13 +15,13 @@ unit:
 stimulus-check:
 	$(PYTHON) -m krihad.stimulus --check
 
-# every configuration, whole; the pending list is printed even when one fails
-signoff: | build
+# every configuration, whole; the pending list is printed even when one fails.
+# signoff exits 0 on PASS and OPEN, 1 on FAIL and 2 on ERROR.
+signoff:
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "=== signoff run $$config"; \
-	  signoff run $$config 2>&1 | tee build/signoff-$$(basename $$config .toml).log || status=1; \
-	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq 'SIGNOFF (PASS|OPEN)$$' || status=1; \
+	  signoff run $$config || status=1; \
 	done; \
 	echo "=== signoff/pending"; cat signoff/pending; \
 	exit $$status
@@ -40,6 +40,3 @@ review:
 
 clean:
 	rm -rf build spec
-
-build:
-	mkdir -p build
