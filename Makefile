@@ -27,7 +27,7 @@ signoff:
 	exit $$status
 
 sim:
-	signoff sim signoff/krihad.toml taps --corner tt | grep -E 'tap|offset|power'
+	signoff sim signoff/krihad.toml taps --corner tt --samples 0 | grep -E 'tap|offset|power'
 
 # design-review decks, outside CI; signoff run skips benches that no row uses
 REVIEW_BENCHES := clockgen_reset delay_hold sampling sections_vd headroom

@@ -57,7 +57,8 @@ The table lists what was run and what was not.
      - Section reset through a triple-width switch with Cf_o as the load;
        delay reset with Ca as the load; no bare follower.
      - ``stability`` at tt: section reset 102.8 degrees, delay reset 89.2
-       degrees. The other corners are in the sign-off run.
+       degrees. ``signoff run`` over all corners: 80.4 degrees worst, at
+       ff_hot. Met.
    * - R5
      - A capacitive loop has no DC path, so the operating point drifts and the
        loop gain has no real crossover.
