@@ -5,9 +5,9 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit stimulus-check signoff sim review clean
+.PHONY: test unit stimulus-check signoff sim review convergence crossings clean
 
-test: unit stimulus-check signoff
+test: unit stimulus-check layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q
@@ -27,10 +27,10 @@ signoff:
 	exit $$status
 
 sim:
-	signoff sim signoff/krihad.toml taps --corner tt --samples 0 | grep -E 'tap|offset|power'
+	signoff sim signoff/krihad.toml taps --corner tt --samples 0 --out build/sim | grep -E 'tap|offset|power'
 
 # design-review decks, outside CI; signoff run skips benches that no row uses
-REVIEW_BENCHES := clockgen_reset delay_hold sampling sections_vd headroom
+REVIEW_BENCHES := clockgen_reset delay_hold sampling sections_vd
 review:
 	@for bench in $(REVIEW_BENCHES); do \
 	  for corner in tt ss_cold ff_hot; do \
@@ -38,5 +38,34 @@ review:
 	  done; \
 	done
 
+# transient setting of the taps decks: the deck's step against half of it,
+# over twice the bench's length, at the two extreme corners
+convergence:
+	@for corner in ss_cold ff_hot; do \
+	  signoff sim signoff/krihad.toml convergence --corner $$corner --samples 0 --out build/convergence/$$corner \
+	    | grep -E '^convergence:|step_' ; \
+	done
+
+# each block's shortest decks at the crossings of the specification's ranges
+CROSSING_BENCHES := startup headroom stability stability_h0 clockgen_loads delay_hold sections_vd
+crossings:
+	@for corner in ff_low_supply ss_cold_passives_low ff_hot_passives_high; do \
+	  signoff sim review/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
+	    --out build/crossings/$$corner | grep -v '^Not a sign-off'; \
+	done
+
 clean:
 	rm -rf build spec
+
+# ------------------------------------------------------------------------------
+# Layout of the drawn H0 section
+# ------------------------------------------------------------------------------
+
+.PHONY: layout layout-png
+
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/h0_section.tcl < /dev/null
+
+layout-png: layout
+	klayout -zz -r layout/png.py -rd gds=build/layout/h0_section.gds -rd png=doc/h0_section_layout.png

@@ -1,3 +1,4 @@
+clockgen reset release sweep
 * ------------------------------------------------------------------------------
 * clockgen_reset.sp: RST_N released at ten points of one period
 * ------------------------------------------------------------------------------
@@ -17,43 +18,51 @@ xclockgen clk rst_n frame p1a p1a_b p1ae p1ae_b p2a p2a_b p2ae p2ae_b
 + p1b p1b_b p1be p1be_b p2b p2b_b p2be p2be_b phold phold_b vdd 0 clockgen
 
 * ------------------------------------------------------------------ loads
-* Transmission-gate gates on every phase output, 16 standard-cell inputs on
-* PHOLD and PHOLD_B, and one output pin on FRAME.
-cload_p1a     p1a     0  100f
-cload_p1a_b   p1a_b   0  100f
-cload_p1ae    p1ae    0  100f
-cload_p1ae_b  p1ae_b  0  100f
-cload_p1b     p1b     0  100f
-cload_p1b_b   p1b_b   0  100f
-cload_p1be    p1be    0  100f
-cload_p1be_b  p1be_b  0  100f
-cload_p2a     p2a     0  100f
-cload_p2a_b   p2a_b   0  100f
-cload_p2ae    p2ae    0  100f
-cload_p2ae_b  p2ae_b  0  100f
-cload_p2b     p2b     0  100f
-cload_p2b_b   p2b_b   0  100f
-cload_p2be    p2be    0  100f
-cload_p2be_b  p2be_b  0  100f
-cload_phold   phold   0  60f
-cload_phold_b phold_b 0  60f
+* The gates of H0, H1 and the delay as the charge they take over a full swing
+* with their channels at 0.9 V (tt: tg N gate 3.9 fF, P gate 8.3 fF, tgd
+* halves of those; tgw three times tg), 2.5 fF a decode input, and the wire
+* estimate of benches/clockgen_loads.sp (65 fF a line, 40 fF more to the
+* delay). That deck carries the gates themselves; here they would cost more
+* than ten times the simulation time.
+cload_p1a     p1a     0  105f
+cload_p1a_b   p1a_b   0  200f
+cload_p1ae    p1ae    0  5f
+cload_p1ae_b  p1ae_b  0  45f
+cload_p1b     p1b     0  145f
+cload_p1b_b   p1b_b   0  230f
+cload_p1be    p1be    0  130f
+cload_p1be_b  p1be_b  0  145f
+cload_p2a     p2a     0  95f
+cload_p2a_b   p2a_b   0  175f
+cload_p2ae    p2ae    0  5f
+cload_p2ae_b  p2ae_b  0  45f
+cload_p2b     p2b     0  115f
+cload_p2b_b   p2b_b   0  185f
+cload_p2be    p2be    0  130f
+cload_p2be_b  p2be_b  0  145f
+cload_phold   phold   0  90f
+cload_phold_b phold_b 0  90f
 cload_frame   frame   0  20f
 
 * ------------------------------------------------------------------ analysis
-* trtol=2 keeps edge times within about 0.01 ns of a run with 0.05 ns steps,
-* at less than half the CPU time of 0.1 ns steps.
-.options trtol=2
-.tran 0.5n 17200n
-
+* Default tolerances, as in the whole-macro benches. The sweep runs at a
+* 0.2 ns maximum step, and its first four releases (6.9 us) again at 0.5 ns,
+* the step at which the parity flop once lost toggles on the loaded 1B line.
+* Both runs must give the same frame sequence with one PHOLD toggle a frame.
 .control
 save clk rst_n frame p1a p1a_b p1ae p1ae_b p2a p2a_b p2ae p2ae_b p1b p1b_b
 + p1be p1be_b p2b p2b_b p2be p2be_b phold phold_b vdd vsupply#branch
-run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-* krihad/clockcheck.py reads this file and prints the figures
+tran 0.2n 17200n
+* krihad/clockcheck.py reads both files and prints the figures
 wrdata clockgen_reset.txt clk rst_n frame p1a p1a_b p1ae p1ae_b p2a p2a_b
++ p2ae p2ae_b p1b p1b_b p1be p1be_b p2b p2b_b p2be p2be_b phold phold_b vdd
++ vsupply#branch
+destroy all
+tran 0.5n 6900n
+wrdata clockgen_reset_coarse.txt clk rst_n frame p1a p1a_b p1ae p1ae_b p2a p2a_b
 + p2ae p2ae_b p1b p1b_b p1be p1be_b p2b p2b_b p2be p2be_b phold phold_b vdd
 + vsupply#branch
 .endc

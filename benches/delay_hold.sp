@@ -13,11 +13,8 @@ vdd_bench vdd_bench 0 {vdd}
 vvcm vcm_source 0   0.9
 rvcm vcm_source vcm 100
 
-* tail bias, code 7
-ibias  vdd_bench vbn 14u
-* one bias unit finger as the diode, so each tail finger mirrors 14 uA
-xdiode vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+* tail bias from the bias block, code 7
+xbias vdd_bench 0 vcm vdd_bench vdd_bench vdd_bench vbn bias
 
 * ------------------------------------------------------------------------------
 * Input
@@ -84,16 +81,16 @@ xh0_e_sample vd         h0_e_plate p1b p1b_b vdd_bench 0 tg
 xh0_o_sample vd         h0_o_plate p1b p1b_b vdd_bench 0 tg
 xh0_e_clear  h0_e_plate vcm        p2a p2a_b vdd_bench 0 tg
 xh0_o_clear  h0_o_plate vcm        p2a p2a_b vdd_bench 0 tg
-xh0_e_cap    vcm        h0_e_plate 0         unitcap
-xh0_o_cap    vcm        h0_o_plate 0         unitcap
+xh0_e_cap    vcm        h0_e_plate unitcap
+xh0_o_cap    vcm        h0_o_plate unitcap
 
 * h1 odd-sample copies, delay-free in 2B and 1A
 xh1_e_sample vd         h1_e_plate p2b p2b_b vdd_bench 0 tg
 xh1_o_sample vd         h1_o_plate p1a p1a_b vdd_bench 0 tg
 xh1_e_clear  h1_e_plate vcm        p1b p1b_b vdd_bench 0 tg
 xh1_o_clear  h1_o_plate vcm        p2b p2b_b vdd_bench 0 tg
-xh1_e_cap    vcm        h1_e_plate 0         unitcap
-xh1_o_cap    vcm        h1_o_plate 0         unitcap
+xh1_e_cap    vcm        h1_e_plate unitcap
+xh1_o_cap    vcm        h1_o_plate unitcap
 
 * ------------------------------------------------------------------------------
 * Measurement

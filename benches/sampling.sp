@@ -24,8 +24,8 @@ vpe_b pe_b 0 pulse({vdd} 0 22n 0.5n 0.5n 44.5n 200n)
 vcl   cl   0 pulse({vdd} 0 18n 0.5n 0.5n 300n 400n)
 vcl_b cl_b 0 pulse(0 {vdd} 18n 0.5n 0.5n 300n 400n)
 
-xc_est top_est bot_est 0 unitcap
-xc_out top_out bot_out 0 unitcap
+xc_est top_est bot_est unitcap
+xc_out top_out bot_out unitcap
 xs_est_in  vin bot_est ph ph_b vdd 0 tg
 xs_out_in  vin bot_out ph ph_b vdd 0 tg
 xs_est_cm  top_est vcm pe pe_b vdd 0 tg

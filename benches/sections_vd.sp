@@ -18,9 +18,8 @@ vd_src vd_src 0 pwl(0 0.9 300.5n 0.9 301.5n 0.4 500.5n 0.4 501.5n 1.4
 + 700.5n 1.4 701.5n 0.4 900.5n 0.4 901.5n 1.4)
 rvd vd_src vd 100
 
-* tail bias, code 7
-ibias vdd vbn 15.6u
-xdiode vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* tail bias from the bias block, code 7
+xbias vdd 0 vcm vdd vdd vdd vbn bias
 
 * phases: 1A, 2A, 1B, 2B in a 200 ns frame, early copies 1 ns ahead
 .param tr=0.5n

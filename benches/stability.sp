@@ -1,568 +1,491 @@
-krihad stability, every OTA in every loop phase
+krihad stability of h1_section and the delay, every loop phase
 * ------------------------------------------------------------------------------
-* stability.sp: Middlebrook loop gain of each OTA in each phase
+* stability.sp: loop gain of h1_section and the delay
 * ------------------------------------------------------------------------------
-* Each loop is rebuilt from the shared OTA, switch and unit capacitor with the
-* switches of that phase held by DC levels. The loop is broken between the
-* network side (y) and the OTA input (x), and the loop gain follows from a
-* voltage and a current injection (Tian's form of Middlebrook's method). The
-* margin is read from the wrapped phase at the first 0 dB crossing, because the
-* DC inductor shifts the low-frequency phase of the combined loop gain.
-* A large inductor from the OTA output to x is the bench-only DC path; the
-* output operating point must lie in the 0.4 V to 1.4 V window. Each loop is
-* built twice, one copy for each injection, so one AC run gives both.
+* h1_section and the delay are instantiated as they are, with their phases
+* held by DC levels. PHOLD is low, so the delay's branch P runs the phase
+* under test while branch Q holds VD onto two unit capacitors (H0's odd
+* copies in 1B). The delay estimate and hold loops share those levels.
+* The loops pass no port, so they are not broken. Each loop is built twice:
+* one copy takes a test current into the OTA output (o), the other into the
+* OTA's inverting input (n), both inner nets of the block, and both nets are
+* probed. With the OTA as a transconductance g from n into o and the rest of
+* the block reciprocal, the open-loop transfer impedances obey
+*
+*   n_b = Z_no / (1 + T)     o_b = Z_oo / (1 + T)     (current into o)
+*   o_c = Z_no - g Z_oo n_c  T = g Z_no              (current into n)
+*
+* so T = n_b (o_c - n_b) / (n_b^2 - o_b n_c). The margin is 180 degrees plus
+* the continuous phase of T at its first 0 dB crossing. At tt, Tian's
+* injection at the OTA's inverting input of a scratch copy of h0_section
+* gave margins 4 to 11 degrees higher and crossovers 7 % to 17 % higher than
+* this reading, which therefore errs low.
+* A 1 MH inductor from each OTA output to its inverting input is the
+* bench-only DC path for the summing nodes, which float in the estimate,
+* output and hold phases. Every OTA output must sit inside the 0.4 V to 1.4 V
+* window at the operating point.
+* Every copy has its own sources, because copies that share a source
+* resistance couple at AC.
 
-.include circuits/ota.spice
 .include circuits/switch.spice
 .include circuits/unitcap.spice
 
-* ------------------------------------------------------------------ section loops
-* odd is VCM for h0 and VD for h1, both low impedance
-
-.subckt section_estimate y x out vcm odd vbn vdd vss
-xota vcm x out vbn vdd vss ota units=10
-xc_even even_top even vss unitcap
-xc_odd  odd_top  odd_b vss unitcap
-xs_even_cm even vcm vdd vss vdd vss tg
-xs_odd_in  odd_b odd vdd vss vdd vss tg
-xs_even_sum even_top y vdd vss vdd vss tg
-xs_odd_sum  odd_top  y vdd vss vdd vss tg
-xc_fb1 fb_top fb vss unitcap
-xc_fb2 fb_top fb sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3
-xs_fb_sum fb_top y   vdd vss vdd vss tg
-xs_fb_out fb     out vdd vss vdd vss tg
-xc_aux y xa vss unitcap
-xs_xa_cm xa vcm vdd vss vdd vss tg
-xc_fbo1 xa fbo vss unitcap
-xc_fbo2 xa fbo vss unitcap
-xs_fbo_cm fbo vcm vdd vss vdd vss tg
-* open switches on out and the summing node
-xs_fbo_out fbo out vss vdd vdd vss tg
-xs_reset1  out y   vss vdd vdd vss tgw
-xs_reset2  out y   vss vdd vdd vss tgw
-xs_next    out nx  vss vdd vdd vss tg
-cw_y y vss 12f
-cw_out out vss 20f
-.ends section_estimate
-
-.subckt section_output y x out vcm odd vbn vdd vss
-xota vcm x out vbn vdd vss ota units=10
-xc_aux y xa vss unitcap
-xc_even_out eo_top eo vss unitcap
-xc_odd_out  oo_top oo vss unitcap
-xs_eo_cm eo vcm vdd vss vdd vss tg
-xs_oo_in oo odd vdd vss vdd vss tg
-xs_eo_x eo_top xa vdd vss vdd vss tg
-xs_oo_x oo_top xa vdd vss vdd vss tg
-xc_fbo1 xa fbo vss unitcap
-xc_fbo2 xa fbo vss unitcap
-xs_fbo_out fbo out vdd vss vdd vss tg
-* next stage, 0.5 pF through its switch
-xs_next out nx vdd vss vdd vss tg
-xc_next nx vcm sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xs_reset1 out y vss vdd vdd vss tgw
-xs_reset2 out y vss vdd vdd vss tgw
-xs_xa_cm  xa vcm vss vdd vdd vss tg
-* bench-only DC reference for the floating summing node
-rdc_xa xa vcm 1e9
-cw_y y vss 12f
-cw_xa xa vss 12f
-cw_out out vss 20f
-.ends section_output
-
-.subckt section_reset y x out vcm odd vbn vdd vss
-xota vcm x out vbn vdd vss ota units=10
-xc_aux y xa vss unitcap
-xs_reset out y vdd vss vdd vss tgw
-xs_reset_open out y vss vdd vdd vss tgw
-xs_xa_cm xa vcm vdd vss vdd vss tg
-xc_fbo1 xa fbo vss unitcap
-xc_fbo2 xa fbo vss unitcap
-xs_fbo_out fbo out vdd vss vdd vss tg
-xs_next out nx vss vdd vdd vss tg
-cw_y y vss 12f
-cw_xa xa vss 12f
-cw_out out vss 20f
-.ends section_reset
-
-* ------------------------------------------------------------------ delay loops
-
-.subckt delay_estimate y x out vcm vd vbn vdd vss
-xota vcm x out vbn vdd vss ota units=10
-xc_e right_e left_e vss unitcap
-xs_right right_e y vdd vss vdd vss tg
-xs_left  left_e out vdd vss vdd vss tg
-xc_aux y xd vss unitcap
-xs_x_cm xd vcm vdd vss vdd vss tg
-xc_p right_p left_p sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xs_p_right right_p y vdd vss vdd vss tgs
-xs_p_left left_p vcm vdd vss vdd vss tgs
-xs_out_vd out vd vss vdd vdd vss tg
-xs_reset out y vss vdd vdd vss tg
-cw_y y vss 5f
-cw_out out vss 8f
-.ends delay_estimate
-
-.subckt delay_hold y x out vcm vd vbn vdd vss
-xota vcm x out vbn vdd vss ota units=10
-xc_o right_o left_o vss unitcap
-xs_right right_o xd vdd vss vdd vss tg
-xs_left  left_o out vdd vss vdd vss tg
-xc_aux y xd vss unitcap
-xs_out_vd out vdl vdd vss vdd vss tg
-* h0's two odd-sample copies on VD in 1B
-xs_load1 vdl l1 vdd vss vdd vss tg
-xs_load2 vdl l2 vdd vss vdd vss tg
-xc_load1 lt1 l1 vss unitcap
-xc_load2 lt2 l2 vss unitcap
-xs_load1_cm lt1 vcm vdd vss vdd vss tg
-xs_load2_cm lt2 vcm vdd vss vdd vss tg
-xs_reset out y vss vdd vdd vss tg
-* bench-only DC reference for the floating summing node
-rdc_xd xd vcm 1e9
-cw_y y vss 5f
-cw_out out vss 8f
-cw_vd vdl vss 20f
-.ends delay_hold
-
-.subckt delay_reset y x out vcm vd vbn vdd vss
-xota vcm x out vbn vdd vss ota units=10
-xs_reset out y vdd vss vdd vss tg
-xc_aux y xd vss unitcap
-xs_x_cm xd vcm vdd vss vdd vss tg
-xs_out_vd out vd vss vdd vdd vss tg
-cw_y y vss 5f
-cw_out out vss 8f
-.ends delay_reset
-
-* ------------------------------------------------------------------ bench
 vdd vdd 0 {vdd}
-vcm_src vcm_src 0 0.9
-vtrim trim 0 {vdd}
-vvd_src vd_src 0 0.9
-
-.param lbig=1e6
-
 
 * ------------------------------------------------------------------ loops under test
-* h0_estimate
-x_h0_estimate_v y_h0_estimate_v x_h0_estimate_v out_h0_estimate_v vcm_h0_estimate_v vcm_h0_estimate_v vbn_h0_estimate_v vdd 0 section_estimate
-xbias_h0_estimate_v vdd 0 vcm_h0_estimate_v trim trim trim vbn_h0_estimate_v bias
-rcm_h0_estimate_v vcm_src vcm_h0_estimate_v 100
-lbig_h0_estimate_v out_h0_estimate_v x_h0_estimate_v 1e6
-x_h0_estimate_i y_h0_estimate_i x_h0_estimate_i out_h0_estimate_i vcm_h0_estimate_i vcm_h0_estimate_i vbn_h0_estimate_i vdd 0 section_estimate
-xbias_h0_estimate_i vdd 0 vcm_h0_estimate_i trim trim trim vbn_h0_estimate_i bias
-rcm_h0_estimate_i vcm_src vcm_h0_estimate_i 100
-lbig_h0_estimate_i out_h0_estimate_i x_h0_estimate_i 1e6
-vinj_h0_estimate_v x_h0_estimate_v y_h0_estimate_v dc 0 ac 1
-vinj_h0_estimate_i x_h0_estimate_i y_h0_estimate_i dc 0 ac 0
-iinj_h0_estimate_i 0 x_h0_estimate_i dc 0 ac 1
-* h0_output
-x_h0_output_v y_h0_output_v x_h0_output_v out_h0_output_v vcm_h0_output_v vcm_h0_output_v vbn_h0_output_v vdd 0 section_output
-xbias_h0_output_v vdd 0 vcm_h0_output_v trim trim trim vbn_h0_output_v bias
-rcm_h0_output_v vcm_src vcm_h0_output_v 100
-lbig_h0_output_v out_h0_output_v x_h0_output_v 1e6
-x_h0_output_i y_h0_output_i x_h0_output_i out_h0_output_i vcm_h0_output_i vcm_h0_output_i vbn_h0_output_i vdd 0 section_output
-xbias_h0_output_i vdd 0 vcm_h0_output_i trim trim trim vbn_h0_output_i bias
-rcm_h0_output_i vcm_src vcm_h0_output_i 100
-lbig_h0_output_i out_h0_output_i x_h0_output_i 1e6
-vinj_h0_output_v x_h0_output_v y_h0_output_v dc 0 ac 1
-vinj_h0_output_i x_h0_output_i y_h0_output_i dc 0 ac 0
-iinj_h0_output_i 0 x_h0_output_i dc 0 ac 1
-* h0_reset
-x_h0_reset_v y_h0_reset_v x_h0_reset_v out_h0_reset_v vcm_h0_reset_v vcm_h0_reset_v vbn_h0_reset_v vdd 0 section_reset
-xbias_h0_reset_v vdd 0 vcm_h0_reset_v trim trim trim vbn_h0_reset_v bias
-rcm_h0_reset_v vcm_src vcm_h0_reset_v 100
-lbig_h0_reset_v out_h0_reset_v x_h0_reset_v 1e6
-x_h0_reset_i y_h0_reset_i x_h0_reset_i out_h0_reset_i vcm_h0_reset_i vcm_h0_reset_i vbn_h0_reset_i vdd 0 section_reset
-xbias_h0_reset_i vdd 0 vcm_h0_reset_i trim trim trim vbn_h0_reset_i bias
-rcm_h0_reset_i vcm_src vcm_h0_reset_i 100
-lbig_h0_reset_i out_h0_reset_i x_h0_reset_i 1e6
-vinj_h0_reset_v x_h0_reset_v y_h0_reset_v dc 0 ac 1
-vinj_h0_reset_i x_h0_reset_i y_h0_reset_i dc 0 ac 0
-iinj_h0_reset_i 0 x_h0_reset_i dc 0 ac 1
-* h1_estimate
-x_h1_estimate_v y_h1_estimate_v x_h1_estimate_v out_h1_estimate_v vcm_h1_estimate_v vd_h1_estimate_v vbn_h1_estimate_v vdd 0 section_estimate
-xbias_h1_estimate_v vdd 0 vcm_h1_estimate_v trim trim trim vbn_h1_estimate_v bias
-rcm_h1_estimate_v vcm_src vcm_h1_estimate_v 100
-rvd_h1_estimate_v vd_src vd_h1_estimate_v 100
-lbig_h1_estimate_v out_h1_estimate_v x_h1_estimate_v 1e6
-x_h1_estimate_i y_h1_estimate_i x_h1_estimate_i out_h1_estimate_i vcm_h1_estimate_i vd_h1_estimate_i vbn_h1_estimate_i vdd 0 section_estimate
-xbias_h1_estimate_i vdd 0 vcm_h1_estimate_i trim trim trim vbn_h1_estimate_i bias
-rcm_h1_estimate_i vcm_src vcm_h1_estimate_i 100
-rvd_h1_estimate_i vd_src vd_h1_estimate_i 100
-lbig_h1_estimate_i out_h1_estimate_i x_h1_estimate_i 1e6
-vinj_h1_estimate_v x_h1_estimate_v y_h1_estimate_v dc 0 ac 1
-vinj_h1_estimate_i x_h1_estimate_i y_h1_estimate_i dc 0 ac 0
-iinj_h1_estimate_i 0 x_h1_estimate_i dc 0 ac 1
-* h1_output
-x_h1_output_v y_h1_output_v x_h1_output_v out_h1_output_v vcm_h1_output_v vd_h1_output_v vbn_h1_output_v vdd 0 section_output
-xbias_h1_output_v vdd 0 vcm_h1_output_v trim trim trim vbn_h1_output_v bias
-rcm_h1_output_v vcm_src vcm_h1_output_v 100
-rvd_h1_output_v vd_src vd_h1_output_v 100
-lbig_h1_output_v out_h1_output_v x_h1_output_v 1e6
-x_h1_output_i y_h1_output_i x_h1_output_i out_h1_output_i vcm_h1_output_i vd_h1_output_i vbn_h1_output_i vdd 0 section_output
-xbias_h1_output_i vdd 0 vcm_h1_output_i trim trim trim vbn_h1_output_i bias
-rcm_h1_output_i vcm_src vcm_h1_output_i 100
-rvd_h1_output_i vd_src vd_h1_output_i 100
-lbig_h1_output_i out_h1_output_i x_h1_output_i 1e6
-vinj_h1_output_v x_h1_output_v y_h1_output_v dc 0 ac 1
-vinj_h1_output_i x_h1_output_i y_h1_output_i dc 0 ac 0
-iinj_h1_output_i 0 x_h1_output_i dc 0 ac 1
-* h1_reset
-x_h1_reset_v y_h1_reset_v x_h1_reset_v out_h1_reset_v vcm_h1_reset_v vd_h1_reset_v vbn_h1_reset_v vdd 0 section_reset
-xbias_h1_reset_v vdd 0 vcm_h1_reset_v trim trim trim vbn_h1_reset_v bias
-rcm_h1_reset_v vcm_src vcm_h1_reset_v 100
-rvd_h1_reset_v vd_src vd_h1_reset_v 100
-lbig_h1_reset_v out_h1_reset_v x_h1_reset_v 1e6
-x_h1_reset_i y_h1_reset_i x_h1_reset_i out_h1_reset_i vcm_h1_reset_i vd_h1_reset_i vbn_h1_reset_i vdd 0 section_reset
-xbias_h1_reset_i vdd 0 vcm_h1_reset_i trim trim trim vbn_h1_reset_i bias
-rcm_h1_reset_i vcm_src vcm_h1_reset_i 100
-rvd_h1_reset_i vd_src vd_h1_reset_i 100
-lbig_h1_reset_i out_h1_reset_i x_h1_reset_i 1e6
-vinj_h1_reset_v x_h1_reset_v y_h1_reset_v dc 0 ac 1
-vinj_h1_reset_i x_h1_reset_i y_h1_reset_i dc 0 ac 0
-iinj_h1_reset_i 0 x_h1_reset_i dc 0 ac 1
-* delay_p_estimate
-x_delay_p_estimate_v y_delay_p_estimate_v x_delay_p_estimate_v out_delay_p_estimate_v vcm_delay_p_estimate_v vd_delay_p_estimate_v vbn_delay_p_estimate_v vdd 0 delay_estimate
-xbias_delay_p_estimate_v vdd 0 vcm_delay_p_estimate_v trim trim trim vbn_delay_p_estimate_v bias
-rcm_delay_p_estimate_v vcm_src vcm_delay_p_estimate_v 100
-rvd_delay_p_estimate_v vd_src vd_delay_p_estimate_v 100
-lbig_delay_p_estimate_v out_delay_p_estimate_v x_delay_p_estimate_v 1e6
-x_delay_p_estimate_i y_delay_p_estimate_i x_delay_p_estimate_i out_delay_p_estimate_i vcm_delay_p_estimate_i vd_delay_p_estimate_i vbn_delay_p_estimate_i vdd 0 delay_estimate
-xbias_delay_p_estimate_i vdd 0 vcm_delay_p_estimate_i trim trim trim vbn_delay_p_estimate_i bias
-rcm_delay_p_estimate_i vcm_src vcm_delay_p_estimate_i 100
-rvd_delay_p_estimate_i vd_src vd_delay_p_estimate_i 100
-lbig_delay_p_estimate_i out_delay_p_estimate_i x_delay_p_estimate_i 1e6
-vinj_delay_p_estimate_v x_delay_p_estimate_v y_delay_p_estimate_v dc 0 ac 1
-vinj_delay_p_estimate_i x_delay_p_estimate_i y_delay_p_estimate_i dc 0 ac 0
-iinj_delay_p_estimate_i 0 x_delay_p_estimate_i dc 0 ac 1
-* delay_p_hold
-x_delay_p_hold_v y_delay_p_hold_v x_delay_p_hold_v out_delay_p_hold_v vcm_delay_p_hold_v vd_delay_p_hold_v vbn_delay_p_hold_v vdd 0 delay_hold
-xbias_delay_p_hold_v vdd 0 vcm_delay_p_hold_v trim trim trim vbn_delay_p_hold_v bias
-rcm_delay_p_hold_v vcm_src vcm_delay_p_hold_v 100
-rvd_delay_p_hold_v vd_src vd_delay_p_hold_v 100
-lbig_delay_p_hold_v out_delay_p_hold_v x_delay_p_hold_v 1e6
-x_delay_p_hold_i y_delay_p_hold_i x_delay_p_hold_i out_delay_p_hold_i vcm_delay_p_hold_i vd_delay_p_hold_i vbn_delay_p_hold_i vdd 0 delay_hold
-xbias_delay_p_hold_i vdd 0 vcm_delay_p_hold_i trim trim trim vbn_delay_p_hold_i bias
-rcm_delay_p_hold_i vcm_src vcm_delay_p_hold_i 100
-rvd_delay_p_hold_i vd_src vd_delay_p_hold_i 100
-lbig_delay_p_hold_i out_delay_p_hold_i x_delay_p_hold_i 1e6
-vinj_delay_p_hold_v x_delay_p_hold_v y_delay_p_hold_v dc 0 ac 1
-vinj_delay_p_hold_i x_delay_p_hold_i y_delay_p_hold_i dc 0 ac 0
-iinj_delay_p_hold_i 0 x_delay_p_hold_i dc 0 ac 1
-* delay_p_reset
-x_delay_p_reset_v y_delay_p_reset_v x_delay_p_reset_v out_delay_p_reset_v vcm_delay_p_reset_v vd_delay_p_reset_v vbn_delay_p_reset_v vdd 0 delay_reset
-xbias_delay_p_reset_v vdd 0 vcm_delay_p_reset_v trim trim trim vbn_delay_p_reset_v bias
-rcm_delay_p_reset_v vcm_src vcm_delay_p_reset_v 100
-rvd_delay_p_reset_v vd_src vd_delay_p_reset_v 100
-lbig_delay_p_reset_v out_delay_p_reset_v x_delay_p_reset_v 1e6
-x_delay_p_reset_i y_delay_p_reset_i x_delay_p_reset_i out_delay_p_reset_i vcm_delay_p_reset_i vd_delay_p_reset_i vbn_delay_p_reset_i vdd 0 delay_reset
-xbias_delay_p_reset_i vdd 0 vcm_delay_p_reset_i trim trim trim vbn_delay_p_reset_i bias
-rcm_delay_p_reset_i vcm_src vcm_delay_p_reset_i 100
-rvd_delay_p_reset_i vd_src vd_delay_p_reset_i 100
-lbig_delay_p_reset_i out_delay_p_reset_i x_delay_p_reset_i 1e6
-vinj_delay_p_reset_v x_delay_p_reset_v y_delay_p_reset_v dc 0 ac 1
-vinj_delay_p_reset_i x_delay_p_reset_i y_delay_p_reset_i dc 0 ac 0
-iinj_delay_p_reset_i 0 x_delay_p_reset_i dc 0 ac 1
-* delay_q_estimate
-x_delay_q_estimate_v y_delay_q_estimate_v x_delay_q_estimate_v out_delay_q_estimate_v vcm_delay_q_estimate_v vd_delay_q_estimate_v vbn_delay_q_estimate_v vdd 0 delay_estimate
-xbias_delay_q_estimate_v vdd 0 vcm_delay_q_estimate_v trim trim trim vbn_delay_q_estimate_v bias
-rcm_delay_q_estimate_v vcm_src vcm_delay_q_estimate_v 100
-rvd_delay_q_estimate_v vd_src vd_delay_q_estimate_v 100
-lbig_delay_q_estimate_v out_delay_q_estimate_v x_delay_q_estimate_v 1e6
-x_delay_q_estimate_i y_delay_q_estimate_i x_delay_q_estimate_i out_delay_q_estimate_i vcm_delay_q_estimate_i vd_delay_q_estimate_i vbn_delay_q_estimate_i vdd 0 delay_estimate
-xbias_delay_q_estimate_i vdd 0 vcm_delay_q_estimate_i trim trim trim vbn_delay_q_estimate_i bias
-rcm_delay_q_estimate_i vcm_src vcm_delay_q_estimate_i 100
-rvd_delay_q_estimate_i vd_src vd_delay_q_estimate_i 100
-lbig_delay_q_estimate_i out_delay_q_estimate_i x_delay_q_estimate_i 1e6
-vinj_delay_q_estimate_v x_delay_q_estimate_v y_delay_q_estimate_v dc 0 ac 1
-vinj_delay_q_estimate_i x_delay_q_estimate_i y_delay_q_estimate_i dc 0 ac 0
-iinj_delay_q_estimate_i 0 x_delay_q_estimate_i dc 0 ac 1
-* delay_q_hold
-x_delay_q_hold_v y_delay_q_hold_v x_delay_q_hold_v out_delay_q_hold_v vcm_delay_q_hold_v vd_delay_q_hold_v vbn_delay_q_hold_v vdd 0 delay_hold
-xbias_delay_q_hold_v vdd 0 vcm_delay_q_hold_v trim trim trim vbn_delay_q_hold_v bias
-rcm_delay_q_hold_v vcm_src vcm_delay_q_hold_v 100
-rvd_delay_q_hold_v vd_src vd_delay_q_hold_v 100
-lbig_delay_q_hold_v out_delay_q_hold_v x_delay_q_hold_v 1e6
-x_delay_q_hold_i y_delay_q_hold_i x_delay_q_hold_i out_delay_q_hold_i vcm_delay_q_hold_i vd_delay_q_hold_i vbn_delay_q_hold_i vdd 0 delay_hold
-xbias_delay_q_hold_i vdd 0 vcm_delay_q_hold_i trim trim trim vbn_delay_q_hold_i bias
-rcm_delay_q_hold_i vcm_src vcm_delay_q_hold_i 100
-rvd_delay_q_hold_i vd_src vd_delay_q_hold_i 100
-lbig_delay_q_hold_i out_delay_q_hold_i x_delay_q_hold_i 1e6
-vinj_delay_q_hold_v x_delay_q_hold_v y_delay_q_hold_v dc 0 ac 1
-vinj_delay_q_hold_i x_delay_q_hold_i y_delay_q_hold_i dc 0 ac 0
-iinj_delay_q_hold_i 0 x_delay_q_hold_i dc 0 ac 1
-* delay_q_reset
-x_delay_q_reset_v y_delay_q_reset_v x_delay_q_reset_v out_delay_q_reset_v vcm_delay_q_reset_v vd_delay_q_reset_v vbn_delay_q_reset_v vdd 0 delay_reset
-xbias_delay_q_reset_v vdd 0 vcm_delay_q_reset_v trim trim trim vbn_delay_q_reset_v bias
-rcm_delay_q_reset_v vcm_src vcm_delay_q_reset_v 100
-rvd_delay_q_reset_v vd_src vd_delay_q_reset_v 100
-lbig_delay_q_reset_v out_delay_q_reset_v x_delay_q_reset_v 1e6
-x_delay_q_reset_i y_delay_q_reset_i x_delay_q_reset_i out_delay_q_reset_i vcm_delay_q_reset_i vd_delay_q_reset_i vbn_delay_q_reset_i vdd 0 delay_reset
-xbias_delay_q_reset_i vdd 0 vcm_delay_q_reset_i trim trim trim vbn_delay_q_reset_i bias
-rcm_delay_q_reset_i vcm_src vcm_delay_q_reset_i 100
-rvd_delay_q_reset_i vd_src vd_delay_q_reset_i 100
-lbig_delay_q_reset_i out_delay_q_reset_i x_delay_q_reset_i 1e6
-vinj_delay_q_reset_v x_delay_q_reset_v y_delay_q_reset_v dc 0 ac 1
-vinj_delay_q_reset_i x_delay_q_reset_i y_delay_q_reset_i dc 0 ac 0
-iinj_delay_q_reset_i 0 x_delay_q_reset_i dc 0 ac 1
+* section phase lines in port order: p1a p2a p1b p1be p2b p2be, each with
+* its complement
+* h1 estimate
+xbias_h1_estimateb vdd 0 vcm_src_h1_estimateb vdd vdd vdd vbn_src_h1_estimateb bias
+vcm_source_h1_estimateb vcm_supply_h1_estimateb 0 0.9
+rcm_h1_estimateb vcm_supply_h1_estimateb vcm_src_h1_estimateb 100
+rvcm_h1_estimateb vcm_src_h1_estimateb vcm_h1_estimateb 1
+rbn_h1_estimateb vbn_src_h1_estimateb vbn_h1_estimateb 1
+vin_source_h1_estimateb vin_supply_h1_estimateb 0 0.9
+rvin_h1_estimateb vin_supply_h1_estimateb vin_h1_estimateb 200
+vd_source_h1_estimateb vd_supply_h1_estimateb 0 0.9
+rvd_h1_estimateb vd_supply_h1_estimateb vd_h1_estimateb 100
+iinj_h1_estimateb 0 x_h1_estimateb.amp dc 0 ac 1u
+ldc_h1_estimateb x_h1_estimateb.amp x_h1_estimateb.sum 1e6
+x_h1_estimateb vin_h1_estimateb vd_h1_estimateb vcm_h1_estimateb out_h1_estimateb
++ 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 vdd 0
++ vbn_h1_estimateb vdd 0 h1_section
+xload_switch_h1_estimateb out_h1_estimateb load_h1_estimateb 0 vdd vdd 0 tg
+xload_h1_estimateb load_h1_estimateb vcm_src_h1_estimateb sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xbias_h1_estimatec vdd 0 vcm_src_h1_estimatec vdd vdd vdd vbn_src_h1_estimatec bias
+vcm_source_h1_estimatec vcm_supply_h1_estimatec 0 0.9
+rcm_h1_estimatec vcm_supply_h1_estimatec vcm_src_h1_estimatec 100
+rvcm_h1_estimatec vcm_src_h1_estimatec vcm_h1_estimatec 1
+rbn_h1_estimatec vbn_src_h1_estimatec vbn_h1_estimatec 1
+vin_source_h1_estimatec vin_supply_h1_estimatec 0 0.9
+rvin_h1_estimatec vin_supply_h1_estimatec vin_h1_estimatec 200
+vd_source_h1_estimatec vd_supply_h1_estimatec 0 0.9
+rvd_h1_estimatec vd_supply_h1_estimatec vd_h1_estimatec 100
+iinj_h1_estimatec 0 x_h1_estimatec.sum dc 0 ac 1u
+ldc_h1_estimatec x_h1_estimatec.amp x_h1_estimatec.sum 1e6
+x_h1_estimatec vin_h1_estimatec vd_h1_estimatec vcm_h1_estimatec out_h1_estimatec
++ 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 vdd 0
++ vbn_h1_estimatec vdd 0 h1_section
+xload_switch_h1_estimatec out_h1_estimatec load_h1_estimatec 0 vdd vdd 0 tg
+xload_h1_estimatec load_h1_estimatec vcm_src_h1_estimatec sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
+* h1 output
+xbias_h1_outputb vdd 0 vcm_src_h1_outputb vdd vdd vdd vbn_src_h1_outputb bias
+vcm_source_h1_outputb vcm_supply_h1_outputb 0 0.9
+rcm_h1_outputb vcm_supply_h1_outputb vcm_src_h1_outputb 100
+rvcm_h1_outputb vcm_src_h1_outputb vcm_h1_outputb 1
+rbn_h1_outputb vbn_src_h1_outputb vbn_h1_outputb 1
+vin_source_h1_outputb vin_supply_h1_outputb 0 0.9
+rvin_h1_outputb vin_supply_h1_outputb vin_h1_outputb 200
+vd_source_h1_outputb vd_supply_h1_outputb 0 0.9
+rvd_h1_outputb vd_supply_h1_outputb vd_h1_outputb 100
+iinj_h1_outputb 0 x_h1_outputb.amp dc 0 ac 1u
+ldc_h1_outputb x_h1_outputb.amp x_h1_outputb.sum 1e6
+x_h1_outputb vin_h1_outputb vd_h1_outputb vcm_h1_outputb out_h1_outputb
++ vdd 0 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd
++ vbn_h1_outputb vdd 0 h1_section
+xload_switch_h1_outputb out_h1_outputb load_h1_outputb vdd 0 vdd 0 tg
+xload_h1_outputb load_h1_outputb vcm_src_h1_outputb sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xbias_h1_outputc vdd 0 vcm_src_h1_outputc vdd vdd vdd vbn_src_h1_outputc bias
+vcm_source_h1_outputc vcm_supply_h1_outputc 0 0.9
+rcm_h1_outputc vcm_supply_h1_outputc vcm_src_h1_outputc 100
+rvcm_h1_outputc vcm_src_h1_outputc vcm_h1_outputc 1
+rbn_h1_outputc vbn_src_h1_outputc vbn_h1_outputc 1
+vin_source_h1_outputc vin_supply_h1_outputc 0 0.9
+rvin_h1_outputc vin_supply_h1_outputc vin_h1_outputc 200
+vd_source_h1_outputc vd_supply_h1_outputc 0 0.9
+rvd_h1_outputc vd_supply_h1_outputc vd_h1_outputc 100
+iinj_h1_outputc 0 x_h1_outputc.sum dc 0 ac 1u
+ldc_h1_outputc x_h1_outputc.amp x_h1_outputc.sum 1e6
+x_h1_outputc vin_h1_outputc vd_h1_outputc vcm_h1_outputc out_h1_outputc
++ vdd 0 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd
++ vbn_h1_outputc vdd 0 h1_section
+xload_switch_h1_outputc out_h1_outputc load_h1_outputc vdd 0 vdd 0 tg
+xload_h1_outputc load_h1_outputc vcm_src_h1_outputc sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+
+* h1 reset_2a
+xbias_h1_reset_2ab vdd 0 vcm_src_h1_reset_2ab vdd vdd vdd vbn_src_h1_reset_2ab bias
+vcm_source_h1_reset_2ab vcm_supply_h1_reset_2ab 0 0.9
+rcm_h1_reset_2ab vcm_supply_h1_reset_2ab vcm_src_h1_reset_2ab 100
+rvcm_h1_reset_2ab vcm_src_h1_reset_2ab vcm_h1_reset_2ab 1
+rbn_h1_reset_2ab vbn_src_h1_reset_2ab vbn_h1_reset_2ab 1
+vin_source_h1_reset_2ab vin_supply_h1_reset_2ab 0 0.9
+rvin_h1_reset_2ab vin_supply_h1_reset_2ab vin_h1_reset_2ab 200
+vd_source_h1_reset_2ab vd_supply_h1_reset_2ab 0 0.9
+rvd_h1_reset_2ab vd_supply_h1_reset_2ab vd_h1_reset_2ab 100
+iinj_h1_reset_2ab 0 x_h1_reset_2ab.amp dc 0 ac 1u
+ldc_h1_reset_2ab x_h1_reset_2ab.amp x_h1_reset_2ab.sum 1e6
+x_h1_reset_2ab vin_h1_reset_2ab vd_h1_reset_2ab vcm_h1_reset_2ab out_h1_reset_2ab
++ 0 vdd vdd 0 0 vdd 0 vdd 0 vdd 0 vdd
++ vbn_h1_reset_2ab vdd 0 h1_section
+xload_switch_h1_reset_2ab out_h1_reset_2ab load_h1_reset_2ab 0 vdd vdd 0 tg
+xload_h1_reset_2ab load_h1_reset_2ab vcm_src_h1_reset_2ab sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xbias_h1_reset_2ac vdd 0 vcm_src_h1_reset_2ac vdd vdd vdd vbn_src_h1_reset_2ac bias
+vcm_source_h1_reset_2ac vcm_supply_h1_reset_2ac 0 0.9
+rcm_h1_reset_2ac vcm_supply_h1_reset_2ac vcm_src_h1_reset_2ac 100
+rvcm_h1_reset_2ac vcm_src_h1_reset_2ac vcm_h1_reset_2ac 1
+rbn_h1_reset_2ac vbn_src_h1_reset_2ac vbn_h1_reset_2ac 1
+vin_source_h1_reset_2ac vin_supply_h1_reset_2ac 0 0.9
+rvin_h1_reset_2ac vin_supply_h1_reset_2ac vin_h1_reset_2ac 200
+vd_source_h1_reset_2ac vd_supply_h1_reset_2ac 0 0.9
+rvd_h1_reset_2ac vd_supply_h1_reset_2ac vd_h1_reset_2ac 100
+iinj_h1_reset_2ac 0 x_h1_reset_2ac.sum dc 0 ac 1u
+ldc_h1_reset_2ac x_h1_reset_2ac.amp x_h1_reset_2ac.sum 1e6
+x_h1_reset_2ac vin_h1_reset_2ac vd_h1_reset_2ac vcm_h1_reset_2ac out_h1_reset_2ac
++ 0 vdd vdd 0 0 vdd 0 vdd 0 vdd 0 vdd
++ vbn_h1_reset_2ac vdd 0 h1_section
+xload_switch_h1_reset_2ac out_h1_reset_2ac load_h1_reset_2ac 0 vdd vdd 0 tg
+xload_h1_reset_2ac load_h1_reset_2ac vcm_src_h1_reset_2ac sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+
+* h1 reset_1b
+xbias_h1_reset_1bb vdd 0 vcm_src_h1_reset_1bb vdd vdd vdd vbn_src_h1_reset_1bb bias
+vcm_source_h1_reset_1bb vcm_supply_h1_reset_1bb 0 0.9
+rcm_h1_reset_1bb vcm_supply_h1_reset_1bb vcm_src_h1_reset_1bb 100
+rvcm_h1_reset_1bb vcm_src_h1_reset_1bb vcm_h1_reset_1bb 1
+rbn_h1_reset_1bb vbn_src_h1_reset_1bb vbn_h1_reset_1bb 1
+vin_source_h1_reset_1bb vin_supply_h1_reset_1bb 0 0.9
+rvin_h1_reset_1bb vin_supply_h1_reset_1bb vin_h1_reset_1bb 200
+vd_source_h1_reset_1bb vd_supply_h1_reset_1bb 0 0.9
+rvd_h1_reset_1bb vd_supply_h1_reset_1bb vd_h1_reset_1bb 100
+iinj_h1_reset_1bb 0 x_h1_reset_1bb.amp dc 0 ac 1u
+ldc_h1_reset_1bb x_h1_reset_1bb.amp x_h1_reset_1bb.sum 1e6
+x_h1_reset_1bb vin_h1_reset_1bb vd_h1_reset_1bb vcm_h1_reset_1bb out_h1_reset_1bb
++ 0 vdd 0 vdd vdd 0 vdd 0 0 vdd 0 vdd
++ vbn_h1_reset_1bb vdd 0 h1_section
+xload_switch_h1_reset_1bb out_h1_reset_1bb load_h1_reset_1bb 0 vdd vdd 0 tg
+xload_h1_reset_1bb load_h1_reset_1bb vcm_src_h1_reset_1bb sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xbias_h1_reset_1bc vdd 0 vcm_src_h1_reset_1bc vdd vdd vdd vbn_src_h1_reset_1bc bias
+vcm_source_h1_reset_1bc vcm_supply_h1_reset_1bc 0 0.9
+rcm_h1_reset_1bc vcm_supply_h1_reset_1bc vcm_src_h1_reset_1bc 100
+rvcm_h1_reset_1bc vcm_src_h1_reset_1bc vcm_h1_reset_1bc 1
+rbn_h1_reset_1bc vbn_src_h1_reset_1bc vbn_h1_reset_1bc 1
+vin_source_h1_reset_1bc vin_supply_h1_reset_1bc 0 0.9
+rvin_h1_reset_1bc vin_supply_h1_reset_1bc vin_h1_reset_1bc 200
+vd_source_h1_reset_1bc vd_supply_h1_reset_1bc 0 0.9
+rvd_h1_reset_1bc vd_supply_h1_reset_1bc vd_h1_reset_1bc 100
+iinj_h1_reset_1bc 0 x_h1_reset_1bc.sum dc 0 ac 1u
+ldc_h1_reset_1bc x_h1_reset_1bc.amp x_h1_reset_1bc.sum 1e6
+x_h1_reset_1bc vin_h1_reset_1bc vd_h1_reset_1bc vcm_h1_reset_1bc out_h1_reset_1bc
++ 0 vdd 0 vdd vdd 0 vdd 0 0 vdd 0 vdd
++ vbn_h1_reset_1bc vdd 0 h1_section
+xload_switch_h1_reset_1bc out_h1_reset_1bc load_h1_reset_1bc 0 vdd vdd 0 tg
+xload_h1_reset_1bc load_h1_reset_1bc vcm_src_h1_reset_1bc sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+
+* delay, branch p in estimate, branch q in hold, test current into p
+xbias_delay_estimateb vdd 0 vcm_src_delay_estimateb vdd vdd vdd vbn_src_delay_estimateb bias
+vcm_source_delay_estimateb vcm_supply_delay_estimateb 0 0.9
+rcm_delay_estimateb vcm_supply_delay_estimateb vcm_src_delay_estimateb 100
+rvcm_delay_estimateb vcm_src_delay_estimateb vcm_delay_estimateb 1
+rbn_delay_estimateb vbn_src_delay_estimateb vbn_delay_estimateb 1
+vin_source_delay_estimateb vin_supply_delay_estimateb 0 0.9
+rvin_delay_estimateb vin_supply_delay_estimateb vin_delay_estimateb 200
+iinj_xp_delay_estimateb 0 x_delay_estimateb.xp.out dc 0 ac 1u
+ldc_p_delay_estimateb x_delay_estimateb.xp.out x_delay_estimateb.xp.n 1e6
+ldc_q_delay_estimateb x_delay_estimateb.xq.out x_delay_estimateb.xq.n 1e6
+x_delay_estimateb vin_delay_estimateb vcm_delay_estimateb vd_delay_estimateb vdd vdd 0 0 vdd 0 vdd vbn_delay_estimateb vdd 0 delay
+xvd_switch1_delay_estimateb vd_delay_estimateb vd_plate1_delay_estimateb vdd 0 vdd 0 tg
+xvd_cap1_delay_estimateb vd_top1_delay_estimateb vd_plate1_delay_estimateb unitcap
+xvd_top1_delay_estimateb vd_top1_delay_estimateb vcm_src_delay_estimateb vdd 0 vdd 0 tg
+xvd_switch2_delay_estimateb vd_delay_estimateb vd_plate2_delay_estimateb vdd 0 vdd 0 tg
+xvd_cap2_delay_estimateb vd_top2_delay_estimateb vd_plate2_delay_estimateb unitcap
+xvd_top2_delay_estimateb vd_top2_delay_estimateb vcm_src_delay_estimateb vdd 0 vdd 0 tg
+xbias_delay_estimatec vdd 0 vcm_src_delay_estimatec vdd vdd vdd vbn_src_delay_estimatec bias
+vcm_source_delay_estimatec vcm_supply_delay_estimatec 0 0.9
+rcm_delay_estimatec vcm_supply_delay_estimatec vcm_src_delay_estimatec 100
+rvcm_delay_estimatec vcm_src_delay_estimatec vcm_delay_estimatec 1
+rbn_delay_estimatec vbn_src_delay_estimatec vbn_delay_estimatec 1
+vin_source_delay_estimatec vin_supply_delay_estimatec 0 0.9
+rvin_delay_estimatec vin_supply_delay_estimatec vin_delay_estimatec 200
+iinj_xp_delay_estimatec 0 x_delay_estimatec.xp.n dc 0 ac 1u
+ldc_p_delay_estimatec x_delay_estimatec.xp.out x_delay_estimatec.xp.n 1e6
+ldc_q_delay_estimatec x_delay_estimatec.xq.out x_delay_estimatec.xq.n 1e6
+x_delay_estimatec vin_delay_estimatec vcm_delay_estimatec vd_delay_estimatec vdd vdd 0 0 vdd 0 vdd vbn_delay_estimatec vdd 0 delay
+xvd_switch1_delay_estimatec vd_delay_estimatec vd_plate1_delay_estimatec vdd 0 vdd 0 tg
+xvd_cap1_delay_estimatec vd_top1_delay_estimatec vd_plate1_delay_estimatec unitcap
+xvd_top1_delay_estimatec vd_top1_delay_estimatec vcm_src_delay_estimatec vdd 0 vdd 0 tg
+xvd_switch2_delay_estimatec vd_delay_estimatec vd_plate2_delay_estimatec vdd 0 vdd 0 tg
+xvd_cap2_delay_estimatec vd_top2_delay_estimatec vd_plate2_delay_estimatec unitcap
+xvd_top2_delay_estimatec vd_top2_delay_estimatec vcm_src_delay_estimatec vdd 0 vdd 0 tg
+
+* delay, branch p in estimate, branch q in hold, test current into q
+xbias_delay_holdb vdd 0 vcm_src_delay_holdb vdd vdd vdd vbn_src_delay_holdb bias
+vcm_source_delay_holdb vcm_supply_delay_holdb 0 0.9
+rcm_delay_holdb vcm_supply_delay_holdb vcm_src_delay_holdb 100
+rvcm_delay_holdb vcm_src_delay_holdb vcm_delay_holdb 1
+rbn_delay_holdb vbn_src_delay_holdb vbn_delay_holdb 1
+vin_source_delay_holdb vin_supply_delay_holdb 0 0.9
+rvin_delay_holdb vin_supply_delay_holdb vin_delay_holdb 200
+iinj_xq_delay_holdb 0 x_delay_holdb.xq.out dc 0 ac 1u
+ldc_p_delay_holdb x_delay_holdb.xp.out x_delay_holdb.xp.n 1e6
+ldc_q_delay_holdb x_delay_holdb.xq.out x_delay_holdb.xq.n 1e6
+x_delay_holdb vin_delay_holdb vcm_delay_holdb vd_delay_holdb vdd vdd 0 0 vdd 0 vdd vbn_delay_holdb vdd 0 delay
+xvd_switch1_delay_holdb vd_delay_holdb vd_plate1_delay_holdb vdd 0 vdd 0 tg
+xvd_cap1_delay_holdb vd_top1_delay_holdb vd_plate1_delay_holdb unitcap
+xvd_top1_delay_holdb vd_top1_delay_holdb vcm_src_delay_holdb vdd 0 vdd 0 tg
+xvd_switch2_delay_holdb vd_delay_holdb vd_plate2_delay_holdb vdd 0 vdd 0 tg
+xvd_cap2_delay_holdb vd_top2_delay_holdb vd_plate2_delay_holdb unitcap
+xvd_top2_delay_holdb vd_top2_delay_holdb vcm_src_delay_holdb vdd 0 vdd 0 tg
+xbias_delay_holdc vdd 0 vcm_src_delay_holdc vdd vdd vdd vbn_src_delay_holdc bias
+vcm_source_delay_holdc vcm_supply_delay_holdc 0 0.9
+rcm_delay_holdc vcm_supply_delay_holdc vcm_src_delay_holdc 100
+rvcm_delay_holdc vcm_src_delay_holdc vcm_delay_holdc 1
+rbn_delay_holdc vbn_src_delay_holdc vbn_delay_holdc 1
+vin_source_delay_holdc vin_supply_delay_holdc 0 0.9
+rvin_delay_holdc vin_supply_delay_holdc vin_delay_holdc 200
+iinj_xq_delay_holdc 0 x_delay_holdc.xq.n dc 0 ac 1u
+ldc_p_delay_holdc x_delay_holdc.xp.out x_delay_holdc.xp.n 1e6
+ldc_q_delay_holdc x_delay_holdc.xq.out x_delay_holdc.xq.n 1e6
+x_delay_holdc vin_delay_holdc vcm_delay_holdc vd_delay_holdc vdd vdd 0 0 vdd 0 vdd vbn_delay_holdc vdd 0 delay
+xvd_switch1_delay_holdc vd_delay_holdc vd_plate1_delay_holdc vdd 0 vdd 0 tg
+xvd_cap1_delay_holdc vd_top1_delay_holdc vd_plate1_delay_holdc unitcap
+xvd_top1_delay_holdc vd_top1_delay_holdc vcm_src_delay_holdc vdd 0 vdd 0 tg
+xvd_switch2_delay_holdc vd_delay_holdc vd_plate2_delay_holdc vdd 0 vdd 0 tg
+xvd_cap2_delay_holdc vd_top2_delay_holdc vd_plate2_delay_holdc unitcap
+xvd_top2_delay_holdc vd_top2_delay_holdc vcm_src_delay_holdc vdd 0 vdd 0 tg
+
+* delay, branch p in reset, branch q in hold, test current into p
+xbias_delay_resetb vdd 0 vcm_src_delay_resetb vdd vdd vdd vbn_src_delay_resetb bias
+vcm_source_delay_resetb vcm_supply_delay_resetb 0 0.9
+rcm_delay_resetb vcm_supply_delay_resetb vcm_src_delay_resetb 100
+rvcm_delay_resetb vcm_src_delay_resetb vcm_delay_resetb 1
+rbn_delay_resetb vbn_src_delay_resetb vbn_delay_resetb 1
+vin_source_delay_resetb vin_supply_delay_resetb 0 0.9
+rvin_delay_resetb vin_supply_delay_resetb vin_delay_resetb 200
+iinj_xp_delay_resetb 0 x_delay_resetb.xp.out dc 0 ac 1u
+ldc_p_delay_resetb x_delay_resetb.xp.out x_delay_resetb.xp.n 1e6
+ldc_q_delay_resetb x_delay_resetb.xq.out x_delay_resetb.xq.n 1e6
+x_delay_resetb vin_delay_resetb vcm_delay_resetb vd_delay_resetb vdd vdd vdd vdd 0 0 vdd vbn_delay_resetb vdd 0 delay
+xvd_switch1_delay_resetb vd_delay_resetb vd_plate1_delay_resetb vdd 0 vdd 0 tg
+xvd_cap1_delay_resetb vd_top1_delay_resetb vd_plate1_delay_resetb unitcap
+xvd_top1_delay_resetb vd_top1_delay_resetb vcm_src_delay_resetb vdd 0 vdd 0 tg
+xvd_switch2_delay_resetb vd_delay_resetb vd_plate2_delay_resetb vdd 0 vdd 0 tg
+xvd_cap2_delay_resetb vd_top2_delay_resetb vd_plate2_delay_resetb unitcap
+xvd_top2_delay_resetb vd_top2_delay_resetb vcm_src_delay_resetb vdd 0 vdd 0 tg
+xbias_delay_resetc vdd 0 vcm_src_delay_resetc vdd vdd vdd vbn_src_delay_resetc bias
+vcm_source_delay_resetc vcm_supply_delay_resetc 0 0.9
+rcm_delay_resetc vcm_supply_delay_resetc vcm_src_delay_resetc 100
+rvcm_delay_resetc vcm_src_delay_resetc vcm_delay_resetc 1
+rbn_delay_resetc vbn_src_delay_resetc vbn_delay_resetc 1
+vin_source_delay_resetc vin_supply_delay_resetc 0 0.9
+rvin_delay_resetc vin_supply_delay_resetc vin_delay_resetc 200
+iinj_xp_delay_resetc 0 x_delay_resetc.xp.n dc 0 ac 1u
+ldc_p_delay_resetc x_delay_resetc.xp.out x_delay_resetc.xp.n 1e6
+ldc_q_delay_resetc x_delay_resetc.xq.out x_delay_resetc.xq.n 1e6
+x_delay_resetc vin_delay_resetc vcm_delay_resetc vd_delay_resetc vdd vdd vdd vdd 0 0 vdd vbn_delay_resetc vdd 0 delay
+xvd_switch1_delay_resetc vd_delay_resetc vd_plate1_delay_resetc vdd 0 vdd 0 tg
+xvd_cap1_delay_resetc vd_top1_delay_resetc vd_plate1_delay_resetc unitcap
+xvd_top1_delay_resetc vd_top1_delay_resetc vcm_src_delay_resetc vdd 0 vdd 0 tg
+xvd_switch2_delay_resetc vd_delay_resetc vd_plate2_delay_resetc vdd 0 vdd 0 tg
+xvd_cap2_delay_resetc vd_top2_delay_resetc vd_plate2_delay_resetc unitcap
+xvd_top2_delay_resetc vd_top2_delay_resetc vcm_src_delay_resetc vdd 0 vdd 0 tg
+
+* ------------------------------------------------------------------ loop gain
 .control
+set gbw_min = 1e6
 op
 set opplot = $curplot
-ac dec 40 10k 10g
-* h0_estimate
-let tv = -v(y_h0_estimate_v)/v(x_h0_estimate_v)
-let ti = -i(vinj_h0_estimate_i)/(1 - i(vinj_h0_estimate_i))
-let t = (tv*ti - 1)/(tv + ti + 2)
+ac dec 40 100k 3g
+* h1 estimate
+let n_b = v(x_h1_estimateb.sum)
+let n_c = v(x_h1_estimatec.sum)
+let o_b = v(x_h1_estimateb.amp)
+let o_c = v(x_h1_estimatec.amp)
+let t = n_b*(o_c - n_b)/(n_b*n_b - o_b*n_c)
+let beta = n_b/o_b
 let tdb = db(t)
-let phase = 180/pi*ph(t)
+let phase = 180/pi*cph(t)
+let fc = -1
 meas ac fc when tdb=0 fall=1
 meas ac phase_fc find phase at=fc
 let pm = 180 + phase_fc
-if phase_fc > 0
-  let pm = phase_fc - 180
-end
 let fc_mhz = fc/1e6
-let loop_gain_db = db(tv[0])
-let out_op_v = {$opplot}.v(out_h0_estimate_v)
-if out_op_v < 0.4 | out_op_v > 1.4
-  echo "stability: h0_estimate output operating point outside 0.4 V to 1.4 V"
+let t_low_db = tdb[0]
+let beta_low = mag(beta[0])
+let out_op_v = {$opplot}.v(x_h1_estimateb.amp)
+if fc < 0
+  echo "stability: h1 estimate loop gain never crosses 0 dB"
   let pm = 0
 end
-echo "h0_estimate: fc $&fc_mhz MHz, loop gain $&loop_gain_db dB, output $&out_op_v V"
+if out_op_v < 0.4 | out_op_v > 1.4
+  echo "stability: h1 estimate output operating point outside 0.4 V to 1.4 V"
+  let pm = 0
+end
+echo "h1 estimate: crossover $&fc_mhz MHz, loop gain at 100 kHz $&t_low_db dB, beta $&beta_low, output $&out_op_v V"
 echo "pm_deg = $&pm"
-* h0_output
-let tv = -v(y_h0_output_v)/v(x_h0_output_v)
-let ti = -i(vinj_h0_output_i)/(1 - i(vinj_h0_output_i))
-let t = (tv*ti - 1)/(tv + ti + 2)
+if fc_mhz < $gbw_min
+  set gbw_min = "$&fc_mhz"
+end
+* h1 output
+let n_b = v(x_h1_outputb.sum)
+let n_c = v(x_h1_outputc.sum)
+let o_b = v(x_h1_outputb.amp)
+let o_c = v(x_h1_outputc.amp)
+let t = n_b*(o_c - n_b)/(n_b*n_b - o_b*n_c)
+let beta = n_b/o_b
 let tdb = db(t)
-let phase = 180/pi*ph(t)
+let phase = 180/pi*cph(t)
+let fc = -1
 meas ac fc when tdb=0 fall=1
 meas ac phase_fc find phase at=fc
 let pm = 180 + phase_fc
-if phase_fc > 0
-  let pm = phase_fc - 180
-end
 let fc_mhz = fc/1e6
-let loop_gain_db = db(tv[0])
-let out_op_v = {$opplot}.v(out_h0_output_v)
-if out_op_v < 0.4 | out_op_v > 1.4
-  echo "stability: h0_output output operating point outside 0.4 V to 1.4 V"
+let t_low_db = tdb[0]
+let beta_low = mag(beta[0])
+let out_op_v = {$opplot}.v(x_h1_outputb.amp)
+if fc < 0
+  echo "stability: h1 output loop gain never crosses 0 dB"
   let pm = 0
 end
-echo "h0_output: fc $&fc_mhz MHz, loop gain $&loop_gain_db dB, output $&out_op_v V"
+if out_op_v < 0.4 | out_op_v > 1.4
+  echo "stability: h1 output output operating point outside 0.4 V to 1.4 V"
+  let pm = 0
+end
+echo "h1 output: crossover $&fc_mhz MHz, loop gain at 100 kHz $&t_low_db dB, beta $&beta_low, output $&out_op_v V"
 echo "pm_deg = $&pm"
-* h0_reset
-let tv = -v(y_h0_reset_v)/v(x_h0_reset_v)
-let ti = -i(vinj_h0_reset_i)/(1 - i(vinj_h0_reset_i))
-let t = (tv*ti - 1)/(tv + ti + 2)
+if fc_mhz < $gbw_min
+  set gbw_min = "$&fc_mhz"
+end
+* h1 reset_2a
+let n_b = v(x_h1_reset_2ab.sum)
+let n_c = v(x_h1_reset_2ac.sum)
+let o_b = v(x_h1_reset_2ab.amp)
+let o_c = v(x_h1_reset_2ac.amp)
+let t = n_b*(o_c - n_b)/(n_b*n_b - o_b*n_c)
+let beta = n_b/o_b
 let tdb = db(t)
-let phase = 180/pi*ph(t)
+let phase = 180/pi*cph(t)
+let fc = -1
 meas ac fc when tdb=0 fall=1
 meas ac phase_fc find phase at=fc
 let pm = 180 + phase_fc
-if phase_fc > 0
-  let pm = phase_fc - 180
-end
 let fc_mhz = fc/1e6
-let loop_gain_db = db(tv[0])
-let out_op_v = {$opplot}.v(out_h0_reset_v)
-if out_op_v < 0.4 | out_op_v > 1.4
-  echo "stability: h0_reset output operating point outside 0.4 V to 1.4 V"
+let t_low_db = tdb[0]
+let beta_low = mag(beta[0])
+let out_op_v = {$opplot}.v(x_h1_reset_2ab.amp)
+if fc < 0
+  echo "stability: h1 reset_2a loop gain never crosses 0 dB"
   let pm = 0
 end
-echo "h0_reset: fc $&fc_mhz MHz, loop gain $&loop_gain_db dB, output $&out_op_v V"
+if out_op_v < 0.4 | out_op_v > 1.4
+  echo "stability: h1 reset_2a output operating point outside 0.4 V to 1.4 V"
+  let pm = 0
+end
+echo "h1 reset_2a: crossover $&fc_mhz MHz, loop gain at 100 kHz $&t_low_db dB, beta $&beta_low, output $&out_op_v V"
 echo "pm_deg = $&pm"
-* h1_estimate
-let tv = -v(y_h1_estimate_v)/v(x_h1_estimate_v)
-let ti = -i(vinj_h1_estimate_i)/(1 - i(vinj_h1_estimate_i))
-let t = (tv*ti - 1)/(tv + ti + 2)
+* h1 reset_1b
+let n_b = v(x_h1_reset_1bb.sum)
+let n_c = v(x_h1_reset_1bc.sum)
+let o_b = v(x_h1_reset_1bb.amp)
+let o_c = v(x_h1_reset_1bc.amp)
+let t = n_b*(o_c - n_b)/(n_b*n_b - o_b*n_c)
+let beta = n_b/o_b
 let tdb = db(t)
-let phase = 180/pi*ph(t)
+let phase = 180/pi*cph(t)
+let fc = -1
 meas ac fc when tdb=0 fall=1
 meas ac phase_fc find phase at=fc
 let pm = 180 + phase_fc
-if phase_fc > 0
-  let pm = phase_fc - 180
-end
 let fc_mhz = fc/1e6
-let loop_gain_db = db(tv[0])
-let out_op_v = {$opplot}.v(out_h1_estimate_v)
-if out_op_v < 0.4 | out_op_v > 1.4
-  echo "stability: h1_estimate output operating point outside 0.4 V to 1.4 V"
+let t_low_db = tdb[0]
+let beta_low = mag(beta[0])
+let out_op_v = {$opplot}.v(x_h1_reset_1bb.amp)
+if fc < 0
+  echo "stability: h1 reset_1b loop gain never crosses 0 dB"
   let pm = 0
 end
-echo "h1_estimate: fc $&fc_mhz MHz, loop gain $&loop_gain_db dB, output $&out_op_v V"
+if out_op_v < 0.4 | out_op_v > 1.4
+  echo "stability: h1 reset_1b output operating point outside 0.4 V to 1.4 V"
+  let pm = 0
+end
+echo "h1 reset_1b: crossover $&fc_mhz MHz, loop gain at 100 kHz $&t_low_db dB, beta $&beta_low, output $&out_op_v V"
 echo "pm_deg = $&pm"
-* h1_output
-let tv = -v(y_h1_output_v)/v(x_h1_output_v)
-let ti = -i(vinj_h1_output_i)/(1 - i(vinj_h1_output_i))
-let t = (tv*ti - 1)/(tv + ti + 2)
+* delay estimate
+let n_b = v(x_delay_estimateb.xp.n)
+let n_c = v(x_delay_estimatec.xp.n)
+let o_b = v(x_delay_estimateb.xp.out)
+let o_c = v(x_delay_estimatec.xp.out)
+let t = n_b*(o_c - n_b)/(n_b*n_b - o_b*n_c)
+let beta = n_b/o_b
 let tdb = db(t)
-let phase = 180/pi*ph(t)
+let phase = 180/pi*cph(t)
+let fc = -1
 meas ac fc when tdb=0 fall=1
 meas ac phase_fc find phase at=fc
 let pm = 180 + phase_fc
-if phase_fc > 0
-  let pm = phase_fc - 180
-end
 let fc_mhz = fc/1e6
-let loop_gain_db = db(tv[0])
-let out_op_v = {$opplot}.v(out_h1_output_v)
-if out_op_v < 0.4 | out_op_v > 1.4
-  echo "stability: h1_output output operating point outside 0.4 V to 1.4 V"
+let t_low_db = tdb[0]
+let beta_low = mag(beta[0])
+let out_op_v = {$opplot}.v(x_delay_estimateb.xp.out)
+if fc < 0
+  echo "stability: delay estimate loop gain never crosses 0 dB"
   let pm = 0
 end
-echo "h1_output: fc $&fc_mhz MHz, loop gain $&loop_gain_db dB, output $&out_op_v V"
+if out_op_v < 0.4 | out_op_v > 1.4
+  echo "stability: delay estimate output operating point outside 0.4 V to 1.4 V"
+  let pm = 0
+end
+echo "delay estimate: crossover $&fc_mhz MHz, loop gain at 100 kHz $&t_low_db dB, beta $&beta_low, output $&out_op_v V"
 echo "pm_deg = $&pm"
-* h1_reset
-let tv = -v(y_h1_reset_v)/v(x_h1_reset_v)
-let ti = -i(vinj_h1_reset_i)/(1 - i(vinj_h1_reset_i))
-let t = (tv*ti - 1)/(tv + ti + 2)
+if fc_mhz < $gbw_min
+  set gbw_min = "$&fc_mhz"
+end
+* delay hold
+let n_b = v(x_delay_holdb.xq.n)
+let n_c = v(x_delay_holdc.xq.n)
+let o_b = v(x_delay_holdb.xq.out)
+let o_c = v(x_delay_holdc.xq.out)
+let t = n_b*(o_c - n_b)/(n_b*n_b - o_b*n_c)
+let beta = n_b/o_b
 let tdb = db(t)
-let phase = 180/pi*ph(t)
+let phase = 180/pi*cph(t)
+let fc = -1
 meas ac fc when tdb=0 fall=1
 meas ac phase_fc find phase at=fc
 let pm = 180 + phase_fc
-if phase_fc > 0
-  let pm = phase_fc - 180
-end
 let fc_mhz = fc/1e6
-let loop_gain_db = db(tv[0])
-let out_op_v = {$opplot}.v(out_h1_reset_v)
-if out_op_v < 0.4 | out_op_v > 1.4
-  echo "stability: h1_reset output operating point outside 0.4 V to 1.4 V"
+let t_low_db = tdb[0]
+let beta_low = mag(beta[0])
+let out_op_v = {$opplot}.v(x_delay_holdb.xq.out)
+if fc < 0
+  echo "stability: delay hold loop gain never crosses 0 dB"
   let pm = 0
 end
-echo "h1_reset: fc $&fc_mhz MHz, loop gain $&loop_gain_db dB, output $&out_op_v V"
+if out_op_v < 0.4 | out_op_v > 1.4
+  echo "stability: delay hold output operating point outside 0.4 V to 1.4 V"
+  let pm = 0
+end
+echo "delay hold: crossover $&fc_mhz MHz, loop gain at 100 kHz $&t_low_db dB, beta $&beta_low, output $&out_op_v V"
 echo "pm_deg = $&pm"
-* delay_p_estimate
-let tv = -v(y_delay_p_estimate_v)/v(x_delay_p_estimate_v)
-let ti = -i(vinj_delay_p_estimate_i)/(1 - i(vinj_delay_p_estimate_i))
-let t = (tv*ti - 1)/(tv + ti + 2)
+if fc_mhz < $gbw_min
+  set gbw_min = "$&fc_mhz"
+end
+* delay reset
+let n_b = v(x_delay_resetb.xp.n)
+let n_c = v(x_delay_resetc.xp.n)
+let o_b = v(x_delay_resetb.xp.out)
+let o_c = v(x_delay_resetc.xp.out)
+let t = n_b*(o_c - n_b)/(n_b*n_b - o_b*n_c)
+let beta = n_b/o_b
 let tdb = db(t)
-let phase = 180/pi*ph(t)
+let phase = 180/pi*cph(t)
+let fc = -1
 meas ac fc when tdb=0 fall=1
 meas ac phase_fc find phase at=fc
 let pm = 180 + phase_fc
-if phase_fc > 0
-  let pm = phase_fc - 180
-end
 let fc_mhz = fc/1e6
-let loop_gain_db = db(tv[0])
-let out_op_v = {$opplot}.v(out_delay_p_estimate_v)
-if out_op_v < 0.4 | out_op_v > 1.4
-  echo "stability: delay_p_estimate output operating point outside 0.4 V to 1.4 V"
+let t_low_db = tdb[0]
+let beta_low = mag(beta[0])
+let out_op_v = {$opplot}.v(x_delay_resetb.xp.out)
+if fc < 0
+  echo "stability: delay reset loop gain never crosses 0 dB"
   let pm = 0
 end
-echo "delay_p_estimate: fc $&fc_mhz MHz, loop gain $&loop_gain_db dB, output $&out_op_v V"
-echo "pm_deg = $&pm"
-* delay_p_hold
-let tv = -v(y_delay_p_hold_v)/v(x_delay_p_hold_v)
-let ti = -i(vinj_delay_p_hold_i)/(1 - i(vinj_delay_p_hold_i))
-let t = (tv*ti - 1)/(tv + ti + 2)
-let tdb = db(t)
-let phase = 180/pi*ph(t)
-meas ac fc when tdb=0 fall=1
-meas ac phase_fc find phase at=fc
-let pm = 180 + phase_fc
-if phase_fc > 0
-  let pm = phase_fc - 180
-end
-let fc_mhz = fc/1e6
-let loop_gain_db = db(tv[0])
-let out_op_v = {$opplot}.v(out_delay_p_hold_v)
 if out_op_v < 0.4 | out_op_v > 1.4
-  echo "stability: delay_p_hold output operating point outside 0.4 V to 1.4 V"
+  echo "stability: delay reset output operating point outside 0.4 V to 1.4 V"
   let pm = 0
 end
-echo "delay_p_hold: fc $&fc_mhz MHz, loop gain $&loop_gain_db dB, output $&out_op_v V"
+echo "delay reset: crossover $&fc_mhz MHz, loop gain at 100 kHz $&t_low_db dB, beta $&beta_low, output $&out_op_v V"
 echo "pm_deg = $&pm"
-* delay_p_reset
-let tv = -v(y_delay_p_reset_v)/v(x_delay_p_reset_v)
-let ti = -i(vinj_delay_p_reset_i)/(1 - i(vinj_delay_p_reset_i))
-let t = (tv*ti - 1)/(tv + ti + 2)
-let tdb = db(t)
-let phase = 180/pi*ph(t)
-meas ac fc when tdb=0 fall=1
-meas ac phase_fc find phase at=fc
-let pm = 180 + phase_fc
-if phase_fc > 0
-  let pm = phase_fc - 180
-end
-let fc_mhz = fc/1e6
-let loop_gain_db = db(tv[0])
-let out_op_v = {$opplot}.v(out_delay_p_reset_v)
-if out_op_v < 0.4 | out_op_v > 1.4
-  echo "stability: delay_p_reset output operating point outside 0.4 V to 1.4 V"
-  let pm = 0
-end
-echo "delay_p_reset: fc $&fc_mhz MHz, loop gain $&loop_gain_db dB, output $&out_op_v V"
-echo "pm_deg = $&pm"
-* delay_q_estimate
-let tv = -v(y_delay_q_estimate_v)/v(x_delay_q_estimate_v)
-let ti = -i(vinj_delay_q_estimate_i)/(1 - i(vinj_delay_q_estimate_i))
-let t = (tv*ti - 1)/(tv + ti + 2)
-let tdb = db(t)
-let phase = 180/pi*ph(t)
-meas ac fc when tdb=0 fall=1
-meas ac phase_fc find phase at=fc
-let pm = 180 + phase_fc
-if phase_fc > 0
-  let pm = phase_fc - 180
-end
-let fc_mhz = fc/1e6
-let loop_gain_db = db(tv[0])
-let out_op_v = {$opplot}.v(out_delay_q_estimate_v)
-if out_op_v < 0.4 | out_op_v > 1.4
-  echo "stability: delay_q_estimate output operating point outside 0.4 V to 1.4 V"
-  let pm = 0
-end
-echo "delay_q_estimate: fc $&fc_mhz MHz, loop gain $&loop_gain_db dB, output $&out_op_v V"
-echo "pm_deg = $&pm"
-* delay_q_hold
-let tv = -v(y_delay_q_hold_v)/v(x_delay_q_hold_v)
-let ti = -i(vinj_delay_q_hold_i)/(1 - i(vinj_delay_q_hold_i))
-let t = (tv*ti - 1)/(tv + ti + 2)
-let tdb = db(t)
-let phase = 180/pi*ph(t)
-meas ac fc when tdb=0 fall=1
-meas ac phase_fc find phase at=fc
-let pm = 180 + phase_fc
-if phase_fc > 0
-  let pm = phase_fc - 180
-end
-let fc_mhz = fc/1e6
-let loop_gain_db = db(tv[0])
-let out_op_v = {$opplot}.v(out_delay_q_hold_v)
-if out_op_v < 0.4 | out_op_v > 1.4
-  echo "stability: delay_q_hold output operating point outside 0.4 V to 1.4 V"
-  let pm = 0
-end
-echo "delay_q_hold: fc $&fc_mhz MHz, loop gain $&loop_gain_db dB, output $&out_op_v V"
-echo "pm_deg = $&pm"
-* delay_q_reset
-let tv = -v(y_delay_q_reset_v)/v(x_delay_q_reset_v)
-let ti = -i(vinj_delay_q_reset_i)/(1 - i(vinj_delay_q_reset_i))
-let t = (tv*ti - 1)/(tv + ti + 2)
-let tdb = db(t)
-let phase = 180/pi*ph(t)
-meas ac fc when tdb=0 fall=1
-meas ac phase_fc find phase at=fc
-let pm = 180 + phase_fc
-if phase_fc > 0
-  let pm = phase_fc - 180
-end
-let fc_mhz = fc/1e6
-let loop_gain_db = db(tv[0])
-let out_op_v = {$opplot}.v(out_delay_q_reset_v)
-if out_op_v < 0.4 | out_op_v > 1.4
-  echo "stability: delay_q_reset output operating point outside 0.4 V to 1.4 V"
-  let pm = 0
-end
-echo "delay_q_reset: fc $&fc_mhz MHz, loop gain $&loop_gain_db dB, output $&out_op_v V"
-echo "pm_deg = $&pm"
+echo "gbw_beta_mhz = $gbw_min"
 .endc
 .end

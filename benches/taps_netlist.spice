@@ -6,7 +6,6 @@
 .include circuits/krihad.spice
 .include circuits/switch.spice
 .include circuits/unitcap.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ------------------------------------------------------------------ supplies
 vdd vdd 0 {vdd}

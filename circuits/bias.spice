@@ -72,14 +72,14 @@ xtail VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5
 
 * ------------------------------------------------------------------ decoupling
 * 2 pF on VBN cuts the kick from the tails' drain steps by more than half
-xcbias1 VBN VSS VSS unitcap
-xcbias2 VBN VSS VSS unitcap
+xcbias1 VBN VSS unitcap
+xcbias2 VBN VSS unitcap
 
 * 4 pF on VCM
-xcmode1 VCM VSS VSS unitcap
-xcmode2 VCM VSS VSS unitcap
-xcmode3 VCM VSS VSS unitcap
-xcmode4 VCM VSS VSS unitcap
+xcmode1 VCM VSS unitcap
+xcmode2 VCM VSS unitcap
+xcmode3 VCM VSS unitcap
+xcmode4 VCM VSS unitcap
 
 * ------------------------------------------------------------------ wire loads
 cw_nbias nbias VSS 6f

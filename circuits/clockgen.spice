@@ -2,25 +2,28 @@
 * clockgen.spice: non-overlapping four-phase clock generator
 * ------------------------------------------------------------------------------
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-
 .subckt clockgen CLK RST_N FRAME P1A P1A_B P1AE P1AE_B P2A P2A_B P2AE P2AE_B
 + P1B P1B_B P1BE P1BE_B P2B P2B_B P2BE P2BE_B PHOLD PHOLD_B VDD VSS
 
 * ------------------------------------------------------------------ reset
 * One flop only. SELECT_2B takes RUN in when the next 1A ends, half a period
-* later, so that latch is the second synchroniser stage. A second flop does not
-* fit in 200 MOSFETs.
+* later, so that latch is the second synchroniser stage.
 xrun           CLK VDD RST_N VSS VSS VDD VDD RUN sky130_fd_sc_hd__dfrtp_1
 
 * ------------------------------------------------------------------ phase 1 loop
-* A phase starts only when both complements of the other phase are high, so the
-* loaded outputs set most of the non-overlap. The early copies take CLK directly
-* and fall one delay chain ahead of the main phases.
+* A phase starts only when both driven complements of the other phase are
+* high, so the switch-gate lines themselves set the non-overlap. The request
+* then waits a further 0.65 ns (tt) in the rising direction only, because the
+* sharp drivers leave about 1.45 ns of non-overlap and the early lead must not
+* grow with it. The early copies take CLK directly and fall one delay chain
+* ahead of the main phases.
 xclock_b       CLK VSS VSS VDD VDD CLK_B sky130_fd_sc_hd__inv_1
 xp1_request    CLK P2A_B P2B_B VSS VSS VDD VDD P1_REQUEST_B sky130_fd_sc_hd__nand3_1
 xp1_request_i  P1_REQUEST_B VSS VSS VDD VDD P1_REQUEST sky130_fd_sc_hd__inv_1
-xp1_stage_a    P1_REQUEST VSS VSS VDD VDD P1_STAGE_B sky130_fd_sc_hd__inv_1
+xp1_hold_a     P1_REQUEST VSS VSS VDD VDD P1_REQUEST_DELAYED_1 sky130_fd_sc_hd__dlygate4sd3_1
+xp1_hold_b     P1_REQUEST_DELAYED_1 VSS VSS VDD VDD P1_REQUEST_DELAYED sky130_fd_sc_hd__dlygate4sd1_1
+xp1_grant      P1_REQUEST P1_REQUEST_DELAYED VSS VSS VDD VDD P1_GRANT sky130_fd_sc_hd__and2_1
+xp1_stage_a    P1_GRANT VSS VSS VDD VDD P1_STAGE_B sky130_fd_sc_hd__inv_1
 xp1_stage_b    P1_STAGE_B VSS VSS VDD VDD P1_STAGE sky130_fd_sc_hd__inv_1
 xp1_delay_a    P1_STAGE VSS VSS VDD VDD P1_DELAYED sky130_fd_sc_hd__dlygate4sd3_1
 xp1_delay_b    P1_DELAYED VSS VSS VDD VDD P1_MAIN sky130_fd_sc_hd__dlygate4sd3_1
@@ -29,43 +32,114 @@ xp1_early      CLK P1_MAIN VSS VSS VDD VDD P1_EARLY sky130_fd_sc_hd__and2_1
 * ------------------------------------------------------------------ phase 2 loop
 xp2_request    CLK_B P1A_B P1B_B VSS VSS VDD VDD P2_REQUEST_B sky130_fd_sc_hd__nand3_1
 xp2_request_i  P2_REQUEST_B VSS VSS VDD VDD P2_REQUEST sky130_fd_sc_hd__inv_1
-xp2_stage_a    P2_REQUEST VSS VSS VDD VDD P2_STAGE_B sky130_fd_sc_hd__inv_1
+xp2_hold_a     P2_REQUEST VSS VSS VDD VDD P2_REQUEST_DELAYED_1 sky130_fd_sc_hd__dlygate4sd3_1
+xp2_hold_b     P2_REQUEST_DELAYED_1 VSS VSS VDD VDD P2_REQUEST_DELAYED sky130_fd_sc_hd__dlygate4sd1_1
+xp2_grant      P2_REQUEST P2_REQUEST_DELAYED VSS VSS VDD VDD P2_GRANT sky130_fd_sc_hd__and2_1
+xp2_stage_a    P2_GRANT VSS VSS VDD VDD P2_STAGE_B sky130_fd_sc_hd__inv_1
 xp2_stage_b    P2_STAGE_B VSS VSS VDD VDD P2_STAGE sky130_fd_sc_hd__inv_1
 xp2_delay_a    P2_STAGE VSS VSS VDD VDD P2_DELAYED sky130_fd_sc_hd__dlygate4sd3_1
 xp2_delay_b    P2_DELAYED VSS VSS VDD VDD P2_MAIN sky130_fd_sc_hd__dlygate4sd3_1
 xp2_early      CLK_B P2_MAIN VSS VSS VDD VDD P2_EARLY sky130_fd_sc_hd__and2_1
 
 * ------------------------------------------------------------------ frame state
-* Set-reset latches written by the phase outputs. SELECT_2A and SELECT_2B change
-* while phase 2 is low, FRAME while phase 1 is low. RUN low holds SELECT_2B
-* high, so the reset pattern is 1A, 2B and the first 1A after the release
-* starts frame 0.
-xselect_2a     P1A_B SELECT_2B VSS VSS VDD VDD SELECT_2A sky130_fd_sc_hd__nand2_1
-xselect_2b     P1B_B SELECT_2A RUN VSS VSS VDD VDD SELECT_2B sky130_fd_sc_hd__nand3_1
-xframe         P2A_B FRAME_B VSS VSS VDD VDD FRAME sky130_fd_sc_hd__nand2_1
-xframe_b       P2B_B FRAME VSS VSS VDD VDD FRAME_B sky130_fd_sc_hd__nand2_1
+* Set-reset latches written by the decoded phases ahead of the drivers, whose
+* edges are sharp and lightly loaded. SELECT_2A and SELECT_2B change while
+* phase 2 is low, FRAME while phase 1 is low. RUN low holds SELECT_2B high,
+* so the reset pattern is 1A, 2B and the first 1A after the release starts
+* frame 0.
+xselect_2a     P1A_DRIVE_B SELECT_2B VSS VSS VDD VDD SELECT_2A sky130_fd_sc_hd__nand2_1
+xselect_2b     P1B_DRIVE_B SELECT_2A RUN VSS VSS VDD VDD SELECT_2B sky130_fd_sc_hd__nand3_1
+xframe         P2A_DRIVE_B FRAME_B VSS VSS VDD VDD FRAME sky130_fd_sc_hd__nand2_1
+xframe_b       P2B_DRIVE_B FRAME VSS VSS VDD VDD FRAME_B sky130_fd_sc_hd__nand2_1
 
 * ------------------------------------------------------------------ parity
-xparity        P1B PHOLD_B RUN VSS VSS VDD VDD PHOLD sky130_fd_sc_hd__dfrtp_1
-xparity_i      PHOLD VSS VSS VDD VDD PHOLD_B sky130_fd_sc_hd__inv_1
+* Clocked by the first stage of the 1B driver, not by the loaded P1B line,
+* and fed back from its own inverter, so the flop sees a sharp edge and a
+* light D net.
+xparity        P1B_TRUE_1 PARITY_B RUN VSS VSS VDD VDD PARITY sky130_fd_sc_hd__dfrtp_1
+xparity_i      PARITY VSS VSS VDD VDD PARITY_B sky130_fd_sc_hd__inv_1
 
-* ------------------------------------------------------------------ phase outputs
-xp1a_n         P1_MAIN FRAME_B VSS VSS VDD VDD P1A_B sky130_fd_sc_hd__nand2_1
-xp1a_i         P1A_B VSS VSS VDD VDD P1A sky130_fd_sc_hd__inv_1
-xp1ae_n        P1_EARLY FRAME_B VSS VSS VDD VDD P1AE_B sky130_fd_sc_hd__nand2_1
-xp1ae_i        P1AE_B VSS VSS VDD VDD P1AE sky130_fd_sc_hd__inv_1
-xp1b_n         P1_MAIN FRAME VSS VSS VDD VDD P1B_B sky130_fd_sc_hd__nand2_1
-xp1b_i         P1B_B VSS VSS VDD VDD P1B sky130_fd_sc_hd__inv_1
-xp1be_n        P1_EARLY FRAME VSS VSS VDD VDD P1BE_B sky130_fd_sc_hd__nand2_1
-xp1be_i        P1BE_B VSS VSS VDD VDD P1BE sky130_fd_sc_hd__inv_1
-xp2a_n         P2_MAIN SELECT_2A VSS VSS VDD VDD P2A_B sky130_fd_sc_hd__nand2_1
-xp2a_i         P2A_B VSS VSS VDD VDD P2A sky130_fd_sc_hd__inv_1
-xp2ae_n        P2_EARLY SELECT_2A VSS VSS VDD VDD P2AE_B sky130_fd_sc_hd__nand2_1
-xp2ae_i        P2AE_B VSS VSS VDD VDD P2AE sky130_fd_sc_hd__inv_1
-xp2b_n         P2_MAIN SELECT_2B VSS VSS VDD VDD P2B_B sky130_fd_sc_hd__nand2_1
-xp2b_i         P2B_B VSS VSS VDD VDD P2B sky130_fd_sc_hd__inv_1
-xp2be_n        P2_EARLY SELECT_2B VSS VSS VDD VDD P2BE_B sky130_fd_sc_hd__nand2_1
-xp2be_i        P2BE_B VSS VSS VDD VDD P2BE sky130_fd_sc_hd__inv_1
+* ------------------------------------------------------------------ phase decode
+xp1a_n         P1_MAIN FRAME_B VSS VSS VDD VDD P1A_DRIVE_B sky130_fd_sc_hd__nand2_1
+xp1ae_n        P1_EARLY FRAME_B VSS VSS VDD VDD P1AE_DRIVE_B sky130_fd_sc_hd__nand2_1
+xp1b_n         P1_MAIN FRAME VSS VSS VDD VDD P1B_DRIVE_B sky130_fd_sc_hd__nand2_1
+xp1be_n        P1_EARLY FRAME VSS VSS VDD VDD P1BE_DRIVE_B sky130_fd_sc_hd__nand2_1
+xp2a_n         P2_MAIN SELECT_2A VSS VSS VDD VDD P2A_DRIVE_B sky130_fd_sc_hd__nand2_1
+xp2ae_n        P2_EARLY SELECT_2A VSS VSS VDD VDD P2AE_DRIVE_B sky130_fd_sc_hd__nand2_1
+xp2b_n         P2_MAIN SELECT_2B VSS VSS VDD VDD P2B_DRIVE_B sky130_fd_sc_hd__nand2_1
+xp2be_n        P2_EARLY SELECT_2B VSS VSS VDD VDD P2BE_DRIVE_B sky130_fd_sc_hd__nand2_1
+
+* ------------------------------------------------------------------ phase drivers
+* Gate loads of H0, H1 and the delay as charge over a full swing (tt: tg N
+* gate 3.9 fF, P gate 8.3 fF, about three times that in strong inversion),
+* with the wire estimate of benches/clockgen_loads.sp:
+*   line      true (N gates)          complement (P gates)
+*   1A        10 tg        105 fF     10 tg, 4 inputs      200 fF
+*   2A        2 tgw, 2 tg   95 fF     2 tgw, 2 tg, 2 in    175 fF
+*   1B        2 tgw, 14 tg 145 fF     2 tgw, 14 tg         230 fF
+*   2B        8 tg, 2 P    115 fF     8 tg, 2 N, 2 inputs  185 fF
+*   1BE, 2BE  8 tg, 8 tgd  130 fF     8 tg, 8 tgd          145 fF
+*   PHOLD     3 tg N, 3 tg P, 5 inputs, each way            90 fF
+* The true line takes three inversions from the decode and the complement
+* two at a higher stage effort, so both paths carry about the same delay.
+* The turn-off pair (true falling, complement rising) is the matched one,
+* because the complement's rise through the hvt P devices is the slow edge
+* and its clkinv final stage carries 1.5 times the P width of an inv.
+xp1a_t1        P1A_DRIVE_B VSS VSS VDD VDD P1A_TRUE_1 sky130_fd_sc_hd__inv_1
+xp1a_t2        P1A_TRUE_1  VSS VSS VDD VDD P1A_TRUE_2 sky130_fd_sc_hd__inv_2
+xp1a_t3        P1A_TRUE_2  VSS VSS VDD VDD P1A        sky130_fd_sc_hd__inv_8
+xp1a_c1        P1A_DRIVE_B VSS VSS VDD VDD P1A_INV_1  sky130_fd_sc_hd__inv_2
+xp1a_c2        P1A_INV_1   VSS VSS VDD VDD P1A_B      sky130_fd_sc_hd__clkinv_16
+
+xp2a_t1        P2A_DRIVE_B VSS VSS VDD VDD P2A_TRUE_1 sky130_fd_sc_hd__inv_1
+xp2a_t2        P2A_TRUE_1  VSS VSS VDD VDD P2A_TRUE_2 sky130_fd_sc_hd__inv_2
+xp2a_t3        P2A_TRUE_2  VSS VSS VDD VDD P2A        sky130_fd_sc_hd__inv_8
+xp2a_c1        P2A_DRIVE_B VSS VSS VDD VDD P2A_INV_1  sky130_fd_sc_hd__inv_2
+xp2a_c2        P2A_INV_1   VSS VSS VDD VDD P2A_B      sky130_fd_sc_hd__clkinv_16
+
+xp1b_t1        P1B_DRIVE_B VSS VSS VDD VDD P1B_TRUE_1 sky130_fd_sc_hd__inv_1
+xp1b_t2        P1B_TRUE_1  VSS VSS VDD VDD P1B_TRUE_2 sky130_fd_sc_hd__inv_2
+xp1b_t3        P1B_TRUE_2  VSS VSS VDD VDD P1B        sky130_fd_sc_hd__inv_8
+xp1b_c1        P1B_DRIVE_B VSS VSS VDD VDD P1B_INV_1  sky130_fd_sc_hd__inv_2
+xp1b_c2        P1B_INV_1   VSS VSS VDD VDD P1B_B      sky130_fd_sc_hd__clkinv_16
+
+xp2b_t1        P2B_DRIVE_B VSS VSS VDD VDD P2B_TRUE_1 sky130_fd_sc_hd__inv_1
+xp2b_t2        P2B_TRUE_1  VSS VSS VDD VDD P2B_TRUE_2 sky130_fd_sc_hd__inv_2
+xp2b_t3        P2B_TRUE_2  VSS VSS VDD VDD P2B        sky130_fd_sc_hd__inv_8
+xp2b_c1        P2B_DRIVE_B VSS VSS VDD VDD P2B_INV_1  sky130_fd_sc_hd__inv_2
+xp2b_c2        P2B_INV_1   VSS VSS VDD VDD P2B_B      sky130_fd_sc_hd__clkinv_16
+
+xp1be_t1       P1BE_DRIVE_B VSS VSS VDD VDD P1BE_TRUE_1 sky130_fd_sc_hd__inv_1
+xp1be_t2       P1BE_TRUE_1  VSS VSS VDD VDD P1BE_TRUE_2 sky130_fd_sc_hd__inv_2
+xp1be_t3       P1BE_TRUE_2  VSS VSS VDD VDD P1BE        sky130_fd_sc_hd__inv_8
+xp1be_c1       P1BE_DRIVE_B VSS VSS VDD VDD P1BE_INV_1  sky130_fd_sc_hd__inv_2
+xp1be_c2       P1BE_INV_1   VSS VSS VDD VDD P1BE_B      sky130_fd_sc_hd__clkinv_16
+
+xp2be_t1       P2BE_DRIVE_B VSS VSS VDD VDD P2BE_TRUE_1 sky130_fd_sc_hd__inv_1
+xp2be_t2       P2BE_TRUE_1  VSS VSS VDD VDD P2BE_TRUE_2 sky130_fd_sc_hd__inv_2
+xp2be_t3       P2BE_TRUE_2  VSS VSS VDD VDD P2BE        sky130_fd_sc_hd__inv_8
+xp2be_c1       P2BE_DRIVE_B VSS VSS VDD VDD P2BE_INV_1  sky130_fd_sc_hd__inv_2
+xp2be_c2       P2BE_INV_1   VSS VSS VDD VDD P2BE_B      sky130_fd_sc_hd__clkinv_16
+
+* 1AE and 2AE reach only the delay's decode inputs
+xp1ae_t1       P1AE_DRIVE_B VSS VSS VDD VDD P1AE_TRUE_1 sky130_fd_sc_hd__inv_1
+xp1ae_t2       P1AE_TRUE_1  VSS VSS VDD VDD P1AE_TRUE_2 sky130_fd_sc_hd__inv_1
+xp1ae_t3       P1AE_TRUE_2  VSS VSS VDD VDD P1AE        sky130_fd_sc_hd__inv_1
+xp1ae_c1       P1AE_DRIVE_B VSS VSS VDD VDD P1AE_INV_1  sky130_fd_sc_hd__inv_1
+xp1ae_c2       P1AE_INV_1   VSS VSS VDD VDD P1AE_B      sky130_fd_sc_hd__inv_2
+
+xp2ae_t1       P2AE_DRIVE_B VSS VSS VDD VDD P2AE_TRUE_1 sky130_fd_sc_hd__inv_1
+xp2ae_t2       P2AE_TRUE_1  VSS VSS VDD VDD P2AE_TRUE_2 sky130_fd_sc_hd__inv_1
+xp2ae_t3       P2AE_TRUE_2  VSS VSS VDD VDD P2AE        sky130_fd_sc_hd__inv_1
+xp2ae_c1       P2AE_DRIVE_B VSS VSS VDD VDD P2AE_INV_1  sky130_fd_sc_hd__inv_1
+xp2ae_c2       P2AE_INV_1   VSS VSS VDD VDD P2AE_B      sky130_fd_sc_hd__inv_2
+
+* PARITY_B lags PARITY by one inv_1, so the PHOLD path starts with an inv_1
+* and the PHOLD_B path with a faster inv_2.
+xphold_t1      PARITY      VSS VSS VDD VDD PHOLD_INV_1  sky130_fd_sc_hd__inv_1
+xphold_t2      PHOLD_INV_1 VSS VSS VDD VDD PHOLD        sky130_fd_sc_hd__inv_8
+xphold_c1      PARITY_B    VSS VSS VDD VDD PHOLD_B_INV_1 sky130_fd_sc_hd__inv_2
+xphold_c2      PHOLD_B_INV_1 VSS VSS VDD VDD PHOLD_B    sky130_fd_sc_hd__inv_8
 
 * ------------------------------------------------------------------ wire loads
 cw_clk           CLK           VSS  6f
@@ -74,6 +148,9 @@ cw_run           RUN           VSS  5f
 cw_clk_b         CLK_B         VSS  4f
 cw_p1_request_b  P1_REQUEST_B  VSS  2f
 cw_p1_request    P1_REQUEST    VSS  2f
+cw_p1_delayed_1  P1_REQUEST_DELAYED_1 VSS 2f
+cw_p1_request_d  P1_REQUEST_DELAYED   VSS 2f
+cw_p1_grant      P1_GRANT      VSS  2f
 cw_p1_stage_b    P1_STAGE_B    VSS  2f
 cw_p1_stage      P1_STAGE      VSS  2f
 cw_p1_delayed    P1_DELAYED    VSS  2f
@@ -81,6 +158,9 @@ cw_p1_main       P1_MAIN       VSS  8f
 cw_p1_early      P1_EARLY      VSS  5f
 cw_p2_request_b  P2_REQUEST_B  VSS  2f
 cw_p2_request    P2_REQUEST    VSS  2f
+cw_p2_delayed_1  P2_REQUEST_DELAYED_1 VSS 2f
+cw_p2_request_d  P2_REQUEST_DELAYED   VSS 2f
+cw_p2_grant      P2_GRANT      VSS  2f
 cw_p2_stage_b    P2_STAGE_B    VSS  2f
 cw_p2_stage      P2_STAGE      VSS  2f
 cw_p2_delayed    P2_DELAYED    VSS  2f
@@ -90,8 +170,17 @@ cw_select_2a     SELECT_2A     VSS  5f
 cw_select_2b     SELECT_2B     VSS  5f
 cw_frame         FRAME         VSS  8f
 cw_frame_b       FRAME_B       VSS  5f
-cw_phold         PHOLD         VSS  5f
-cw_phold_b       PHOLD_B       VSS  4f
+cw_parity        PARITY        VSS  3f
+cw_parity_b      PARITY_B      VSS  3f
+cw_p1a_drive_b   P1A_DRIVE_B   VSS  4f
+cw_p1ae_drive_b  P1AE_DRIVE_B  VSS  2f
+cw_p1b_drive_b   P1B_DRIVE_B   VSS  4f
+cw_p1be_drive_b  P1BE_DRIVE_B  VSS  2f
+cw_p2a_drive_b   P2A_DRIVE_B   VSS  4f
+cw_p2ae_drive_b  P2AE_DRIVE_B  VSS  2f
+cw_p2b_drive_b   P2B_DRIVE_B   VSS  4f
+cw_p2be_drive_b  P2BE_DRIVE_B  VSS  2f
+cw_p1b_true_1    P1B_TRUE_1    VSS  3f
 cw_p1a           P1A           VSS  4f
 cw_p1a_b         P1A_B         VSS  6f
 cw_p1ae          P1AE          VSS  4f
@@ -108,5 +197,7 @@ cw_p2b           P2B           VSS  4f
 cw_p2b_b         P2B_B         VSS  6f
 cw_p2be          P2BE          VSS  4f
 cw_p2be_b        P2BE_B        VSS  4f
+cw_phold         PHOLD         VSS  5f
+cw_phold_b       PHOLD_B       VSS  4f
 
 .ends clockgen

@@ -2,7 +2,8 @@
 * h0_section.spice: compensated sum band H0 = (1 + z^-1)/2
 * ------------------------------------------------------------------------------
 * The odd-sample copies take the held VD in 1B, as the even ones take VIN,
-* and both transfer non-inverting.
+* and both transfer non-inverting. This block is drawn, so its schematic
+* holds devices only and its wiring comes from extraction.
 
 .include section.spice
 
@@ -10,16 +11,14 @@
 + p1a p1a_b p2a p2a_b p1b p1b_b p1be p1be_b p2b p2b_b p2be p2be_b vbn vdd vss
 
 xcore vin vcm out odd_est odd_out
-+ p1a p1a_b p2a p2a_b p1b p1b_b p1be p1be_b p2b p2b_b p2be p2be_b vbn vdd vss section
++ p1a p1a_b p2a p2a_b p1b p1b_b p1be p1be_b p2b p2b_b p2be p2be_b vbn vdd vss
++ sum x amp mirror tail fb_est fb_est_top fb_out
++ even_est even_out even_est_top even_out_top odd_est_top odd_out_top section
 
 * odd-sample input switches
 xs_odd_est_in  vd      odd_est p1b p1b_b vdd vss tg
 xs_odd_out_in  vd      odd_out p1b p1b_b vdd vss tg
 xs_odd_est_cm  odd_est vcm     p2b p2b_b vdd vss tg
 xs_odd_out_cm  odd_out vcm     p1a p1a_b vdd vss tg
-
-cw_vd       vd       vss 10f
-cw_odd_est  odd_est  vss 4f
-cw_odd_out  odd_out  vss 4f
 
 .ends h0_section

@@ -11,7 +11,9 @@
 + p1a p1a_b p2a p2a_b p1b p1b_b p1be p1be_b p2b p2b_b p2be p2be_b vbn vdd vss
 
 xcore vin vcm out odd_est odd_out
-+ p1a p1a_b p2a p2a_b p1b p1b_b p1be p1be_b p2b p2b_b p2be p2be_b vbn vdd vss section
++ p1a p1a_b p2a p2a_b p1b p1b_b p1be p1be_b p2b p2b_b p2be p2be_b vbn vdd vss
++ sum x amp mirror tail fb_est fb_est_top fb_out
++ even_est even_out even_est_top even_out_top odd_est_top odd_out_top section
 
 * odd-sample input switches
 xs_odd_est_cm  odd_est vcm     p1b p1b_b vdd vss tg
@@ -19,8 +21,10 @@ xs_odd_out_cm  odd_out vcm     p1b p1b_b vdd vss tg
 xs_odd_est_in  vd      odd_est p2b p2b_b vdd vss tg
 xs_odd_out_in  vd      odd_out p1a p1a_b vdd vss tg
 
-cw_vd       vd       vss 10f
-cw_odd_est  odd_est  vss 4f
-cw_odd_out  odd_out  vss 4f
+* wire-load estimates
+xwires vin vcm out odd_est odd_out vss
++ sum x amp mirror tail fb_est fb_est_top fb_out
++ even_est even_out even_est_top even_out_top odd_est_top odd_out_top section_wires
+cw_vd vd vss 10f
 
 .ends h1_section

@@ -7,6 +7,9 @@
 * from the summing node to VCM, so Ca holds the OTA input error. The output
 * copies transfer in 1A through X, with Ca in series with the OTA input, so X
 * sits at VCM to second order. Cf_e = Cf_o = 2 Cu gives taps of one half.
+* The core holds devices only. Its inner nets are ports, so that the schematic
+* h1_section can hang wire-load estimates on them (section_wires) while the
+* drawn h0_section takes its parasitics from extraction.
 
 .include ota.spice
 .include switch.spice
@@ -14,50 +17,51 @@
 
 .subckt section vin vcm out odd_est odd_out
 + p1a p1a_b p2a p2a_b p1b p1b_b p1be p1be_b p2b p2b_b p2be p2be_b vbn vdd vss
++ sum x amp mirror tail fb_est fb_est_top fb_out
++ even_est even_out even_est_top even_out_top odd_est_top odd_out_top
 
 * ------------------------------------------------------------------ amplifier
-xota vcm sum amp vbn vdd vss ota units=10
+xota vcm sum amp mirror tail vbn vdd vss ota
 
 * ------------------------------------------------------------------ capacitors
 * Cu = 1 pF: pair Cgg is 85 fF, under Cu/10
-xc_even_est even_est_top even_est vss unitcap
-xc_even_out even_out_top even_out vss unitcap
-xc_odd_est  odd_est_top  odd_est  vss unitcap
-xc_odd_out  odd_out_top  odd_out  vss unitcap
-* Cf_e is 1.91 pF, 4.5 % under 2 Cu, so the estimate lands near the final
-* output at the OTA's typical gain and the residue after Ca falls further.
+xc_even_est even_est_top even_est unitcap
+xc_even_out even_out_top even_out unitcap
+xc_odd_est  odd_est_top  odd_est  unitcap
+xc_odd_out  odd_out_top  odd_out  unitcap
+* Cf_e is about 6 % under 2 Cu, so the estimate lands near the final output
+* at an OTA gain near 40 V/V and the residue after Ca falls further.
 * Its ratio never reaches the taps, so it need not match the unit array.
-xc_fb_est1  fb_est_top   fb_est   vss unitcap
-xc_fb_est2  fb_est_top   fb_est   sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3
-cw_fb_est2  fb_est       vss      8f
-xc_fb_out1  x            fb_out   vss unitcap
-xc_fb_out2  x            fb_out   vss unitcap
+xc_fb_est1  fb_est_top   fb_est   unitcap
+xc_fb_est2  fb_est_top   fb_est   sky130_fd_pr__cap_mim_m3_1 w=20.9 l=20.9
+xc_fb_out1  x            fb_out   unitcap
+xc_fb_out2  x            fb_out   unitcap
 * Ca: top on the OTA input to keep its bottom-plate load off the gate
-xc_aux      sum          x        vss unitcap
+xc_aux      sum          x        unitcap
 
 * ------------------------------------------------------------------ sampling, 1B
 * top plates open on the early edge (bottom-plate sampling)
 xs_even_est_in  vin          even_est     p1b  p1b_b  vdd vss tg
 xs_even_out_in  vin          even_out     p1b  p1b_b  vdd vss tg
-xs_even_est_cm  even_est_top vcm          p1be p1be_b vdd vss tg
-xs_even_out_cm  even_out_top vcm          p1be p1be_b vdd vss tg
-xs_odd_est_cm   odd_est_top  vcm          p1be p1be_b vdd vss tg
-xs_odd_out_cm   odd_out_top  vcm          p1be p1be_b vdd vss tg
+xs_even_est_cm  even_est_top vcm           p1be p1be_b vdd vss tg
+xs_even_out_cm  even_out_top vcm           p1be p1be_b vdd vss tg
+xs_odd_est_cm   odd_est_top  vcm           p1be p1be_b vdd vss tg
+xs_odd_out_cm   odd_out_top  vcm           p1be p1be_b vdd vss tg
 xd_even_est_cm  even_est_top p1be p1be_b vdd vss tgd
 xd_even_out_cm  even_out_top p1be p1be_b vdd vss tgd
 xd_odd_est_cm   odd_est_top  p1be p1be_b vdd vss tgd
 xd_odd_out_cm   odd_out_top  p1be p1be_b vdd vss tgd
 
 * Cf_e cleared in 1B, floats until 2B
-xs_fb_est_top_cm fb_est_top vcm p1b p1b_b vdd vss tg
-xs_fb_est_cm     fb_est     vcm p1b p1b_b vdd vss tg
+xs_fb_est_top_cm fb_est_top vcm   p1b p1b_b vdd vss tg
+xs_fb_est_cm     fb_est     vcm   p1b p1b_b vdd vss tg
 
 * ------------------------------------------------------------------ estimate, 2B
 * summing-node side on the early edge so sum and x freeze before the output side opens
 xs_even_est_sum even_est_top sum  p2be p2be_b vdd vss tg
 xs_odd_est_sum  odd_est_top  sum  p2be p2be_b vdd vss tg
 xs_fb_est_sum   fb_est_top   sum  p2be p2be_b vdd vss tg
-xs_x_cm         x            vcm  p2be p2be_b vdd vss tg
+xs_x_cm         x            vcm   p2be p2be_b vdd vss tg
 xd_sum_even     sum  p2be p2be_b vdd vss tgd
 xd_sum_odd      sum  p2be p2be_b vdd vss tgd
 xd_sum_fb       sum  p2be p2be_b vdd vss tgd
@@ -73,11 +77,11 @@ xs_even_out_x   even_out_top x    p1a  p1a_b  vdd vss tg
 xs_odd_out_x    odd_out_top  x    p1a  p1a_b  vdd vss tg
 
 * ------------------------------------------------------------------ reset, 2A and 1B
-* unity gain with Cf_o from OUT to VCM as load; a bare follower would ring
+* unity gain with Cf_o from OUT to x as load; a bare follower would ring
 xs_reset_2a     amp          sum  p2a  p2a_b  vdd vss tgw
 xs_reset_1b     amp          sum  p1b  p1b_b  vdd vss tgw
-xs_x_cm_2a      x            vcm  p2a  p2a_b  vdd vss tg
-xs_x_cm_1b      x            vcm  p1b  p1b_b  vdd vss tg
+xs_x_cm_2a      x            vcm   p2a  p2a_b  vdd vss tg
+xs_x_cm_1b      x            vcm   p1b  p1b_b  vdd vss tg
 * Cf_o stays on OUT outside 2B: output phase, then reset load
 xs_fb_out_out   fb_out       amp  p2b_b p2b   vdd vss tg
 
@@ -87,12 +91,34 @@ xs_fb_out_out   fb_out       amp  p2b_b p2b   vdd vss tg
 * freezes on the early 2B edge.
 xs_output       amp          out  p1a  p1a_b  vdd vss tg
 
-* ------------------------------------------------------------------ wire loads
-cw_sum      sum      vss 12f
-cw_x        x        vss 12f
-cw_amp      amp      vss 12f
-cw_out      out      vss 10f
-cw_fb_est   fb_est   vss 6f
-cw_fb_out   fb_out   vss 6f
-
 .ends section
+
+* ------------------------------------------------------------------------------
+* Wire-load estimates of the schematic section
+* ------------------------------------------------------------------------------
+* Metal3 bottom plates about 8 fF each to the substrate, 2 fF a switch
+* terminal, and the routing of each net.
+
+.subckt section_wires vin vcm out odd_est odd_out vss
++ sum x amp mirror tail fb_est fb_est_top fb_out
++ even_est even_out even_est_top even_out_top odd_est_top odd_out_top
+cw_vin          vin          vss  4f
+cw_vcm          vcm          vss 30f
+cw_out          out          vss 12f
+cw_odd_est      odd_est      vss 12f
+cw_odd_out      odd_out      vss 12f
+cw_sum          sum          vss 20f
+cw_x            x            vss 24f
+cw_amp          amp          vss 20f
+cw_mirror       mirror       vss  8f
+cw_tail         tail         vss  6f
+cw_fb_est       fb_est       vss 28f
+cw_fb_est_top   fb_est_top   vss  6f
+cw_fb_out       fb_out       vss 22f
+cw_even_est     even_est     vss 12f
+cw_even_out     even_out     vss 12f
+cw_even_est_top even_est_top vss  6f
+cw_even_out_top even_out_top vss  6f
+cw_odd_est_top  odd_est_top  vss  6f
+cw_odd_out_top  odd_out_top  vss  6f
+.ends section_wires

@@ -1,6 +1,7 @@
 * ------------------------------------------------------------------------------
-* switch.spice: lvt transmission gate and half-size dummy
+* switch.spice: lvt transmission gates and half-size dummy
 * ------------------------------------------------------------------------------
+* Devices only; each block carries the wire loads of its own nets.
 * tg: closed while on is high (onb is its complement). 4.5/0.15 N with 9/0.35 P
 * stays under 2.3 kohm over 0.3 V to 1.5 V at ss, 1.62 V, -20 C.
 * tgw: triple-width gate for unity-gain resets, so the reset RC into the OTA
@@ -12,15 +13,11 @@
 .subckt tg a b on onb vdd vss
 xn a on  b vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58
 xp a onb b vdd sky130_fd_pr__pfet_01v8_lvt w=9   l=0.35 ad=2.61 as=2.61 pd=18.6 ps=18.6
-cw_a a vss 2f
-cw_b b vss 2f
 .ends tg
 
 .subckt tgw a b on onb vdd vss
 xn a on  b vss sky130_fd_pr__nfet_01v8_lvt w=13.5 l=0.15 nf=3 ad=2.61 as=3.92 pd=19.2 ps=28.7
 xp a onb b vdd sky130_fd_pr__pfet_01v8_lvt w=27   l=0.35 nf=3 ad=5.22 as=7.83 pd=37.2 ps=55.8
-cw_a a vss 3f
-cw_b b vss 3f
 .ends tgw
 
 .subckt tgs a b on onb vdd vss

@@ -1,11 +1,10 @@
 * ------------------------------------------------------------------------------
-* unitcap.spice: 1 pF MIM unit capacitor with bottom-plate load
+* unitcap.spice: 1 pF MIM unit capacitor
 * ------------------------------------------------------------------------------
-* top is the capm plate and goes to the summing or holding side; bot is metal3.
+* top is the capm plate and goes to the summing or holding side; bot is
+* metal3. Its load to the substrate is a wire estimate of the block.
 
-.subckt unitcap top bot vss
+.subckt unitcap top bot
 * 22.2 um square gives 1.0 pF at 2 fF/um2; Cgg of the OTA pair is under a tenth of it
 xc top bot sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-* bottom plate to substrate, metal3 area and fringe estimate
-cw_bot bot vss 8f
 .ends unitcap

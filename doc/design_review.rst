@@ -157,3 +157,100 @@ The table lists what was run and what was not.
        at VSS) with VDD already up, and the lower IREF of the two is reported.
      - ``startup`` at tt: 9.96 uA in both runs. With the start-up device
        removed (a scratch copy) the dead-state run reads 5.5e-7 uA. Met.
+
+Review of the first cut
+-----------------------
+
+The first cut was read a second time, from its netlists, benches and the
+waveforms of a whole sign-off run, and the cases below came from it. Each row
+gives the run that covers it in this revision and its result. Unless named
+otherwise, the runs are ``signoff sim signoff/krihad.toml BENCH --corner
+CORNER --samples 0`` on the schematic with the taps decks at a 0.2 ns step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R16
+     - OTA headroom at 1.62 V: the lvt mirror near an inversion coefficient of
+       11 leaves 16 V/V at a 1.4 V output at ss_cold, and with VCM at the
+       gate the pair leaves 14 V/V at a 0.4 V output at ff_hot.
+     - blocks
+     - Pair 36/0.5 and lvt mirror 160/1.5, sized on paper beside the devices; the own input common mode VCMI was tried and dropped (R24).
+     - ``headroom`` (row ota_gain, own): 29.8 V/V at tt, 29.7 V/V at ss_cold and 15.6 V/V at ff_hot against 40, missed; tail margin 94.6 mV at tt and 79.9 mV at ss_cold, met. ``taps`` at ss_cold: 0.41 % on the schematic.
+   * - R17
+     - One small gate drives each phase line, so complements lead their true
+       phases by 1 ns to 1.7 ns with 2 ns to 4 ns edges, and the dummies do
+       not cancel: systematic offsets of 21 mV at tt and 38 mV at ff_hot.
+     - blocks
+     - A tapered driver chain per phase line (inv_8 on the N gates, clkinv_16 on the P gates), the delay's decode sized for its switches, and the frame logic clocked ahead of the drivers. The N and P channel charge of the gates is not balanced yet (pending).
+     - ``clockgen_loads`` (rows phase_edge and phase_skew, own): worst edge 0.45 ns and skew 0.12 ns at ss_cold, 0.28 ns and 0.06 ns at ff_hot, 0.30 ns and 0.12 ns at tt on the previous revision of the drivers. ``taps``: systematic offsets 9.6 mV (H0) and 3.6 mV (H1) at tt, 21 mV and 7.6 mV at ff_hot, missed.
+   * - R18
+     - Five settled frames a parity, four at the corners of the range, hide
+       nonlinearity and memory and mix gain error into the offset.
+     - costs margin
+     - Eight settled frames a parity: two with both samples at VCM, the four
+       full-scale corners and two mixed half-scale pairs. The offset is read
+       from the frames at VCM; the worst fit residual and the weight of the
+       previous output (``memory_term``) are printed.
+     - ``tests/test_taps.py``: a square-law term of either sign shows in the
+       residual, a memory term of +-1 % is found exactly, an offset on one
+       parity is read from the frames at VCM, and short, garbled or
+       incomplete tables fail. ``taps``: fit residual 0.62 mV and memory term 0.0006 at tt.
+   * - R19
+     - The trim search bisects a tap error that is not monotonic in the code.
+     - blocks two goals
+     - The trim bench runs all eight codes at each corner and keeps the
+       lowest that meets the corner's own limit. It prints the corner by code
+       table of tap error and supply current.
+     - ``tests/test_trim.py``: non-monotonic curves in both orders take the
+       lowest passing code. ``trim`` in the sign-off run: not yet run on this revision.
+   * - R20
+     - Absolute kit paths in three committed files abort ngspice on a
+       machine with another PDK_ROOT.
+     - blocks every row elsewhere
+     - No kit path in any circuit, deck or configuration. The sign-off
+       command supplies the models and the standard cells that the netlists
+       name.
+     - ``make sim`` with PDK_ROOT pointing at the kit through a symbolic link
+       in another folder: exit 0, worst tap 0.10 % at tt, and the run deck
+       took every model from the linked path.
+   * - R21
+     - Settling tail at tt: some 1A phases still move 2 mV over their last
+       15 ns.
+     - costs margin
+     - The cause was not VBN, which moved under 0.1 mV over the last 15 ns; the first-cut OTA's low gain and slow mirror set the tail. The resized OTA settles faster.
+     - ``taps`` prints ``settle_tail_mv``, the largest output change over the
+       last 5 ns of 1A: 0.11 mV at tt and 0.15 mV at ff_hot, 2.6 mV at ss_cold, where 1A still slews at code 7.
+   * - R22
+     - At a 0.5 ns step the parity flop misses or doubles toggles in long
+       runs, and the measurement groups frames by PHOLD without checking it.
+     - blocks every row from a whole-macro run
+     - The taps decks integrate at 0.2 ns. The measurement fails a run in
+       which FRAME does not alternate every period or PHOLD every frame.
+     - ``tests/test_taps.py``: a skipped PHOLD toggle and a repeated FRAME
+       level, each at two places, fail. ``make convergence`` (the taps deck
+       at 0.2 ns and at 0.1 ns over twice its length): 0.029 points and 0.29 mV at ss_cold, 0.048 points and 1.42 mV at ff_hot, against 0.02 and 0.1, so 0.2 ns is not converged by that test (pending); it was kept because 0.1 ns puts a whole CI run near its limit. The trim
+       table was run again at 0.2 ns.
+   * - R23
+     - The stability deck rebuilds every loop from the shared files, so it
+       never measures h0_section as listed, drawn or extracted.
+     - costs margin; hides a drawn block
+     - ``stability_h0`` instantiates h0_section itself with its phases held
+       by DC levels, so its margin comes from the extracted block once the
+       layout key is set. H1 and the delay stay in ``stability``.
+     - ``stability_h0`` (row phase_margin_h0, own) and ``stability`` at every corner on the schematic: 72.3 degrees worst (ff_hot, delay estimate), crossovers 37.6 MHz to 55.8 MHz.
+   * - R24
+     - The plan's own input common mode VCMI was to draw only error charge.
+       A summing-side plate precharged to VCMI while its other plate samples
+       the input carries Cu (VIN - VCM) through VCMI, up to 3 pC a phase.
+     - blocks R16's fix
+     - VCMI was tried twice and dropped (see the failure notes); the OTA
+       inputs and every plate use VCM.
+     - ``taps`` at tt with VCMI on the plates: 113 %, VCMI swinging 0.58 V to
+       1.19 V; with VCMI on the OTA input and Cf_e only: 4.94 %.

@@ -192,3 +192,94 @@ Cause
 
 Fix
    Open, with the corner work. The trim goals stay on the pending list.
+
+OTA input common mode from a replica
+------------------------------------
+
+Symptom
+   With every summing-side plate precharged to VCMI, an input common mode
+   made by a replica in the bias block, the taps run at tt gave a worst tap
+   error of 113 %, and VCMI swung from 0.58 V to 1.19 V within each frame
+   (taps deck at tt, 0.5 ns step, deck not kept). With only the OTA's
+   non-inverting input and Cf_e's top plate on VCMI, and the sampling plates
+   and x on VCM, the same bench at a 0.1 ns step gave 4.94 %, an 8.1 mV H0
+   offset and an 18 mV fit residual.
+
+Cause
+   A plate that precharges to a reference while its other plate samples the
+   input carries the signal charge Cu (VIN - VCM) through that reference, up
+   to 3 pC per phase for the six sampling copies, not only the OTA's error
+   charge. The replica's output impedance is near 20 kohm, so VCMI could not
+   settle within a phase. Moving the sampling plates back to VCM leaves the
+   estimate offset by VCMI - VCM (about -0.2 V at ff_hot); Ca then stores an
+   error that differs from the output phase's by that offset over the gain,
+   which is signal dependent through the gain's variation over the window.
+
+Fix
+   Reverted: every plate and the OTA inputs use VCM, as in the first cut, and
+   the 0.4 V floor is left to the OTA's sizing. A working VCMI needs a
+   reference that settles to 0.1 mV within a phase after a 3 pC kick, or a
+   charge scheme in which no sampling current returns through VCMI.
+
+Parity flop at a 0.5 ns step
+----------------------------
+
+Symptom
+   After the stimulus was lengthened to eight settled frames a parity, the
+   taps measurement stopped on "PHOLD did not alternate at measured frame 9"
+   at tt with the 0.5 ns maximum step (deck not kept).
+
+Cause
+   The integration step was too coarse for the parity flop, clocked by a
+   heavily loaded phase line with slow edges, as the design review found.
+
+Fix
+   The taps decks integrate at 0.2 ns (a convergence run against 0.1 ns
+   sets it), and the frame logic is clocked from lightly loaded internal
+   signals. The taps measurement now fails any run whose FRAME or PHOLD does
+   not alternate.
+
+Tap error at ss_cold
+--------------------
+
+Symptom
+   The worst tap at ss_cold missed 0.5 % while tt and ff_hot met it. Every
+   tap at ss_cold read low.
+
+Cause
+   Low OTA gain at the top of the window and incomplete settling in 1A at
+   ss_cold (the last 5 ns of 1A still move 2.6 mV), with the estimate
+   pre-scales sized for a gain near 57 V/V.
+
+Fix
+   Three attempts, each a whole-macro ``taps`` run on the schematic:
+
+   1. First cut (pair 22/0.7, mirror 80/2, Cf_e 4.5 % under 2 Cu, 40 fF delay
+      pre-scale): 1.84 % at ss_cold, 0.5 ns step (the first sign-off run).
+   2. OTA resized (pair 36/0.5, mirror 160/1.5): 0.58 % at ss_cold, 0.10 %
+      at tt and 0.25 % at ff_hot at a 0.2 ns step.
+   3. Pre-scales sized for the low-end gain: with Cf_e's second plate at
+      20.5 um and a 5.6 um delay pre-scale, 0.20 % at ss_cold but 0.36 % at
+      tt, over the typical limit; with 20.9 um and 5.1 um,
+      0.41 % at ss_cold, 0.13 % at tt and 0.12 % at ff_hot, which is
+      the revision kept. The row is met on the schematic but not yet with the
+      extracted H0 (see the H0 section layout entry).
+
+H0 section layout settling
+--------------------------
+
+Symptom
+   The drawn H0 section alone (``h0_block``, 0.1 ns step) gave a worst tap of
+   0.55 % at tt, 1.44 % at ss_cold and 0.87 % at ff_hot on its extraction,
+   against 0.11 %, 0.44 % and 0.17 % on its schematic.
+
+Cause
+   Every switch sits in one long row, so each phase line carries about
+   100 fF of extracted wiring that the devices-only schematic does not have.
+   The 1A edge arrives 3 ns to 4 ns later and the output is still rising at
+   the read point.
+
+Fix
+   Not fixed. A wider phase-track pitch cut the p1a load from 104 fF to 81 fF
+   but gave 0.66 % and 1.55 % (deck not kept), so it was reverted. Folding
+   the row in two under a shared channel halves the track length.

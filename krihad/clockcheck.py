@@ -1,10 +1,14 @@
 # ------------------------------------------------------------------------------
-# clockcheck.py: timing checks of the clockgen reset sweep
+# clockcheck.py: timing checks of the clockgen benches
 # ------------------------------------------------------------------------------
-"""Reads the waveforms that benches/clockgen_reset.sp writes and prints its figures.
+"""Reads the waveforms of benches/clockgen_reset.sp or benches/clockgen_loads.sp
+and prints their figures.
 
-Run as ``python3 -m krihad.clockcheck [FILE]``. Without FILE it reads
-clockgen_reset.txt in $SIGNOFF_DIR, or in the current folder.
+Run as ``python3 -m krihad.clockcheck [--loads] [FILE [COARSE_FILE]]``. Without
+FILE it reads clockgen_reset.txt and clockgen_reset_coarse.txt (clockgen_loads.txt
+with --loads) in $SIGNOFF_DIR, or in the current folder. The reset sweep is run
+twice, the second time over its first releases at a coarser maximum step,
+which must give no order error either.
 """
 
 import os
@@ -13,6 +17,7 @@ import sys
 import numpy as np
 
 FILE_NAME = "clockgen_reset.txt"
+COARSE_FILE_NAME = "clockgen_reset_coarse.txt"
 FRAME_ORDER = ("p1a", "p2a", "p1b", "p2b")
 EARLY_COPY = {"p1a": "p1ae", "p2a": "p2ae", "p1b": "p1be", "p2b": "p2be"}
 PHASE_ONE = ("p1a", "p1ae", "p1b", "p1be")
@@ -34,7 +39,7 @@ class WaveformError(ValueError):
 # Reading
 # ------------------------------------------------------------------------------
 
-def read_waveforms(path):
+def read_waveforms(path, columns=COLUMNS):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     try:
         with open(path) as handle:
@@ -42,7 +47,7 @@ def read_waveforms(path):
             rows = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise WaveformError(f"{path}: {error.strerror or error}") from error
-    missing = [name for name in COLUMNS if name not in names]
+    missing = [name for name in columns if name not in names]
     if missing:
         raise WaveformError(f"{path}: no column {', '.join(missing)}")
     if len(rows) < 2:
@@ -253,10 +258,10 @@ def check_release(waves, level, release, end, tally):
                 tally.fault(release, f"{column} is {int(value)} in 1A of frame {index} at {start * 1e9:.2f} ns")
 
 
-def supply_current(waves, level, release, end):
+def supply_current(waves, level, release, end, phase="p1a"):
     """Mean supply current over the last whole frames of the last release, in amperes."""
     time = waves["time"]
-    starts = inside(pulses(time, waves["p1a"], level), release, end)[:, 0]
+    starts = inside(pulses(time, waves[phase], level), release, end)[:, 0]
     if len(starts) < 2:
         raise WaveformError("no whole frame for the supply current")
     first, last = starts[max(0, len(starts) - 1 - SUPPLY_FRAMES)], starts[-1]
@@ -306,16 +311,148 @@ def analyze(waves):
 
 
 # ------------------------------------------------------------------------------
+# Switch-gate loads
+# ------------------------------------------------------------------------------
+
+LOADS_FILE_NAME = "clockgen_loads.txt"
+LOADS_START = 300e-9
+SECTION_PHASES = ("p1a", "p2a", "p1b", "p1be", "p2b", "p2be")
+SECTION_BLOCKS = ("h0", "h1")
+DECODE_SWITCHES = ("track", "track_early", "estimate", "estimate_early", "reset")
+DECODE_BRANCHES = ("p", "q")
+SKEW_WINDOW = 5e-9
+
+
+def load_pairs():
+    """Switch-gate lines as (label, true column, complement column)."""
+    pairs = [(f"{phase}_{block}", f"{phase}_{block}", f"{phase}_b_{block}")
+             for block in SECTION_BLOCKS for phase in SECTION_PHASES]
+    pairs.append(("phold", "phold_d", "phold_b_d"))
+    pairs += [(f"{switch}_{branch}", f"xdelay.x{branch}.{switch}", f"xdelay.x{branch}.{switch}_b")
+              for branch in DECODE_BRANCHES for switch in DECODE_SWITCHES]
+    return pairs
+
+
+LOADS_COLUMNS = ("time", "vdd_clock", SUPPLY_COLUMN, "p1ae", "p2ae") \
+    + tuple(column for _, true, complement in load_pairs() for column in (true, complement))
+
+
+def transitions(time, value, low, high, start):
+    """Edges after start as rows (50 % time, 10-90 % duration, +1 rising or -1 falling)."""
+    middle = 0.5 * (low + high)
+    rows = []
+    for direction, times in zip((1, -1), crossings(time, value, middle)):
+        first, last = (low, high) if direction > 0 else (high, low)
+        early, late = crossings(time, value, first), crossings(time, value, last)
+        begin = early[0] if direction > 0 else early[1]
+        finish = late[0] if direction > 0 else late[1]
+        for instant in times[times > start]:
+            before, after = begin[begin <= instant], finish[finish >= instant]
+            if len(before) and len(after):
+                rows.append((instant, after[0] - before[-1], direction))
+    rows.sort()
+    return np.array(rows, dtype=float).reshape(-1, 3)
+
+
+def pair_figures(time, true, complement, supply, start):
+    """Worst edge, worst |skew| and worst turn-off skew of one true and complement pair."""
+    low, high = 0.1 * supply, 0.9 * supply
+    edges_true = transitions(time, true, low, high, start)
+    edges_complement = transitions(time, complement, low, high, start)
+    if len(edges_true) < 2 or len(edges_complement) < 2:
+        raise WaveformError("a switch-gate line does not switch in both directions")
+    skews, turn_off = [], []
+    for instant, _, direction in edges_true:
+        opposite = edges_complement[edges_complement[:, 2] == -direction]
+        distance = opposite[:, 0] - instant
+        if not len(distance) or np.min(np.abs(distance)) > SKEW_WINDOW:
+            raise WaveformError(f"no complement edge within {SKEW_WINDOW * 1e9:.0f} ns")
+        nearest = distance[np.argmin(np.abs(distance))]
+        skews.append(nearest)
+        if direction < 0:
+            turn_off.append(nearest)
+    edge = max(edges_true[:, 1].max(), edges_complement[:, 1].max())
+    worst = max(skews, key=abs)
+    return edge, worst, max(turn_off, key=abs)
+
+
+def phase_timing(waves, level, start):
+    """Non-overlap of the main phases and lead of the early copies, at the section ends."""
+    time = waves["time"]
+    nonoverlap, lead = [], []
+    for block in SECTION_BLOCKS:
+        main = sorted((begin, end, name) for name in ("p1a", "p2a", "p1b", "p2b")
+                      for begin, end in pulses(time, waves[f"{name}_{block}"], level)
+                      if begin > start)
+        nonoverlap += [following[0] - previous[1] for previous, following in zip(main, main[1:])]
+        copies = {"p1b": f"p1be_{block}", "p2b": f"p2be_{block}", "p1a": "p1ae", "p2a": "p2ae"}
+        for begin, end, name in main:
+            match = overlapping(pulses(time, waves[copies[name]], level), begin, end)
+            if len(match) != 1:
+                raise WaveformError(f"{len(match)} early copies in {name}_{block} at {begin * 1e9:.2f} ns")
+            lead.append(end - match[0, 1])
+    if not nonoverlap or not lead:
+        raise WaveformError("no whole phase after the start")
+    return nonoverlap, lead
+
+
+def analyze_loads(waves, start=LOADS_START):
+    """Figures of the load bench and one line of text for each switch-gate pair."""
+    time = waves["time"]
+    supply = float(np.median(waves["vdd_clock"]))
+    lines, edges, skews = [], [], []
+    for label, true, complement in load_pairs():
+        try:
+            edge, skew, turn_off = pair_figures(time, waves[true], waves[complement], supply, start)
+        except WaveformError as error:
+            raise WaveformError(f"{label}: {error}") from error
+        edges.append(edge)
+        skews.append(skew)
+        lines.append(f"line {label:<18} edge {edge * 1e9:6.3f} ns   skew {skew * 1e9:+6.3f} ns"
+                     f"   turn-off skew {turn_off * 1e9:+6.3f} ns")
+    nonoverlap, lead = phase_timing(waves, 0.5 * supply, start)
+    frames = pulses(time, waves["p1a_h0"], 0.5 * supply)
+    frames = frames[frames[:, 0] > start]
+    if len(frames) < 2:
+        raise WaveformError("fewer than two frames for the supply power")
+    current = supply_current(waves, 0.5 * supply, frames[0, 0], time[-1], "p1a_h0")
+    nanoseconds = 1e9
+    figures = {
+        "edge_max_ns": max(edges) * nanoseconds,
+        "skew_max_ns": max(abs(value) for value in skews) * nanoseconds,
+        "nonoverlap_min_ns": min(nonoverlap) * nanoseconds,
+        "nonoverlap_max_ns": max(nonoverlap) * nanoseconds,
+        "early_lead_min_ns": min(lead) * nanoseconds,
+        "early_lead_max_ns": max(lead) * nanoseconds,
+        "clock_power_uw": current * supply * 1e6,
+    }
+    return figures, lines
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
 def main(arguments):
     verbose = "-v" in arguments
-    paths = [argument for argument in arguments if argument != "-v"]
-    path = paths[0] if paths else os.path.join(os.environ.get("SIGNOFF_DIR", "."), FILE_NAME)
-    figures, notes = analyze(read_waveforms(path))
-    for note in notes if verbose else notes[:20]:
-        print("note:", note)
+    loads = "--loads" in arguments
+    paths = [argument for argument in arguments if argument not in ("-v", "--loads")]
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    if loads:
+        path = paths[0] if paths else os.path.join(folder, LOADS_FILE_NAME)
+        figures, lines = analyze_loads(read_waveforms(path, LOADS_COLUMNS))
+        for line in lines:
+            print(line)
+    else:
+        path = paths[0] if paths else os.path.join(folder, FILE_NAME)
+        figures, notes = analyze(read_waveforms(path))
+        if len(paths) != 1:
+            coarse = paths[1] if len(paths) > 1 else os.path.join(folder, COARSE_FILE_NAME)
+            coarse_figures, coarse_notes = analyze(read_waveforms(coarse))
+            notes += [f"coarse step: {note}" for note in coarse_notes]
+            for name in ("releases", "order_errors", "frames_min", "nonoverlap_min_ns", "early_lead_min_ns"):
+                figures[f"coarse_{name}"] = coarse_figures[name]
+        for note in notes if verbose else notes[:20]:
+            print("note:", note)
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
     return 0

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # taps.py: tap and offset extraction for the H0 and H1 outputs
 # ------------------------------------------------------------------------------
-"""Reads a taps run and prints the tap and power figures.
+"""Reads a taps run and prints the tap, offset, settling and power figures.
 
 Every output is read just before the CLK falling edge of an A period (the
 early 1A edge). Even and odd frames are fitted apart, because branch P of
@@ -22,8 +22,11 @@ IDEAL = {"h0": (0.5, 0.5), "h1": (0.5, -0.5)}
 COLUMNS = ("time", "v(clk)", "v(frame)", "v(xdut.phold)", "v(vin)", "v(vcm)",
            "v(out0)", "v(out1)", "i(vdd)")
 READ_BEFORE_EDGE = 0.5e-9
+SETTLE_WINDOW = 5e-9
 START_FRAMES = 2
-MIN_FRAMES = 4
+START_PERIODS = 6
+MIN_FRAMES = 6
+AT_VCM = 1e-3
 
 
 @dataclass
@@ -31,8 +34,29 @@ class Frame:
     even: float
     odd: float
     out: dict
+    previous: dict
+    settle: dict
     vcm: float
     parity: int
+
+
+def sequence_start(frame_bit):
+    """Index of the first A period from which FRAME alternates to the end.
+
+    FRAME may do anything during reset, but once the sequence has started a
+    period that repeats the frame bit is a clock fault, never a frame to skip.
+    """
+    start = None
+    for index in range(min(START_PERIODS, len(frame_bit) - 2)):
+        if not frame_bit[index] and frame_bit[index + 1] and not frame_bit[index + 2]:
+            start = index
+            break
+    if start is None:
+        raise WaveformError(f"no alternating FRAME within the first {START_PERIODS} periods")
+    repeats = np.nonzero(frame_bit[start + 1:] == frame_bit[start:-1])[0]
+    if len(repeats):
+        raise WaveformError(f"FRAME did not alternate after CLK period {start + int(repeats[0]) + 1}")
+    return start
 
 
 def frames_from_table(table, vdd, skip=START_FRAMES):
@@ -46,35 +70,52 @@ def frames_from_table(table, vdd, skip=START_FRAMES):
     phold = at(time, table["v(xdut.phold)"], read) > vdd / 2
     vin = at(time, table["v(vin)"], read)
     vcm = at(time, table["v(vcm)"], read)
-    outs = {band: at(time, table[f"v(out{index})"], read) for index, band in enumerate(IDEAL)}
+    outs, settles = {}, {}
+    window = np.linspace(-SETTLE_WINDOW, 0.0, 11)
+    for index, band in enumerate(IDEAL):
+        trace = table[f"v(out{index})"]
+        outs[band] = at(time, trace, read)
+        late = np.array([at(time, trace, read + offset) for offset in window])
+        settles[band] = np.max(np.abs(late - outs[band]), axis=0)
 
-    # the frame sequence starts after the last CLK period that FRAME did not
-    # alternate over (reset), at its first A period
-    repeats = np.nonzero(frame_bit[1:] == frame_bit[:-1])[0]
-    index = int(repeats[-1]) + 1 if len(repeats) else 0
-    if index < len(read) and frame_bit[index]:
-        index += 1
+    index = sequence_start(frame_bit)
     frames = []
     while index + 2 < len(read):
         frames.append(Frame(
             even=vin[index + 1],
             odd=vin[index],
             out={band: values[index + 2] for band, values in outs.items()},
+            previous={band: values[index] for band, values in outs.items()},
+            settle={band: values[index + 2] for band, values in settles.items()},
             vcm=vcm[index + 2],
             parity=int(phold[index + 1]),
         ))
         index += 2
-    return frames[skip:]
+    frames = frames[skip:]
+    for number in range(1, len(frames)):
+        if frames[number].parity == frames[number - 1].parity:
+            raise WaveformError(f"PHOLD did not alternate at measured frame {number}")
+    return frames
 
 
-def fit(frames, band):
-    """Least-squares taps (newer, older) and offset in volts for one band."""
-    x = np.array([[f.even - f.vcm, f.odd - f.vcm, 1.0] for f in frames])
+def regressors(frames, band, memory=False):
+    columns = [[f.even - f.vcm, f.odd - f.vcm, 1.0] for f in frames]
+    if memory:
+        for row, f in zip(columns, frames):
+            row.append(f.previous[band] - f.vcm)
+    return np.array(columns)
+
+
+def fit(frames, band, memory=False):
+    """Least-squares taps (newer, older), offset in volts and, with memory,
+    the weight of the previous output; also the worst residual in volts."""
+    x = regressors(frames, band, memory)
     y = np.array([f.out[band] - f.vcm for f in frames])
-    if len(frames) < 3 or np.linalg.matrix_rank(x) < 3:
-        raise WaveformError(f"{band}: frames do not determine two taps and an offset")
-    (tap0, tap1, offset), *_ = np.linalg.lstsq(x, y, rcond=None)
-    return tap0, tap1, offset
+    if len(frames) <= x.shape[1] or np.linalg.matrix_rank(x) < x.shape[1]:
+        raise WaveformError(f"{band}: frames do not determine the fit")
+    solution, *_ = np.linalg.lstsq(x, y, rcond=None)
+    residual = float(np.max(np.abs(y - x @ solution)))
+    return solution, residual
 
 
 def tap_errors_pct(taps, band):
@@ -85,6 +126,15 @@ def worst_by_magnitude(values):
     return max(values, key=abs)
 
 
+def offset_at_vcm(frames, band):
+    """Mean output offset of the frames whose two samples sit at VCM."""
+    quiet = [f.out[band] - f.vcm for f in frames
+             if abs(f.even - f.vcm) < AT_VCM and abs(f.odd - f.vcm) < AT_VCM]
+    if not quiet:
+        raise WaveformError(f"{band}: no frame with both samples at VCM")
+    return float(np.mean(quiet))
+
+
 def figures(frames):
     by_parity = {parity: [f for f in frames if f.parity == parity] for parity in (0, 1)}
     for parity, group in by_parity.items():
@@ -92,16 +142,26 @@ def figures(frames):
             raise WaveformError(f"only {len(group)} settled frames of parity {parity}")
     result = {}
     worst = 0.0
+    residuals, memories, offsets_fit = [], [], {}
     for band in IDEAL:
         fits = {parity: fit(group, band) for parity, group in by_parity.items()}
         for tap in (0, 1):
-            errors = {p: tap_errors_pct(f[:2], band)[tap] for p, f in fits.items()}
+            errors = {p: tap_errors_pct(f[0][:2], band)[tap] for p, f in fits.items()}
             parity = max(errors, key=errors.get)
-            result[f"{band}_tap{tap}"] = fits[parity][tap]
+            result[f"{band}_tap{tap}"] = fits[parity][0][tap]
             worst = max(worst, errors[parity])
-        result[f"offset_{band}_mv"] = 1e3 * worst_by_magnitude([f[2] for f in fits.values()])
+        residuals += [residual for _, residual in fits.values()]
+        memories += [fit(group, band, memory=True)[0][3] for group in by_parity.values()]
+        offsets_fit[band] = worst_by_magnitude([f[0][2] for f in fits.values()])
+        result[f"offset_{band}_mv"] = 1e3 * worst_by_magnitude(
+            [offset_at_vcm(group, band) for group in by_parity.values()])
+    for band in IDEAL:
+        result[f"fit_offset_{band}_mv"] = 1e3 * offsets_fit[band]
     result["tap_error_pct"] = worst
     result["taps_within_1pct"] = 1.0 if worst <= 1.0 else 0.0
+    result["fit_residual_mv"] = 1e3 * max(residuals)
+    result["memory_term"] = worst_by_magnitude(memories)
+    result["settle_tail_mv"] = 1e3 * max(max(f.settle.values()) for f in frames)
     return result
 
 

@@ -195,3 +195,157 @@ def test_printed_figures(tmp_path, capsys):
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["nonoverlap_min_ns"]) == pytest.approx(1.7, abs=1e-3)
     assert lines["order_errors"] == "0"
+
+
+# ------------------------------------------------------------------------------
+# Switch-gate load bench
+# ------------------------------------------------------------------------------
+# Phase 1 is high from 12 ns to 61 ns after CLK rises and phase 2 from 63 ns
+# to 111 ns, so the non-overlap is 2 ns and 1 ns. Early copies fall LEAD ns
+# ahead. Every line ramps over
+# RAMP ns (10-90 % is 0.8 of it), except one slow line; complements cross
+# COMPLEMENT_SHIFT ns away from their true line, with two planted outliers.
+
+LOADS_END = 900.0
+RAMP = 0.5
+SLOW_RAMP = 1.0
+LEAD = {"p1a": 1.1, "p2a": 0.9, "p1b": 0.7, "p2b": 1.3}
+COMPLEMENT_SHIFT = 0.02
+SHIFTS = {"p1be_h1": 0.15, "estimate_early_q": -0.18}
+SLOW_COLUMN = "xdelay.xq.track_early_b"
+
+
+def load_edges():
+    """Rising and falling instants in ns for every true line, by label."""
+    phases = {}
+    for frame in range(4):
+        base = 10.0 + 200.0 * frame
+        for offset, one, two in ((0.0, "p1a", "p2a"), (100.0, "p1b", "p2b")):
+            phases.setdefault(one, []).append((base + offset + 12.0, base + offset + 61.0))
+            phases.setdefault(two, []).append((base + offset + 63.0, base + offset + 111.0))
+    edges = {}
+    for block in clockcheck.SECTION_BLOCKS:
+        for name in ("p1a", "p2a", "p1b", "p2b"):
+            edges[f"{name}_{block}"] = phases[name]
+        for name in ("p1b", "p2b"):
+            edges[f"{name}e_{block}"] = [(start + 0.1, stop - LEAD[name]) for start, stop in phases[name]]
+    edges["phold"] = [(start + 1.0, start + 201.0) for start, _ in phases["p1b"][::2]]
+    for branch in clockcheck.DECODE_BRANCHES:
+        for index, switch in enumerate(clockcheck.DECODE_SWITCHES):
+            edges[f"{switch}_{branch}"] = [(start + index, stop - index) for start, stop in phases["p2a"]]
+    return phases, edges
+
+
+def load_columns(shifts=SHIFTS, drop=None, flat=None):
+    phases, edges = load_edges()
+    columns = {}
+    lines = {label: (true, complement) for label, true, complement in clockcheck.load_pairs()}
+    knots = []
+    for label, (true, complement) in lines.items():
+        shift = shifts.get(label, COMPLEMENT_SHIFT)
+        width = SLOW_RAMP if complement == SLOW_COLUMN else RAMP
+        columns[true] = (edges[label], False, RAMP, 0.0)
+        columns[complement] = (edges[label], True, width, shift)
+    columns["p1ae"] = ([(start + 0.1, stop - LEAD["p1a"]) for start, stop in phases["p1a"]], False, RAMP, 0.0)
+    columns["p2ae"] = ([(start + 0.1, stop - LEAD["p2a"]) for start, stop in phases["p2a"]], False, RAMP, 0.0)
+    for pulses_ns, _, width, shift in columns.values():
+        for start, stop in pulses_ns:
+            knots += [start + shift - width / 2, start + shift + width / 2,
+                      stop + shift - width / 2, stop + shift + width / 2]
+    time = np.array(sorted(set(knots) | {0.0, LOADS_END}))
+    out = {"time": time * NS}
+    for name, (pulses_ns, inverted, width, shift) in columns.items():
+        points, levels = [0.0], [0.0]
+        for start, stop in pulses_ns:
+            points += [start + shift - width / 2, start + shift + width / 2,
+                       stop + shift - width / 2, stop + shift + width / 2]
+            levels += [0.0, 1.0, 1.0, 0.0]
+        points.append(LOADS_END)
+        levels.append(0.0)
+        value = np.interp(time, points, levels)
+        if name == flat:
+            value = np.zeros_like(time)
+        out[name] = (1.0 - value if inverted else value) * VDD
+    out["vdd_clock"] = np.full_like(time, VDD)
+    out[clockcheck.SUPPLY_COLUMN] = np.full_like(time, -100e-6)
+    if drop:
+        del out[drop]
+    return out
+
+
+def load_figures(tmp_path, **options):
+    path = write(tmp_path / clockcheck.LOADS_FILE_NAME, load_columns(**options))
+    return clockcheck.analyze_loads(clockcheck.read_waveforms(path, clockcheck.LOADS_COLUMNS))
+
+
+def test_load_figures(tmp_path):
+    figures, lines = load_figures(tmp_path)
+    assert len(lines) == len(clockcheck.load_pairs())
+    assert figures["edge_max_ns"] == pytest.approx(0.8 * SLOW_RAMP, abs=1e-3)
+    assert figures["skew_max_ns"] == pytest.approx(0.18, abs=1e-3)
+    assert figures["nonoverlap_min_ns"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["nonoverlap_max_ns"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["early_lead_min_ns"] == pytest.approx(0.7, abs=1e-3)
+    assert figures["early_lead_max_ns"] == pytest.approx(1.3, abs=1e-3)
+    assert figures["clock_power_uw"] == pytest.approx(100e-6 * VDD * 1e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.15, -0.18), (-0.18, 0.15), (0.19, -0.12)])
+def test_load_skew_worst_in_either_order(tmp_path, first, second):
+    figures, _ = load_figures(tmp_path, shifts={"p1be_h1": first, "estimate_early_q": second})
+    assert figures["skew_max_ns"] == pytest.approx(max(abs(first), abs(second)), abs=1e-3)
+
+
+def test_load_turn_off_skew_is_signed(tmp_path):
+    _, lines = load_figures(tmp_path)
+    line = next(text for text in lines if text.split()[1] == "estimate_early_q")
+    assert "turn-off skew -0.180" in line
+
+
+def test_load_missing_column(tmp_path):
+    path = write(tmp_path / clockcheck.LOADS_FILE_NAME, load_columns(drop="p2b_b_h0"))
+    with pytest.raises(clockcheck.WaveformError):
+        clockcheck.read_waveforms(path, clockcheck.LOADS_COLUMNS)
+
+
+def test_load_line_that_never_switches(tmp_path):
+    with pytest.raises(clockcheck.WaveformError):
+        load_figures(tmp_path, flat="xdelay.xp.reset_b")
+
+
+@pytest.mark.parametrize("name", ["clockcheck_empty.txt", "clockcheck_short_row.txt",
+                                  "clockcheck_text_value.txt"])
+def test_load_garbled_file(name):
+    with pytest.raises(clockcheck.WaveformError):
+        clockcheck.read_waveforms(CASES / name, clockcheck.LOADS_COLUMNS)
+
+
+def test_load_printed_figures(tmp_path, capsys):
+    path = write(tmp_path / clockcheck.LOADS_FILE_NAME, load_columns())
+    assert clockcheck.main(["--loads", str(path)]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    values = dict(line.split(" = ") for line in printed if " = " in line)
+    assert float(values["skew_max_ns"]) == pytest.approx(0.18, abs=1e-3)
+    assert sum(line.startswith("line ") for line in printed) == len(clockcheck.load_pairs())
+
+
+# ------------------------------------------------------------------------------
+# Coarse-step rerun of the reset sweep
+# ------------------------------------------------------------------------------
+
+def test_coarse_run_counts_its_own_errors(tmp_path, capsys):
+    fine = write(tmp_path / clockcheck.FILE_NAME, waveforms(build()))
+    coarse = write(tmp_path / clockcheck.COARSE_FILE_NAME, waveforms(build("phold")))
+    assert clockcheck.main([str(fine), str(coarse)]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    values = dict(line.split(" = ") for line in printed if " = " in line)
+    assert values["order_errors"] == "0"
+    assert int(values["coarse_order_errors"]) > 0
+    assert any(line.startswith("note: coarse step:") for line in printed)
+
+
+def test_coarse_run_missing(tmp_path, monkeypatch):
+    write(tmp_path / clockcheck.FILE_NAME, waveforms(build()))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(clockcheck.WaveformError):
+        clockcheck.main([])

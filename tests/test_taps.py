@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from krihad import taps
+from krihad import stimulus, taps
 from krihad.waveform import WaveformError, read_table
 
 CASES = Path(__file__).parent / "cases"
@@ -18,13 +18,17 @@ IDEAL = {0: {"h0": (0.5, 0.5, 0.0), "h1": (0.5, -0.5, 0.0)},
          1: {"h0": (0.5, 0.5, 0.0), "h1": (0.5, -0.5, 0.0)}}
 
 
-def synthetic(bands=IDEAL, frames=14, first_a=3, supply_ma=1.0, seed=1):
+def synthetic(bands=IDEAL, first_a=3, supply_ma=1.0, seed=7, pairs=None,
+              square=0.0, memory=0.0, skip_phold=None, repeat_frame=None):
     """A run whose outputs follow given taps and offsets for each parity.
 
+    Inputs follow the bench stimulus. square adds that many volts per volt
+    squared of the ideal output, memory that share of the previous output.
     Outputs are valid only while CLK is high in A periods, and hold junk
     from the falling edge on, so a reader on the wrong edge sees junk.
     """
-    rng = np.random.default_rng(seed)
+    pairs = stimulus.frame_pairs(seed) if pairs is None else pairs
+    frames = len(pairs)
     periods = first_a + 2 * frames + 1
     steps = 200
     time = np.arange(periods * steps) * PERIOD / steps
@@ -32,26 +36,33 @@ def synthetic(bands=IDEAL, frames=14, first_a=3, supply_ma=1.0, seed=1):
     clk_high = (time % PERIOD) < PERIOD / 2
     a_period = ((period_index - first_a) % 2 == 0) & (period_index >= first_a)
     frame_bit = np.where(a_period, 0.0, VDD)
-    levels = VCM + rng.uniform(-0.5, 0.5, periods)
-    vin = levels[period_index]
+    if repeat_frame is not None:
+        frame_bit[period_index == first_a + 2 * repeat_frame] = VDD
+    levels = np.full(periods, VCM)
     out = {band: np.full_like(time, VCM) for band in ("h0", "h1")}
+    previous = {band: 0.0 for band in out}
     phold = np.zeros_like(time)
-    for frame in range(frames):
+    for frame, (even, odd) in enumerate(pairs):
         a_index = first_a + 2 * frame
+        levels[a_index], levels[a_index + 1] = VCM + odd, VCM + even
         parity = frame % 2
+        if skip_phold is not None and frame >= skip_phold:
+            parity = 1 - parity
         phold[period_index == a_index + 1] = VDD * parity
-        odd, even = levels[a_index] - VCM, levels[a_index + 1] - VCM
         read = (period_index == a_index + 2) & clk_high
         junk = (period_index == a_index + 2) & ~clk_high
         for band, (tap0, tap1, offset) in bands[parity].items():
-            out[band][read] = VCM + tap0 * even + tap1 * odd + offset
+            ideal = tap0 * even + tap1 * odd
+            value = ideal + offset + square * ideal ** 2 + memory * previous[band]
+            out[band][read] = VCM + value
             out[band][junk] = VCM + 0.3
+            previous[band] = value
     return {
         "time": time,
         "v(clk)": np.where(clk_high, VDD, 0.0),
         "v(frame)": frame_bit,
         "v(xdut.phold)": phold,
-        "v(vin)": vin,
+        "v(vin)": levels[period_index],
         "v(vcm)": np.full_like(time, VCM),
         "v(out0)": out["h0"],
         "v(out1)": out["h1"],
@@ -122,7 +133,55 @@ def test_supply_power_over_whole_frames():
 
 def test_too_few_frames_fail():
     with pytest.raises(WaveformError):
-        result_of(synthetic(frames=8))
+        result_of(synthetic(pairs=stimulus.frame_pairs(7)[:10]))
+
+
+def test_offset_comes_from_frames_at_vcm():
+    bands = with_change(1, "h0", offset=0.003)
+    result = result_of(synthetic(bands))
+    assert result["offset_h0_mv"] == pytest.approx(3.0, rel=1e-6)
+    assert result["offset_h1_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("square", [0.02, -0.02])
+def test_nonlinearity_shows_in_the_residual(square):
+    result = result_of(synthetic(square=square))
+    clean = result_of(synthetic())
+    assert clean["fit_residual_mv"] < 1e-6
+    # 0.02 V/V^2 bends a 0.5 V output by 5 mV; the fit leaves a few mV of it
+    assert result["fit_residual_mv"] > 1.0
+
+
+@pytest.mark.parametrize("memory", [0.01, -0.01])
+def test_memory_term_is_found(memory):
+    result = result_of(synthetic(memory=memory))
+    assert result["memory_term"] == pytest.approx(memory, rel=1e-6)
+    assert result_of(synthetic())["memory_term"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("frame", [3, 9])
+def test_skipped_phold_toggle_fails(frame):
+    with pytest.raises(WaveformError, match="PHOLD"):
+        result_of(synthetic(skip_phold=frame))
+
+
+@pytest.mark.parametrize("frame", [4, 11])
+def test_repeated_frame_bit_fails(frame):
+    with pytest.raises(WaveformError, match="FRAME"):
+        result_of(synthetic(repeat_frame=frame))
+
+
+def test_settling_tail_is_read():
+    table = synthetic()
+    time = table["time"]
+    falls = time[1:][(table["v(clk)"][:-1] > 0.9) & (table["v(clk)"][1:] < 0.9)]
+    ramp = np.zeros_like(time)
+    for fall in falls:
+        window = (time > fall - 10e-9) & (time < fall)
+        ramp[window] = 1e-3 * (time[window] - (fall - 10e-9)) / 10e-9
+    table["v(out0)"] = table["v(out0)"] + ramp
+    # 1 mV over 10 ns moves 0.5 mV over the last 5 ns before the read point
+    assert result_of(table)["settle_tail_mv"] == pytest.approx(0.5, rel=0.05)
 
 
 def test_missing_file_fails(tmp_path):

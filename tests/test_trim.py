@@ -5,20 +5,34 @@
 import pytest
 
 from krihad.simulate import ROOT, SimulationError, deck_with_parameters
-from krihad.trim import MAX_RUNS, lowest_passing
+from krihad.trim import lowest_passing, table_text
 
 
-@pytest.mark.parametrize("threshold", range(8))
-def test_bisection_finds_the_lowest_passing_code(threshold):
-    code, tried = lowest_passing(lambda c: c >= threshold)
-    assert code == threshold
-    assert len(tried) <= MAX_RUNS
+def table_with(errors):
+    return {code: (error, 0.4 + 0.02 * code) for code, error in enumerate(errors)}
+
+
+def test_lowest_passing_code_of_a_falling_curve():
+    table = table_with([31.0, 2.0, 0.6, 0.45, 0.3, 0.2, 0.2, 0.1])
+    assert lowest_passing(table, 0.5) == 3
+    assert lowest_passing(table, 0.3) == 4
+
+
+@pytest.mark.parametrize("errors, expected", [
+    ([2.0, 0.4, 0.9, 0.3, 0.8, 0.2, 0.6, 0.1], 1),
+    ([2.0, 0.9, 0.4, 3.0, 0.8, 0.2, 0.6, 0.1], 2),
+])
+def test_non_monotonic_curve_takes_the_lowest_pass(errors, expected):
+    assert lowest_passing(table_with(errors), 0.5) == expected
 
 
 def test_no_passing_code():
-    code, tried = lowest_passing(lambda c: False)
-    assert code is None
-    assert 7 in tried and len(tried) <= MAX_RUNS
+    assert lowest_passing(table_with([1.0] * 8), 0.5) is None
+
+
+def test_table_lists_every_code():
+    text = table_text("tt", table_with([0.1 * code for code in range(8)]))
+    assert text.count("trim table tt:") == 9
 
 
 def test_deck_parameter_is_replaced(tmp_path):

@@ -35,10 +35,10 @@ and `krihad.spice` is the top level.
 | Block | File | Contents |
 |---|---|---|
 | delay | delay.spice | two compensated flip-around sample-and-holds, P in even frames and Q in odd ones, one output VD |
-| h0_section | h0_section.spice | compensated sum section, 1 pF unit capacitors, Cf_o = 2 Cu |
+| h0_section | h0_section.spice | compensated sum section, 1 pF unit capacitors, Cf_o = 2 Cu; drawn by `layout/h0_section.tcl` (556.5 um x 200.8 um) |
 | h1_section | h1_section.spice | as h0_section, odd sample taken delay-free and inverting from VD |
-| bias | bias.spice | beta-multiplier loop on res_high_po with an lvt and a regular-threshold device, start-up, 3-bit tail trim, 4 pF VCM decoupling |
-| clockgen | clockgen.spice | sky130_fd_sc_hd cells only, 194 MOSFETs |
+| bias | bias.spice | beta-multiplier loop on res_high_po with an lvt and a regular-threshold device, start-up, 3-bit tail trim, 2 pF VBN and 4 pF VCM decoupling |
+| clockgen | clockgen.spice | sky130_fd_sc_hd cells only, 680 MOSFETs, a tapered driver chain per phase line |
 
 ## 2 Ports
 
@@ -61,29 +61,33 @@ period.
 
 ## 3 Results
 
-The table below gives the first-cut figures. All come from the schematic, with
-junction areas and estimated wire loads, in `signoff run signoff/krihad.toml`; each row
-names its bench.
+The table below gives the figures of this revision. Each names its bench and
+whether it comes from the schematic (junction areas and estimated wire loads)
+or the extracted H0 section. All are single runs of `signoff sim` at the
+corner named, the taps decks at a 0.2 ns step.
 
 | Row | Limit | Figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| Worst tap, typical | at most 0.3 % | 0.18 % | tt | taps | met |
-| Worst tap | at most 0.5 % | 0.18 %, 1.84 %, 0.34 % | tt, ss_cold, ff_hot | taps | missed at ss_cold |
-| H0 output offset, mean and 3 sigma of 40 samples | within 4 mV | 4.71 mV | ss_cold | taps | missed |
-| H1 output offset, mean and 3 sigma of 40 samples | within 4 mV | 9.01 mV | ss_cold | taps | missed |
-| Samples with every tap within 1 % | at least 38 of 40 | 0 of 40 | ss_cold | taps | missed |
-| Phase margin, every OTA in every loop phase | at least 55 deg | 80.4 deg worst | ff_hot | stability | met |
-| Reference current after start-up, worse of ramp and dead-state runs | at least 2 uA | 8.40 uA worst | ss_cold | startup | met |
-| Supply power | under 3.0 mW | 1.07 mW | tt, code 7 | taps | met |
-| Worst tap after trim | at most 0.5 % | 0.22 % (code 2), 1.84 % (code 7), 0.32 % (code 6) | tt, ss_cold, ff_hot | trim | missed at ss_cold |
-| Trimmed supply against tt | 0.8 to 1.2 | 1.22, 1.68 | ss_cold, ff_hot | trim | missed |
-| Worst tap at 20 MS/s (stretch) | at most 0.5 % | 2.06 % to 38.2 % | all corners | taps20 | missed |
+| Worst tap, typical | at most 0.3 % | 0.13 % | tt | taps, schematic | met on the schematic |
+| Worst tap | at most 0.5 % | 0.13 %, 0.41 %, 0.12 % | tt, ss_cold, ff_hot | taps, schematic | met on the schematic |
+| H0 worst tap, block alone | at most 0.5 % | 0.55 %, 1.44 %, 0.87 % | tt, ss_cold, ff_hot | h0_block, extracted | missed |
+| Phase margin, every loop phase | at least 55 deg | 72.3 deg worst | ff_hot | stability and stability_h0, schematic | met |
+| Reference current after start-up | at least 2 uA | 9.96, 8.40, 11.87 uA | tt, ss_cold, ff_hot | startup | met |
+| Supply power | under 3.0 mW | 1.19 mW | tt, code 7 | taps, schematic | met |
+| OTA gain at both window ends | at least 40 V/V | 29.8, 29.7, 15.6 V/V | tt, ss_cold, ff_hot | headroom | missed |
+| OTA tail margin | at least 50 mV | 94.6, 79.9, 103.5 mV | tt, ss_cold, ff_hot | headroom | met |
+| Phase edge at the switch gates | under 1 ns | 0.45 ns, 0.28 ns | ss_cold, ff_hot | clockgen_loads | met |
+| True to complement skew | within 0.2 ns | 0.12 ns, 0.06 ns | ss_cold, ff_hot | clockgen_loads | met |
+| Systematic offset, H0 and H1 | within 4 mV | 9.6 and 3.6 mV, 21 and 7.6 mV | tt, ff_hot | taps, schematic | missed |
 
-The output offset at tt, which no row holds, is 21 mV on OUT0 and 23 mV on
-OUT1 (taps at tt); its cause is in `doc/failures.rst`.
+The mismatch rows (offsets and tap yield over 40 samples at ss_cold) and the
+trim table have not been run on this revision with the extracted H0. Every
+unmet row, and every part not built yet, is listed with its figure or reason
+in `signoff/pending`, which CI prints whole. The design review's cases and
+their runs are in `doc/design_review.rst`, and design failures in
+`doc/failures.rst`.
 
-Every other row of the specification, and every part not built yet, is listed
-with its figure or reason in `signoff/pending`, which CI prints whole.
+![H0 section layout](doc/h0_section_layout.png)
 
 ## 4 Building and testing
 
@@ -98,14 +102,23 @@ that failed is on the pending list.
   `signoff/pending` in full. It fails when sign-off says FAIL or ERROR.
 - `make sim` runs the taps bench at tt with `signoff sim` and prints the taps,
   offsets and power.
+- `make layout` builds the H0 section's GDS into `build/layout/` with Magic,
+  and `make layout-png` draws `doc/h0_section_layout.png` from it. The test
+  command builds the layout before sign-off.
+- `make convergence` runs the taps deck at its own step and at half of it
+  over twice its length, at ss_cold and ff_hot.
+- `make crossings` runs each block's decks at the crossings of the
+  specification's supply, temperature and passive ranges
+  (`review/crossings.toml`), and `make review` the design-review decks.
 
 `.ci/run` installs the Python packages (numpy, scipy, pytest) and runs
 `make test`. The stimulus files in `benches/stimulus/` are generated by
 `python3 -m krihad.stimulus`.
 
-One whole-macro taps run at ss_cold with the deck's final options (0.5 ns
-output step, default tolerances) took 133 s on one ngspice thread
-(`signoff sim signoff/krihad.toml taps --corner ss_cold --samples 0`, with
-four other simulations on the machine), against the 2 CPU minutes planned. A
-whole `signoff run` of the configuration took 21 minutes of wall time on
-8 cores for its simulations.
+One whole-macro taps run at the deck's 0.2 ns step takes about 7 CPU
+minutes (7 min 13 s to 7 min 34 s of wall time at tt, ss_cold and ff_hot on
+one ngspice thread, with other simulations on the machine), against 9 min
+48 s at 0.1 ns at tt. A whole CI run holds about 70 such runs (three corners,
+40 mismatch samples and 24 trim runs), so it is expected to take about an
+hour on 8 cores, longer than the 30 minutes aimed at; its measured time has
+not been recorded yet.
