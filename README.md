@@ -70,7 +70,7 @@ corner named, the taps decks at a 0.2 ns step.
 |---|---|---|---|---|---|
 | Worst tap, typical | at most 0.3 % | 0.13 % | tt | taps, schematic | met on the schematic |
 | Worst tap | at most 0.5 % | 0.13 %, 0.41 %, 0.12 % | tt, ss_cold, ff_hot | taps, schematic | met on the schematic |
-| H0 worst tap, block alone | at most 0.5 % | 0.55 %, 1.44 %, 0.87 % | tt, ss_cold, ff_hot | h0_block, extracted | missed |
+| H0 worst tap, block alone | at most 0.5 % | 0.34 % to 1.24 %, worst at ss_cold | all corners | h0_block, extracted, in `signoff run signoff/h0_section.toml` | missed at two corners |
 | Phase margin, every loop phase | at least 55 deg | 72.3 deg worst | ff_hot | stability and stability_h0, schematic | met |
 | Reference current after start-up | at least 2 uA | 9.96, 8.40, 11.87 uA | tt, ss_cold, ff_hot | startup | met |
 | Supply power | under 3.0 mW | 1.19 mW | tt, code 7 | taps, schematic | met |
