@@ -72,19 +72,24 @@ xp2be_n        P2_EARLY SELECT_2B VSS VSS VDD VDD P2BE_DRIVE_B sky130_fd_sc_hd__
 * ------------------------------------------------------------------ phase drivers
 * Gate loads of H0, H1 and the delay as charge over a full swing (tt: tg N
 * gate 3.9 fF, P gate 8.3 fF, about three times that in strong inversion),
-* with the wire estimate of benches/clockgen_loads.sp:
-*   line      true (N gates)          complement (P gates)
-*   1A        10 tg        105 fF     10 tg, 4 inputs      200 fF
-*   2A        2 tgw, 2 tg   95 fF     2 tgw, 2 tg, 2 in    175 fF
-*   1B        2 tgw, 14 tg 145 fF     2 tgw, 14 tg         230 fF
-*   2B        8 tg, 2 P    115 fF     8 tg, 2 N, 2 inputs  185 fF
-*   1BE, 2BE  8 tg, 8 tgd  130 fF     8 tg, 8 tgd          145 fF
+* with the wire estimate of benches/clockgen_loads.sp, and the phase-line
+* wiring extracted from the drawn H0 (true and complement):
+*   line      true (N gates)          complement (P gates)       H0 wiring
+*   1A        10 tg        105 fF     10 tg, 4 inputs      200 fF   104 / 111 fF
+*   2A        2 tgw, 2 tg   95 fF     2 tgw, 2 tg, 2 in    175 fF    90 /  93 fF
+*   1B        2 tgw, 14 tg 145 fF     2 tgw, 14 tg         230 fF   118 / 114 fF
+*   2B        8 tg, 2 P    115 fF     8 tg, 2 N, 2 inputs  185 fF   100 / 112 fF
+*   1BE       8 tg, 8 tgd  130 fF     8 tg, 8 tgd          145 fF    70 /  73 fF
+*   2BE       8 tg, 8 tgd  130 fF     8 tg, 8 tgd          145 fF   120 / 105 fF
 *   PHOLD     3 tg N, 3 tg P, 5 inputs, each way            90 fF
+* About 35 fF of each H0 wiring figure couples a line to its own complement,
+* and 33 fF couples 2BE to 2B_B, which falls as 2BE rises.
 * The true line takes three inversions from the decode and the complement
 * two at a higher stage effort, so both paths carry about the same delay.
-* The turn-off pair (true falling, complement rising) is the matched one,
-* because the complement's rise through the hvt P devices is the slow edge
-* and its clkinv final stage carries 1.5 times the P width of an inv.
+* The slow edge is the true rise through the hvt P devices of the last
+* stage, so that stage is kept at a fanout of about 12 or less. An inv_8 on
+* the 1B or 2BE load (fanout 14 to 15) rises more than 0.2 ns after the
+* complement falls at ss_cold.
 xp1a_t1        P1A_DRIVE_B VSS VSS VDD VDD P1A_TRUE_1 sky130_fd_sc_hd__inv_1
 xp1a_t2        P1A_TRUE_1  VSS VSS VDD VDD P1A_TRUE_2 sky130_fd_sc_hd__inv_2
 xp1a_t3        P1A_TRUE_2  VSS VSS VDD VDD P1A        sky130_fd_sc_hd__inv_8
@@ -97,9 +102,10 @@ xp2a_t3        P2A_TRUE_2  VSS VSS VDD VDD P2A        sky130_fd_sc_hd__inv_8
 xp2a_c1        P2A_DRIVE_B VSS VSS VDD VDD P2A_INV_1  sky130_fd_sc_hd__inv_2
 xp2a_c2        P2A_INV_1   VSS VSS VDD VDD P2A_B      sky130_fd_sc_hd__clkinv_16
 
+* true stage efforts 3.9, 3.7, 7.9 against 8.5, 9.1 for the complement
 xp1b_t1        P1B_DRIVE_B VSS VSS VDD VDD P1B_TRUE_1 sky130_fd_sc_hd__inv_1
-xp1b_t2        P1B_TRUE_1  VSS VSS VDD VDD P1B_TRUE_2 sky130_fd_sc_hd__inv_2
-xp1b_t3        P1B_TRUE_2  VSS VSS VDD VDD P1B        sky130_fd_sc_hd__inv_8
+xp1b_t2        P1B_TRUE_1  VSS VSS VDD VDD P1B_TRUE_2 sky130_fd_sc_hd__inv_4
+xp1b_t3        P1B_TRUE_2  VSS VSS VDD VDD P1B        sky130_fd_sc_hd__inv_16
 xp1b_c1        P1B_DRIVE_B VSS VSS VDD VDD P1B_INV_1  sky130_fd_sc_hd__inv_2
 xp1b_c2        P1B_INV_1   VSS VSS VDD VDD P1B_B      sky130_fd_sc_hd__clkinv_16
 
@@ -115,9 +121,10 @@ xp1be_t3       P1BE_TRUE_2  VSS VSS VDD VDD P1BE        sky130_fd_sc_hd__inv_8
 xp1be_c1       P1BE_DRIVE_B VSS VSS VDD VDD P1BE_INV_1  sky130_fd_sc_hd__inv_2
 xp1be_c2       P1BE_INV_1   VSS VSS VDD VDD P1BE_B      sky130_fd_sc_hd__clkinv_16
 
+* true stage efforts 3.9, 3.7, 7.5 against 8.5, 6.6 for the complement
 xp2be_t1       P2BE_DRIVE_B VSS VSS VDD VDD P2BE_TRUE_1 sky130_fd_sc_hd__inv_1
-xp2be_t2       P2BE_TRUE_1  VSS VSS VDD VDD P2BE_TRUE_2 sky130_fd_sc_hd__inv_2
-xp2be_t3       P2BE_TRUE_2  VSS VSS VDD VDD P2BE        sky130_fd_sc_hd__inv_8
+xp2be_t2       P2BE_TRUE_1  VSS VSS VDD VDD P2BE_TRUE_2 sky130_fd_sc_hd__inv_4
+xp2be_t3       P2BE_TRUE_2  VSS VSS VDD VDD P2BE        sky130_fd_sc_hd__inv_16
 xp2be_c1       P2BE_DRIVE_B VSS VSS VDD VDD P2BE_INV_1  sky130_fd_sc_hd__inv_2
 xp2be_c2       P2BE_INV_1   VSS VSS VDD VDD P2BE_B      sky130_fd_sc_hd__clkinv_16
 

@@ -23,11 +23,11 @@
 * complement through one inv_2, so the two cross within 0.12 ns at the switch
 * gates and the complement rises within 0.05 ns of the true line's fall. Loads
 * as charge over a full swing (tt: tg N gate 3.9 fF, P gate 8.3 fF) with wire:
-*   track            2 tg, tgs           12 fF    complement   21 fF
-*   track_early      2 tg, 2 tgd, tgs    21 fF    complement   25 fF
-*   estimate         1 tg, tgs            7 fF    complement   12 fF
-*   estimate_early   2 tg, 2 tgd, tgs    21 fF    complement   25 fF
-*   reset            2 tg, 1 tgd         15 fF    complement   22 fF
+*   track            2 tg, tgs                    12 fF    complement   21 fF
+*   track_early      2 tg, 2 tgd_delay, tgs       17 fF    complement   27 fF
+*   estimate         1 tg, tgs                     7 fF    complement   12 fF
+*   estimate_early   2 tg, tgd, tgd_delay, tgs    18 fF    complement   27 fF
+*   reset            2 tg, 1 tgd_delay            13 fF    complement   22 fF
 xtrack          p1a_b  hold vss vss vdd vdd track_level          sky130_fd_sc_hd__nor2_1
 xtrack_early    p1ae_b hold vss vss vdd vdd track_early_level    sky130_fd_sc_hd__nor2_1
 xestimate       p2a_b  hold vss vss vdd vdd estimate_level       sky130_fd_sc_hd__nor2_1
@@ -64,8 +64,8 @@ xtrack_left_e   left_e  vin track       track_b       vdd vss tg
 xtrack_left_o   left_o  vin track       track_b       vdd vss tg
 xtrack_right_e  right_e vcm  track_early track_early_b vdd vss tg
 xtrack_right_o  right_o vcm  track_early track_early_b vdd vss tg
-xdummy_right_e  right_e     track_early track_early_b vdd vss tgd
-xdummy_right_o  right_o     track_early track_early_b vdd vss tgd
+xdummy_right_e  right_e     track_early track_early_b vdd vss tgd_delay
+xdummy_right_o  right_o     track_early track_early_b vdd vss tgd_delay
 
 * estimate
 * n and x are switched by the early copy, so they are frozen before left_e
@@ -74,7 +74,7 @@ xestimate_right  right_e n   estimate_early estimate_early_b vdd vss tg
 xestimate_x      x       vcm  estimate_early estimate_early_b vdd vss tg
 xestimate_left   left_e  out estimate       estimate_b       vdd vss tg
 xdummy_n         n           estimate_early estimate_early_b vdd vss tgd
-xdummy_x_est     x           estimate_early estimate_early_b vdd vss tgd
+xdummy_x_est     x           estimate_early estimate_early_b vdd vss tgd_delay
 
 * hold
 * In the idle 1B that follows a hold the OTA runs open loop and its output
@@ -89,7 +89,7 @@ xhold_output out     vd  hold hold_b vdd vss tg
 * little phase margin.
 xreset_n       out n   reset reset_b vdd vss tg
 xreset_x       x   vcm  reset reset_b vdd vss tg
-xdummy_x_reset x       reset reset_b vdd vss tgd
+xdummy_x_reset x       reset reset_b vdd vss tgd_delay
 
 * estimate pre-scale
 * A 52 fF copy of the sample adds 5 % of its charge in the estimate only, so
@@ -104,7 +104,7 @@ cw_left_p         left_p  vss 2f
 cw_right_p        right_p vss 2f
 
 * amplifier
-* ten tail fingers, as in the sections, so VD slews onto h0's 2 pF in 1B
+* fifteen tail fingers, as in the sections, so VD slews onto h0's 2 pF in 1B
 xamp vcm n out amp_mirror amp_tail vbn vdd vss ota
 
 * wire load estimates

@@ -15,6 +15,11 @@ xcore vin vcm out odd_est odd_out
 + sum x amp mirror tail fb_est fb_est_top fb_out
 + even_est even_out even_est_top even_out_top odd_est_top odd_out_top section
 
+* Cf_e's second plate, 20.5 um, puts Cf_e about 8 % under 2 Cu, so the
+* estimate lands near the final output at an OTA gain near 30 V/V. Its ratio
+* never reaches the taps, so it need not match the unit array.
+xc_fb_est2 fb_est_top fb_est sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+
 * odd-sample input switches
 xs_odd_est_cm  odd_est vcm     p1b p1b_b vdd vss tg
 xs_odd_out_cm  odd_out vcm     p1b p1b_b vdd vss tg

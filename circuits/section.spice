@@ -29,11 +29,8 @@ xc_even_est even_est_top even_est unitcap
 xc_even_out even_out_top even_out unitcap
 xc_odd_est  odd_est_top  odd_est  unitcap
 xc_odd_out  odd_out_top  odd_out  unitcap
-* Cf_e is about 6 % under 2 Cu, so the estimate lands near the final output
-* at an OTA gain near 40 V/V and the residue after Ca falls further.
-* Its ratio never reaches the taps, so it need not match the unit array.
+* Cf_e is one unit here and a smaller second plate in each section
 xc_fb_est1  fb_est_top   fb_est   unitcap
-xc_fb_est2  fb_est_top   fb_est   sky130_fd_pr__cap_mim_m3_1 w=20.9 l=20.9
 xc_fb_out1  x            fb_out   unitcap
 xc_fb_out2  x            fb_out   unitcap
 * Ca: top on the OTA input to keep its bottom-plate load off the gate
@@ -94,31 +91,31 @@ xs_output       amp          out  p1a  p1a_b  vdd vss tg
 .ends section
 
 * ------------------------------------------------------------------------------
-* Wire-load estimates of the schematic section
+* Wire loads of the schematic section
 * ------------------------------------------------------------------------------
-* Metal3 bottom plates about 8 fF each to the substrate, 2 fF a switch
-* terminal, and the routing of each net.
+* Each net's whole extracted capacitance in the drawn H0 section, less the
+* overlap that its MIM plates carry to each other, lumped to VSS.
 
 .subckt section_wires vin vcm out odd_est odd_out vss
 + sum x amp mirror tail fb_est fb_est_top fb_out
 + even_est even_out even_est_top even_out_top odd_est_top odd_out_top
-cw_vin          vin          vss  4f
-cw_vcm          vcm          vss 30f
-cw_out          out          vss 12f
-cw_odd_est      odd_est      vss 12f
-cw_odd_out      odd_out      vss 12f
-cw_sum          sum          vss 20f
-cw_x            x            vss 24f
-cw_amp          amp          vss 20f
-cw_mirror       mirror       vss  8f
-cw_tail         tail         vss  6f
-cw_fb_est       fb_est       vss 28f
-cw_fb_est_top   fb_est_top   vss  6f
-cw_fb_out       fb_out       vss 22f
-cw_even_est     even_est     vss 12f
-cw_even_out     even_out     vss 12f
-cw_even_est_top even_est_top vss  6f
-cw_even_out_top even_out_top vss  6f
-cw_odd_est_top  odd_est_top  vss  6f
-cw_odd_out_top  odd_out_top  vss  6f
+cw_vin          vin          vss  31f
+cw_vcm          vcm          vss 216f
+cw_out          out          vss  82f
+cw_odd_est      odd_est      vss 103f
+cw_odd_out      odd_out      vss 104f
+cw_sum          sum          vss 115f
+cw_x            x            vss 132f
+cw_amp          amp          vss 190f
+cw_mirror       mirror       vss 263f
+cw_tail         tail         vss  83f
+cw_fb_est       fb_est       vss 140f
+cw_fb_est_top   fb_est_top   vss  64f
+cw_fb_out       fb_out       vss 141f
+cw_even_est     even_est     vss 101f
+cw_even_out     even_out     vss  92f
+cw_even_est_top even_est_top vss  88f
+cw_even_out_top even_out_top vss 112f
+cw_odd_est_top  odd_est_top  vss  90f
+cw_odd_out_top  odd_out_top  vss 106f
 .ends section_wires

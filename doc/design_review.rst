@@ -105,7 +105,8 @@ The table lists what was run and what was not.
      - blocks the function
      - One synchroniser and one frame divider, in clockgen. The synchroniser
        is one flop on CLK rising followed by the frame latch, which takes RUN
-       half a period later; two flops do not fit in 200 MOSFETs.
+       half a period later; two flops did not fit the first cut's
+       200-MOSFET budget, which R17 later dropped.
      - ``clockgen_reset`` deck, ten releases across one CLK period:
        no order, FRAME or PHOLD error at tt, ss_cold and ff_hot; non-overlap
        2.29 ns to 3.42 ns, ff_hot 1.75 ns. Met. The sequencer's bench is not
@@ -114,8 +115,9 @@ The table lists what was run and what was not.
      - About 66 whole-macro runs of 3 CPU minutes exceed 30 minutes on
        8 cores.
      - costs margin
-     - 0.5 ns output step at default tolerance, clockgen of 194 MOSFETs,
-       trim of at most 4 runs a corner.
+     - First cut: 0.5 ns output step at default tolerance, clockgen of 194
+       MOSFETs, trim of at most 4 runs a corner. R17 and R22 replaced all
+       three (720 MOSFETs, 0.2 ns step, eight trim runs a corner).
      - One ``taps`` run: 116 s at tt, one ngspice thread. The ss_cold figure
        is in the README.
    * - R11
@@ -181,15 +183,15 @@ CORNER --samples 0`` on the schematic with the taps decks at a 0.2 ns step.
        11 leaves 16 V/V at a 1.4 V output at ss_cold, and with VCM at the
        gate the pair leaves 14 V/V at a 0.4 V output at ff_hot.
      - blocks
-     - Pair 36/0.5 and lvt mirror 160/1.5, sized on paper beside the devices; the own input common mode VCMI was tried and dropped (R24).
-     - ``headroom`` (row ota_gain, own): 29.8 V/V at tt, 29.7 V/V at ss_cold and 15.6 V/V at ff_hot against 40, missed; tail margin 94.6 mV at tt and 79.9 mV at ss_cold, met. ``taps`` at ss_cold: 0.41 % on the schematic.
+     - Pair 36/0.5 and lvt mirror 160/1.5, sized on paper beside the devices; the own input common mode VCMI was tried and dropped (R24). The whole OTA was then scaled by 1.5 at constant current density (54/0.5, 240/1.5, tail 120/0.5) for the drawn H0 section's wiring (failure notes, H0 section layout settling).
+     - ``headroom`` (row ota_gain, own): 29.8 V/V at tt, 29.7 V/V at ss_cold and 15.6 V/V at ff_hot against 40, missed, unchanged by the scaling; tail margin 94.6 mV at tt and 80.0 mV at ss_cold, met. ``stability`` and ``stability_h0`` after the scaling: 67.9 degrees worst (ss_cold), crossovers 38.7 MHz to 56.2 MHz.
    * - R17
      - One small gate drives each phase line, so complements lead their true
        phases by 1 ns to 1.7 ns with 2 ns to 4 ns edges, and the dummies do
        not cancel: systematic offsets of 21 mV at tt and 38 mV at ff_hot.
      - blocks
-     - A tapered driver chain per phase line (inv_8 on the N gates, clkinv_16 on the P gates), the delay's decode sized for its switches, and the frame logic clocked ahead of the drivers. The N and P channel charge of the gates is not balanced yet (pending).
-     - ``clockgen_loads`` (rows phase_edge and phase_skew, own): worst edge 0.45 ns and skew 0.12 ns at ss_cold, 0.28 ns and 0.06 ns at ff_hot, 0.30 ns and 0.12 ns at tt on the previous revision of the drivers. ``taps``: systematic offsets 9.6 mV (H0) and 3.6 mV (H1) at tt, 21 mV and 7.6 mV at ff_hot, missed.
+     - A tapered driver chain per phase line (inv_8 on the N gates, inv_16 on the heavier 1B and 2BE lines, clkinv_16 on the P gates), the delay's decode sized for its switches, and the frame logic clocked ahead of the drivers. The N and P channel charge of the gates is not balanced yet (pending).
+     - ``clockgen_loads`` (rows phase_edge and phase_skew, own), with the extracted H0: worst edge 0.80 ns and skew 0.11 ns at ss_cold, 0.51 ns and 0.08 ns at tt, 0.44 ns and 0.06 ns at ff_hot. With inv_8 on 1B and 2BE the skew was 0.28 ns at ss_cold. ``taps``: systematic offsets 9.6 mV (H0) and 3.6 mV (H1) at tt, 21 mV and 7.6 mV at ff_hot, missed.
    * - R18
      - Five settled frames a parity, four at the corners of the range, hide
        nonlinearity and memory and mix gain error into the offset.

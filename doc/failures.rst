@@ -177,6 +177,8 @@ Fix
    One flop on CLK rising drives RUN, and the frame latch takes RUN in half a
    period later, so it acts as the second stage. The reset sweep shows no
    order error for any release across the CLK period.
+   The 200-MOSFET budget was dropped later for the tapered phase drivers
+   (design review R17), and the single flop was kept.
 
 Trim not monotonic at ff_hot
 ----------------------------
@@ -270,16 +272,51 @@ H0 section layout settling
 
 Symptom
    The drawn H0 section alone (``h0_block``, 0.1 ns step) gave a worst tap of
-   0.55 % at tt, 1.44 % at ss_cold and 0.87 % at ff_hot on its extraction,
-   against 0.11 %, 0.44 % and 0.17 % on its schematic.
+   0.34 % at tt, 1.24 % at ss_cold and 0.52 % at ff_hot on its extraction,
+   against 0.30 % at ss_cold on its schematic. Every tap read low.
 
 Cause
-   Every switch sits in one long row, so each phase line carries about
-   100 fF of extracted wiring that the devices-only schematic does not have.
-   The 1A edge arrives 3 ns to 4 ns later and the output is still rising at
-   the read point.
+   The extraction adds 60 fF to 180 fF of wiring to every inner net, against
+   the 6 fF to 30 fF of the schematic's estimates. Scratch copies of the
+   ss_cold extraction with groups of parasitics removed (decks not kept)
+   gave 1.40 % without any capacitance on the phase lines, 1.35 % without
+   the x node's, 1.01 % without the summing node's and 0.56 % without any
+   wiring at all, so no single net sets the error. At ss_cold the output
+   still moved 5 mV over the last 5 ns of 1A at full scale (settling time
+   constant about 9 ns), and at ff_hot the low OTA gain leaves a residue that
+   the pre-scale sized on the schematic no longer cancels. The earlier
+   reading, a late 1A edge behind the phase-line load, was wrong.
 
 Fix
-   Not fixed. A wider phase-track pitch cut the p1a load from 104 fF to 81 fF
-   but gave 0.66 % and 1.55 % (deck not kept), so it was reverted. Folding
-   the row in two under a shared channel halves the track length.
+   Three attempts, the last kept:
+
+   1. A wider phase-track pitch cut the p1a load from 104 fF to 81 fF and
+      gave 0.66 % at tt and 1.55 % at ss_cold (deck not kept), so it was
+      reverted.
+   2. The whole OTA scaled by 1.5 at constant current density (pair 54/0.5,
+      mirror 240/1.5, tail 120/0.5), drawn and extracted: 0.54 % at tt,
+      0.83 % at ss_cold and 0.78 % at ff_hot (``h0_block``). Settling at
+      ss_cold improved, but every tap still read low.
+   3. As 2, with Cf_e's second plate sized on the extraction at 19.9 um:
+      0.27 % at tt, 0.24 % at ss_cold and 0.09 % at ff_hot (``h0_block``).
+      H1, which is not drawn, keeps its own second plate at 20.5 um, and its
+      wire loads were raised to the H0 extraction's per-net totals. The
+      whole macro with the extracted H0 gave 0.22 % at tt, 0.34 % at ss_cold
+      and 0.20 % at ff_hot (``taps``).
+
+Phase skew at ss_cold
+---------------------
+
+Symptom
+   The first whole sign-off run with the extracted H0 failed the phase_skew
+   row at ss_cold: 1B and 2BE lagged their complements by 0.23 ns and
+   0.28 ns, with 0.92 ns and 0.95 ns edges (``clockgen_loads``).
+
+Cause
+   The true chains of 1B and 2BE ended in an inv_8 at a fanout of 14 to 15
+   once the extracted wiring (about 110 fF a line) was added to the gates.
+
+Fix
+   Their true chains are inv_1, inv_4 and inv_16 (stage efforts 3.9, 3.7 and
+   7.9 for 1B). ``clockgen_loads`` then gave a worst skew of 0.11 ns and a
+   worst edge of 0.80 ns at ss_cold, both on lines that were not changed.

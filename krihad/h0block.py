@@ -8,12 +8,10 @@ frame's even and odd samples; OUT is read just before the CLK falling edge of
 the A period that follows.
 """
 
-import argparse
-import os
 import sys
 from dataclasses import dataclass, field
 
-from krihad.taps import fit, tap_errors_pct
+from krihad.taps import fit, run_post, tap_errors_pct
 from krihad.waveform import WaveformError, at, crossings, read_table
 
 COLUMNS = ("time", "v(clk)", "v(frame)", "v(vin)", "v(vd)", "v(vcm)", "v(out)")
@@ -67,22 +65,12 @@ def figures(frames):
     }
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("waveforms", nargs="?")
-    parser.add_argument("--vdd", type=float)
-    args = parser.parse_args(argv)
-    path = args.waveforms or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "h0_block.txt")
-    vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
-    try:
-        result = figures(frames_from_table(read_table(path, COLUMNS), vdd))
-    except (WaveformError, OSError) as error:
-        print(f"h0block: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+def report(path, vdd):
+    return figures(frames_from_table(read_table(path, COLUMNS), vdd))
 
+
+def main(argv=None):
+    return run_post(argv, __doc__, "h0_block.txt", "h0block", report)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -187,22 +187,26 @@ def report(path, vdd):
     return result
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+def run_post(argv, description, waveform_name, prog, compute):
+    """Command line shared by the taps posts: reads a waveform file, prints figures."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("waveforms", nargs="?")
     parser.add_argument("--vdd", type=float)
     args = parser.parse_args(argv)
-    path = args.waveforms or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "taps.txt")
+    path = args.waveforms or os.path.join(os.environ.get("SIGNOFF_DIR", "."), waveform_name)
     vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
     try:
-        result = report(path, vdd)
-    except WaveformError as error:
-        print(f"taps: {error}", file=sys.stderr)
+        result = compute(path, vdd)
+    except (WaveformError, OSError) as error:
+        print(f"{prog}: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0
 
+
+def main(argv=None):
+    return run_post(argv, __doc__, "taps.txt", "taps", report)
 
 if __name__ == "__main__":
     sys.exit(main())

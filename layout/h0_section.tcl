@@ -7,15 +7,15 @@
 
 set tg_n   {w 4.5   l 0.15 nf 1}
 set tg_p   {w 9     l 0.35 nf 1}
-set tgd_n  {w 2.25  l 0.15 nf 1}
-set tgd_p  {w 4.5   l 0.35 nf 1}
+set tgd_n  {w 1.3   l 0.5  nf 1}
+set tgd_p  {w 3.5   l 0.35 nf 1}
 set tgw_n  {w 13.5  l 0.15 nf 3}
 set tgw_p  {w 27    l 0.35 nf 3}
-set pair   {w 36    l 0.5  nf 4}
-set mirror {w 160   l 1.5  nf 16}
-set tail   {w 80    l 0.5  nf 10}
+set pair   {w 54    l 0.5  nf 6}
+set mirror {w 240   l 1.5  nf 24}
+set tail   {w 120   l 0.5  nf 15}
 set cu_w   22.2
-set cfe2_w 20.9
+set cfe2_w 19.9
 
 # ------------------------------------------------------------------ floorplan
 
@@ -203,8 +203,10 @@ proc mosfet {name device params gate even odd} {
   }
   set even_lane [expr {$left - 0.6}]
   set odd_lane  [expr {$left - 0.6 - $lane_pitch}]
-  set even_y [expr {$cy + 0.5}]
-  set odd_y  [expr {$cy - 0.5}]
+  # narrow devices pull the bars in, clear of the gate bars
+  set bar_offset [expr {min(0.5, $w / 2.0 - 0.35)}]
+  set even_y [expr {$cy + $bar_offset}]
+  set odd_y  [expr {$cy - $bar_offset}]
   foreach sx $even_x { via1 $sx $even_y }
   foreach sx $odd_x  { via1 $sx $odd_y }
   rect metal2 [expr {$even_lane - 0.15}] [expr {$even_y - 0.15}] [lindex $even_x end] [expr {$even_y + 0.15}]

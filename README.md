@@ -35,10 +35,10 @@ and `krihad.spice` is the top level.
 | Block | File | Contents |
 |---|---|---|
 | delay | delay.spice | two compensated flip-around sample-and-holds, P in even frames and Q in odd ones, one output VD |
-| h0_section | h0_section.spice | compensated sum section, 1 pF unit capacitors, Cf_o = 2 Cu; drawn by `layout/h0_section.tcl` (556.5 um x 200.8 um) |
-| h1_section | h1_section.spice | as h0_section, odd sample taken delay-free and inverting from VD |
+| h0_section | h0_section.spice | compensated sum section, 1 pF unit capacitors, Cf_o = 2 Cu; drawn by `layout/h0_section.tcl` (649.1 um x 200.8 um) |
+| h1_section | h1_section.spice | as h0_section, odd sample taken delay-free and inverting from VD; its wire loads are the H0 extraction's per-net totals |
 | bias | bias.spice | beta-multiplier loop on res_high_po with an lvt and a regular-threshold device, start-up, 3-bit tail trim, 2 pF VBN and 4 pF VCM decoupling |
-| clockgen | clockgen.spice | sky130_fd_sc_hd cells only, 680 MOSFETs, a tapered driver chain per phase line |
+| clockgen | clockgen.spice | sky130_fd_sc_hd cells only, 720 MOSFETs, a tapered driver chain per phase line |
 
 ## 2 Ports
 
@@ -83,9 +83,8 @@ corner named, the taps decks at a 0.2 ns step.
 The mismatch rows (offsets and tap yield over 40 samples at ss_cold) and the
 trim table have not been run on this revision with the extracted H0. Every
 unmet row, and every part not built yet, is listed with its figure or reason
-in `signoff/pending`, which CI prints whole. The design review's cases and
-their runs are in `doc/design_review.rst`, and design failures in
-`doc/failures.rst`.
+in `signoff/pending`, which CI prints whole. The Design review, with its
+cases and their runs, and the Design failures notes are kept in `doc/`.
 
 ![H0 section layout](doc/h0_section_layout.png)
 
@@ -116,9 +115,10 @@ that failed is on the pending list.
 `python3 -m krihad.stimulus`.
 
 One whole-macro taps run at the deck's 0.2 ns step takes about 7 CPU
-minutes (7 min 13 s to 7 min 34 s of wall time at tt, ss_cold and ff_hot on
-one ngspice thread, with other simulations on the machine), against 9 min
-48 s at 0.1 ns at tt. A whole CI run holds about 70 such runs (three corners,
-40 mismatch samples and 24 trim runs), so it is expected to take about an
-hour on 8 cores, longer than the 30 minutes aimed at; its measured time has
-not been recorded yet.
+minutes (7 min 16 s to 7 min 47 s of wall time at ff_hot, tt and ss_cold
+on one ngspice thread, with other simulations on the machine), against 9 min
+48 s at 0.1 ns at tt on an earlier revision. A whole CI run holds about 70 such runs (three corners,
+40 mismatch samples and 24 trim runs). The last full CI run on record, on a
+clean clone with 8 cores, took 86 minutes (5181 s, of which 4757 s in the
+krihad configuration's rows), well over the 30 minutes aimed at. The step is
+kept for accuracy (design review R22).
