@@ -20,7 +20,7 @@ xclockgen clk rst_n frame p1a p1a_b p1ae p1ae_b p2a p2a_b p2ae p2ae_b
 * ------------------------------------------------------------------ loads
 * The gates of H0, H1 and the delay as the charge they take over a full swing
 * with their channels at 0.9 V (tt: tg N gate 3.9 fF, P gate 8.3 fF, tgd
-* halves of those; tgw three times tg), 2.5 fF a decode input, and the wire
+* 3.2 fF and 3.0 fF; tgw three times tg), 2.5 fF a decode input, and the wire
 * estimate of benches/clockgen_loads.sp (65 fF a line, 40 fF more to the
 * delay). That deck carries the gates themselves; here they would cost more
 * than ten times the simulation time.
@@ -30,16 +30,16 @@ cload_p1ae    p1ae    0  5f
 cload_p1ae_b  p1ae_b  0  45f
 cload_p1b     p1b     0  145f
 cload_p1b_b   p1b_b   0  230f
-cload_p1be    p1be    0  130f
-cload_p1be_b  p1be_b  0  145f
+cload_p1be    p1be    0  122f
+cload_p1be_b  p1be_b  0  153f
 cload_p2a     p2a     0  95f
 cload_p2a_b   p2a_b   0  175f
 cload_p2ae    p2ae    0  5f
 cload_p2ae_b  p2ae_b  0  45f
 cload_p2b     p2b     0  115f
 cload_p2b_b   p2b_b   0  185f
-cload_p2be    p2be    0  130f
-cload_p2be_b  p2be_b  0  145f
+cload_p2be    p2be    0  122f
+cload_p2be_b  p2be_b  0  153f
 cload_phold   phold   0  90f
 cload_phold_b phold_b 0  90f
 cload_frame   frame   0  20f

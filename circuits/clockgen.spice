@@ -71,7 +71,8 @@ xp2be_n        P2_EARLY SELECT_2B VSS VSS VDD VDD P2BE_DRIVE_B sky130_fd_sc_hd__
 
 * ------------------------------------------------------------------ phase drivers
 * Gate loads of H0, H1 and the delay as charge over a full swing (tt: tg N
-* gate 3.9 fF, P gate 8.3 fF, about three times that in strong inversion),
+* gate 3.9 fF, P gate 8.3 fF, about three times that in strong inversion;
+* the tgd dummies 3.2 fF on the true line and 3.0 fF on the complement),
 * with the wire estimate of benches/clockgen_loads.sp, and the phase-line
 * wiring extracted from the drawn H0 (true and complement):
 *   line      true (N gates)          complement (P gates)       H0 wiring
@@ -79,8 +80,8 @@ xp2be_n        P2_EARLY SELECT_2B VSS VSS VDD VDD P2BE_DRIVE_B sky130_fd_sc_hd__
 *   2A        2 tgw, 2 tg   95 fF     2 tgw, 2 tg, 2 in    175 fF    90 /  93 fF
 *   1B        2 tgw, 14 tg 145 fF     2 tgw, 14 tg         230 fF   118 / 114 fF
 *   2B        8 tg, 2 P    115 fF     8 tg, 2 N, 2 inputs  185 fF   100 / 112 fF
-*   1BE       8 tg, 8 tgd  130 fF     8 tg, 8 tgd          145 fF    70 /  73 fF
-*   2BE       8 tg, 8 tgd  130 fF     8 tg, 8 tgd          145 fF   120 / 105 fF
+*   1BE       8 tg, 8 tgd  122 fF     8 tg, 8 tgd          153 fF    70 /  73 fF
+*   2BE       8 tg, 8 tgd  122 fF     8 tg, 8 tgd          153 fF   120 / 105 fF
 *   PHOLD     3 tg N, 3 tg P, 5 inputs, each way            90 fF
 * About 35 fF of each H0 wiring figure couples a line to its own complement,
 * and 33 fF couples 2BE to 2B_B, which falls as 2BE rises.

@@ -45,8 +45,9 @@ The table lists what was run and what was not.
      - An NMOS alone near VCM at ss_cold gives 5.3 kohm switches and a sample
        1.8 % short.
      - blocks
-     - lvt transmission gates 4.5/0.15 N with 9/0.35 P (at most 2.25 kohm at
-       ss_cold), half-size dummies on holding plates.
+     - lvt transmission gates 4.5/0.15 N with 9/0.35 P (at most 2.37 kohm at
+       ss_cold), and dummies on holding plates sized to the charge that the
+       gate leaves there (N 1.3/0.5 with P 3.5/0.35 in the sections).
      - ``sampling`` deck at ss_cold, empty pair, 0.5 V step: 0.0009 % short
        at the early edge (0 % at tt and ff_hot). Met. The offset part of the case is open
        (see R11 and the pending list).
@@ -190,8 +191,8 @@ CORNER --samples 0`` on the schematic with the taps decks at a 0.2 ns step.
        phases by 1 ns to 1.7 ns with 2 ns to 4 ns edges, and the dummies do
        not cancel: systematic offsets of 21 mV at tt and 38 mV at ff_hot.
      - blocks
-     - A tapered driver chain per phase line (inv_8 on the N gates, inv_16 on the heavier 1B and 2BE lines, clkinv_16 on the P gates), the delay's decode sized for its switches, and the frame logic clocked ahead of the drivers. The N and P channel charge of the gates is not balanced yet (pending).
-     - ``clockgen_loads`` (rows phase_edge and phase_skew, own), with the extracted H0: worst edge 0.80 ns and skew 0.11 ns at ss_cold, 0.51 ns and 0.08 ns at tt, 0.44 ns and 0.06 ns at ff_hot. With inv_8 on 1B and 2BE the skew was 0.28 ns at ss_cold. ``taps``: systematic offsets 9.6 mV (H0) and 3.6 mV (H1) at tt, 21 mV and 7.6 mV at ff_hot, missed.
+     - A tapered driver chain per phase line (inv_8 on the N gates, inv_16 on the heavier 1B and 2BE lines, clkinv_16 on the P gates), the delay's decode sized for its switches, and the frame logic clocked ahead of the drivers. The gates' N and P channel charge is not balanced (pending); the dummies are sized to the charge that each gate leaves.
+     - ``clockgen_loads`` (rows phase_edge and phase_skew, own), with the extracted H0: worst edge 0.80 ns and skew 0.11 ns at ss_cold, 0.51 ns and 0.08 ns at tt, 0.44 ns and 0.06 ns at ff_hot. With inv_8 on 1B and 2BE the skew was 0.28 ns at ss_cold. ``taps`` in the sign-off run, extracted H0: systematic offsets -7.6 mV (H0) and 1.1 mV (H1) at tt, -6.3 mV and 2.2 mV at ff_hot, H0 missed; on the schematic with the charge-sized dummies -0.07 mV and 1.7 mV at tt, -1.05 mV and -1.2 mV at ff_hot (failure notes, systematic offset from switch charge). The H0 difference is the drawn section's phase-line coupling onto its summing and x nodes (pending).
    * - R18
      - Five settled frames a parity, four at the corners of the range, hide
        nonlinearity and memory and mix gain error into the offset.
@@ -256,3 +257,60 @@ CORNER --samples 0`` on the schematic with the taps decks at a 0.2 ns step.
        inputs and every plate use VCM.
      - ``taps`` at tt with VCMI on the plates: 113 %, VCMI swinging 0.58 V to
        1.19 V; with VCMI on the OTA input and Cf_e only: 4.94 %.
+
+Range crossings
+---------------
+
+Each block's shortest decks were run once at the crossings of the supply,
+temperature and passive ranges with ``make crossings`` (configuration
+``review/crossings.toml``, schematic H0 section), on the revision with the
+scaled OTA and the charge-sized dummies. The table below gives the figures
+that the project's rows judge at the three named corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Figure
+     - ff, 1.62 V, 85 C
+     - ss, 1.62 V, -20 C, passives low
+     - ff, 1.98 V, 85 C, passives high
+   * - IREF after start-up (``startup``)
+     - 11.5 uA
+     - 10.9 uA
+     - 8.9 uA
+   * - Lowest OTA gain, both window ends (``headroom``)
+     - 11.6 V/V
+     - 25.8 V/V
+     - 14.1 V/V
+   * - OTA tail margin (``headroom``)
+     - 101 mV
+     - 62 mV
+     - 129 mV
+   * - Worst phase margin (``stability``, ``stability_h0``)
+     - 77.9 deg
+     - 64.6 deg
+     - 73.8 deg
+   * - Worst edge and skew at the switch gates (``clockgen_loads``)
+     - 0.28 ns, 0.08 ns
+     - 0.37 ns, 0.12 ns
+     - 0.23 ns, 0.06 ns
+   * - Non-overlap, shortest (``clockgen_loads``)
+     - 2.29 ns
+     - 2.47 ns
+     - 1.62 ns
+   * - Delay gain error and held offset (``delay_hold``)
+     - -0.19 %, 2.5 mV
+     - 0.01 %, -2.6 mV
+     - -0.08 %, 1.2 mV
+   * - Odd tap, H0 and H1 (``sections_vd``)
+     - 0.5017, -0.5009
+     - 0.5018, -0.5009
+     - 0.5017, -0.5004
+
+Every block started and ran at every crossing. The OTA gain misses its own
+limit of 40 V/V at all three, worst at fast process with the low supply,
+where the pair's drain-source room at a 0.4 V output is smallest; this is
+the same case as the ota_gain row and is listed with it as pending. The
+odd taps read high on the schematic H0 section because its Cf_e is sized on
+the extraction.

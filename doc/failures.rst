@@ -320,3 +320,31 @@ Fix
    Their true chains are inv_1, inv_4 and inv_16 (stage efforts 3.9, 3.7 and
    7.9 for 1B). ``clockgen_loads`` then gave a worst skew of 0.11 ns and a
    worst edge of 0.80 ns at ss_cold, both on lines that were not changed.
+
+Systematic offset from switch charge
+------------------------------------
+
+Symptom
+   With both samples at VCM the outputs sat 9.6 mV (H0) and 3.6 mV (H1)
+   high at tt and 21 mV and 7.6 mV high at ff_hot (``taps``, schematic).
+
+Cause
+   Switch channel charge. The sections alone with VD held read 5.8 mV and
+   5.6 mV at tt, and the delay alone held 7.2 mV (``sections_vd``,
+   ``delay_hold``); with charge-free switches both fell to about 0.2 mV
+   (scratch decks, not kept). The lvt gates hold about 1.1 fC in the N
+   channel and 10 fC in the P at 0.9 V. Balancing the gate itself needs a
+   43 um N, and a P narrowed to 7.4 um already reaches 2.8 kohm at ss_cold.
+
+Fix
+   The gates were kept and the dummies sized to the charge that they leave:
+
+   1. tgd at N 1.6/0.15 with P 2.4/0.35, and a separate tgd_delay (N 3/0.15,
+      P 2.4/0.35) on the delay's x and right plates, which open from VCM:
+      1.55 mV and 1.63 mV at tt, 1.05 mV and -0.89 mV at ff_hot, but the tap
+      error at tt rose by 0.06 points, because the dummy's channel area was
+      about half of what tracks the summing-node level. Rejected.
+   2. tgd at N 1.3/0.5 with P 3.5/0.35 (channel area 1.88 um2 against half
+      of the tg's 3.83 um2), tgd_delay as in 1: -0.07 mV and 1.73 mV at tt,
+      -1.05 mV and -1.21 mV at ff_hot, -0.61 mV and 2.57 mV at ss_cold
+      (``taps`` on the schematic, with the scaled OTA). Kept.

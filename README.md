@@ -62,29 +62,35 @@ period.
 ## 3 Results
 
 The table below gives the figures of this revision. Each names its bench and
-whether it comes from the schematic (junction areas and estimated wire loads)
-or the extracted H0 section. All are single runs of `signoff sim` at the
-corner named, the taps decks at a 0.2 ns step.
+whether it comes from the schematic (junction areas and wire loads taken from
+the H0 extraction) or with the extracted H0 section. The taps figures come
+from the sign-off run of CI on a clean clone (`make test`), the others from
+single runs of `signoff sim` at the corner named. The taps decks run at a
+0.2 ns step.
 
 | Row | Limit | Figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| Worst tap, typical | at most 0.3 % | 0.13 % | tt | taps, schematic | met on the schematic |
-| Worst tap | at most 0.5 % | 0.13 %, 0.41 %, 0.12 % | tt, ss_cold, ff_hot | taps, schematic | met on the schematic |
-| H0 worst tap, block alone | at most 0.5 % | 0.34 % to 1.24 %, worst at ss_cold | all corners | h0_block, extracted, in `signoff run signoff/h0_section.toml` | missed at two corners |
-| Phase margin, every loop phase | at least 55 deg | 72.3 deg worst | ff_hot | stability and stability_h0, schematic | met |
+| Worst tap, typical | at most 0.3 % | 0.20 % | tt | taps, extracted H0 | met |
+| Worst tap | at most 0.5 % | 0.20 %, 0.33 %, 0.47 % | tt, ss_cold, ff_hot | taps, extracted H0 | met |
+| Taps within 1 %, 40 samples | at least 95 % | 37 of 37 read, worst 0.42 % | ss_cold | taps, extracted H0 | met on the samples read |
+| H0 worst tap, block alone | at most 0.5 % | 0.11 %, 0.22 %, 0.09 % | tt, ss_cold, ff_hot | h0_block, extracted | met |
+| H0 offset, 40 samples, 3 sigma | within 4 mV | -6.8 mV to -4.2 mV | ss_cold | taps, extracted H0 | missed |
+| H1 offset, 40 samples, 3 sigma | within 4 mV | 1.5 mV to 4.3 mV | ss_cold | taps, extracted H0 | missed |
+| Systematic offset, H0 | within 4 mV | -7.6 mV, -6.3 mV | tt, ff_hot | taps, extracted H0 | missed |
+| Systematic offset, H1 | within 4 mV | 1.1 mV, 2.2 mV | tt, ff_hot | taps, extracted H0 | met |
+| Phase margin, every loop phase | at least 55 deg | 67.9 deg worst | ss_cold | stability and stability_h0, schematic | met |
 | Reference current after start-up | at least 2 uA | 9.96, 8.40, 11.87 uA | tt, ss_cold, ff_hot | startup | met |
-| Supply power | under 3.0 mW | 1.19 mW | tt, code 7 | taps, schematic | met |
+| Supply power | under 3.0 mW | 1.64 mW | tt, code 7 | taps, extracted H0 | met |
 | OTA gain at both window ends | at least 40 V/V | 29.8, 29.7, 15.6 V/V | tt, ss_cold, ff_hot | headroom | missed |
-| OTA tail margin | at least 50 mV | 94.6, 79.9, 103.5 mV | tt, ss_cold, ff_hot | headroom | met |
-| Phase edge at the switch gates | under 1 ns | 0.45 ns, 0.28 ns | ss_cold, ff_hot | clockgen_loads | met |
-| True to complement skew | within 0.2 ns | 0.12 ns, 0.06 ns | ss_cold, ff_hot | clockgen_loads | met |
-| Systematic offset, H0 and H1 | within 4 mV | 9.6 and 3.6 mV, 21 and 7.6 mV | tt, ff_hot | taps, schematic | missed |
+| OTA tail margin | at least 50 mV | 94.6, 80.0, 103.5 mV | tt, ss_cold, ff_hot | headroom | met |
+| Phase edge at the switch gates | under 1 ns | 0.55, 0.85 ns | tt, ss_cold | clockgen_loads, extracted H0, in the sign-off run | met |
+| True to complement skew | within 0.2 ns | 0.07, 0.10 ns | tt, ss_cold | clockgen_loads, extracted H0, in the sign-off run | met |
 
-The mismatch rows (offsets and tap yield over 40 samples at ss_cold) and the
-trim table have not been run on this revision with the extracted H0. Every
-unmet row, and every part not built yet, is listed with its figure or reason
-in `signoff/pending`, which CI prints whole. The Design review, with its
-cases and their runs, and the Design failures notes are kept in `doc/`.
+The H0 section passes its own sign-off (`signoff/h0_section.toml`: DRC,
+LVS, extraction and its block row at all three corners). Every unmet row,
+and every part not built yet, is listed with its figure or reason in
+`signoff/pending`, which CI prints whole. The Design review, with its cases
+and their runs, and the Design failures notes are kept in `doc/`.
 
 ![H0 section layout](doc/h0_section_layout.png)
 
