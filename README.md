@@ -83,8 +83,8 @@ single runs of `signoff sim` at the corner named. The taps decks run at a
 | Supply power | under 3.0 mW | 1.64 mW | tt, code 7 | taps, extracted H0 | met |
 | OTA gain at both window ends | at least 40 V/V | 29.8, 29.7, 15.6 V/V | tt, ss_cold, ff_hot | headroom | missed |
 | OTA tail margin | at least 50 mV | 94.6, 80.0, 103.5 mV | tt, ss_cold, ff_hot | headroom | met |
-| Phase edge at the switch gates | under 1 ns | 0.55, 0.85 ns | tt, ss_cold | clockgen_loads, extracted H0, in the sign-off run | met |
-| True to complement skew | within 0.2 ns | 0.07, 0.10 ns | tt, ss_cold | clockgen_loads, extracted H0, in the sign-off run | met |
+| Phase edge at the switch gates | under 1 ns | 0.55, 0.85, 0.48 ns | tt, ss_cold, ff_hot | clockgen_loads, extracted H0, in the sign-off run | met |
+| True to complement skew | within 0.2 ns | 0.07, 0.10, 0.06 ns | tt, ss_cold, ff_hot | clockgen_loads, extracted H0, in the sign-off run | met |
 
 The H0 section passes its own sign-off (`signoff/h0_section.toml`: DRC,
 LVS, extraction and its block row at all three corners). Every unmet row,
