@@ -17,7 +17,7 @@ xcore vin vcm out odd_est odd_out
 
 * Cf_e's second plate, 19.9 um, puts Cf_e about 10 % under 2 Cu. It was
 * sized on the extraction, whose wiring on the summing, x and output nets
-* lowers every tap by 0.3 % to 1.2 % at the 20.9 um of the schematic. Its
+* left every tap 0.5 % to 0.8 % low with a 20.9 um plate (h0_block). Its
 * ratio never reaches the taps, so it need not match the unit array.
 xc_fb_est2 fb_est_top fb_est sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9
 

@@ -212,7 +212,7 @@ CORNER --samples 0`` on the schematic with the taps decks at a 0.2 ns step.
        lowest that meets the corner's own limit. It prints the corner by code
        table of tap error and supply current.
      - ``tests/test_trim.py``: non-monotonic curves in both orders take the
-       lowest passing code. ``trim`` in the sign-off run: not yet run on this revision.
+       lowest passing code. ``trim`` in the CI sign-off run with the extracted H0: codes 0, 5 and 0 at tt, ss_cold and ff_hot, worst taps 0.22 %, 0.45 % and 0.49 %; the ff_hot column is not monotonic (0.49 % to 0.51 % over codes 0 to 2, 0.44 % at code 6). The trimmed supply ratios, 1.34 and 1.20, miss their goals (pending).
    * - R20
      - Absolute kit paths in three committed files abort ngspice on a
        machine with another PDK_ROOT.

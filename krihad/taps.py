@@ -208,5 +208,6 @@ def run_post(argv, description, waveform_name, prog, compute):
 def main(argv=None):
     return run_post(argv, __doc__, "taps.txt", "taps", report)
 
+
 if __name__ == "__main__":
     sys.exit(main())

@@ -72,13 +72,15 @@ single runs of `signoff sim` at the corner named. The taps decks run at a
 |---|---|---|---|---|---|
 | Worst tap, typical | at most 0.3 % | 0.20 % | tt | taps, extracted H0 | met |
 | Worst tap | at most 0.5 % | 0.20 %, 0.33 %, 0.47 % | tt, ss_cold, ff_hot | taps, extracted H0 | met |
-| Taps within 1 %, 40 samples | at least 95 % | 37 of 37 read, worst 0.42 % | ss_cold | taps, extracted H0 | met on the samples read |
+| Taps within 1 %, 40 samples | at least 95 % | 40 of 40 | ss_cold | taps, extracted H0 | met |
+| Worst tap at the trimmed code | at most 0.5 % | 0.22 %, 0.45 %, 0.49 % (codes 0, 5, 0) | tt, ss_cold, ff_hot | trim, extracted H0 | met |
+| Trimmed supply, ss_cold and ff_hot over tt | 0.8 to 1.2 (goal) | 1.34, 1.20 | ss_cold, ff_hot | trim, extracted H0 | missed |
 | H0 worst tap, block alone | at most 0.5 % | 0.11 %, 0.22 %, 0.09 % | tt, ss_cold, ff_hot | h0_block, extracted | met |
-| H0 offset, 40 samples, 3 sigma | within 4 mV | -6.8 mV to -4.2 mV | ss_cold | taps, extracted H0 | missed |
-| H1 offset, 40 samples, 3 sigma | within 4 mV | 1.5 mV to 4.3 mV | ss_cold | taps, extracted H0 | missed |
+| H0 offset, 40 samples, 3 sigma | within 4 mV | -6.8 mV to -4.1 mV | ss_cold | taps, extracted H0 | missed |
+| H1 offset, 40 samples, 3 sigma | within 4 mV | 1.6 mV to 4.3 mV | ss_cold | taps, extracted H0 | missed |
 | Systematic offset, H0 | within 4 mV | -7.6 mV, -6.3 mV | tt, ff_hot | taps, extracted H0 | missed |
 | Systematic offset, H1 | within 4 mV | 1.1 mV, 2.2 mV | tt, ff_hot | taps, extracted H0 | met |
-| Phase margin, every loop phase | at least 55 deg | 67.9 deg worst | ss_cold | stability and stability_h0, schematic | met |
+| Phase margin, every loop phase | at least 55 deg | 68.0 deg worst | ss_cold | stability and stability_h0, extracted H0, in the sign-off run | met |
 | Reference current after start-up | at least 2 uA | 9.96, 8.40, 11.87 uA | tt, ss_cold, ff_hot | startup | met |
 | Supply power | under 3.0 mW | 1.64 mW | tt, code 7 | taps, extracted H0 | met |
 | OTA gain at both window ends | at least 40 V/V | 29.8, 29.7, 15.6 V/V | tt, ss_cold, ff_hot | headroom | missed |
@@ -125,6 +127,7 @@ minutes (7 min 16 s to 7 min 47 s of wall time at ff_hot, tt and ss_cold
 on one ngspice thread, with other simulations on the machine), against 9 min
 48 s at 0.1 ns at tt on an earlier revision. A whole CI run holds about 70 such runs (three corners,
 40 mismatch samples and 24 trim runs). The last full CI run on record, on a
-clean clone with 8 cores, took 86 minutes (5181 s, of which 4757 s in the
-krihad configuration's rows), well over the 30 minutes aimed at. The step is
+clean clone with 8 cores and an empty HOME, took 103 minutes (of which
+5750 s in the krihad configuration's rows), well over the 30 minutes aimed
+at. The step is
 kept for accuracy (design review R22).
