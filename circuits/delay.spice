@@ -24,10 +24,10 @@
 * gates and the complement rises within 0.05 ns of the true line's fall. Loads
 * as charge over a full swing (tt: tg N gate 3.9 fF, P gate 8.3 fF) with wire:
 *   track            2 tg, tgs                    12 fF    complement   21 fF
-*   track_early      2 tg, 2 tgd_delay, tgs       17 fF    complement   27 fF
+*   track_early      2 tg, 2 tgd_delay, tgs       22 fF    complement   27 fF
 *   estimate         1 tg, tgs                     7 fF    complement   12 fF
-*   estimate_early   2 tg, tgd, tgd_delay, tgs    18 fF    complement   27 fF
-*   reset            2 tg, 1 tgd_delay            13 fF    complement   22 fF
+*   estimate_early   2 tg, tgd, tgd_delay, tgs    20 fF    complement   27 fF
+*   reset            2 tg, 1 tgd_delay            15 fF    complement   22 fF
 xtrack          p1a_b  hold vss vss vdd vdd track_level          sky130_fd_sc_hd__nor2_1
 xtrack_early    p1ae_b hold vss vss vdd vdd track_early_level    sky130_fd_sc_hd__nor2_1
 xestimate       p2a_b  hold vss vss vdd vdd estimate_level       sky130_fd_sc_hd__nor2_1

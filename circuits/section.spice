@@ -99,23 +99,23 @@ xs_output       amp          out  p1a  p1a_b  vdd vss tg
 .subckt section_wires vin vcm out odd_est odd_out vss
 + sum x amp mirror tail fb_est fb_est_top fb_out
 + even_est even_out even_est_top even_out_top odd_est_top odd_out_top
-cw_vin          vin          vss  31f
-cw_vcm          vcm          vss 216f
-cw_out          out          vss  82f
-cw_odd_est      odd_est      vss 103f
-cw_odd_out      odd_out      vss 104f
-cw_sum          sum          vss 115f
-cw_x            x            vss 132f
-cw_amp          amp          vss 190f
-cw_mirror       mirror       vss 263f
-cw_tail         tail         vss  83f
-cw_fb_est       fb_est       vss 140f
-cw_fb_est_top   fb_est_top   vss  64f
-cw_fb_out       fb_out       vss 141f
-cw_even_est     even_est     vss 101f
-cw_even_out     even_out     vss  92f
-cw_even_est_top even_est_top vss  88f
-cw_even_out_top even_out_top vss 112f
-cw_odd_est_top  odd_est_top  vss  90f
-cw_odd_out_top  odd_out_top  vss 106f
+cw_vin          vin          vss  32f
+cw_vcm          vcm          vss 238f
+cw_out          out          vss 126f
+cw_odd_est      odd_est      vss 108f
+cw_odd_out      odd_out      vss 110f
+cw_sum          sum          vss 124f
+cw_x            x            vss 139f
+cw_amp          amp          vss 206f
+cw_mirror       mirror       vss 297f
+cw_tail         tail         vss  86f
+cw_fb_est       fb_est       vss 147f
+cw_fb_est_top   fb_est_top   vss  66f
+cw_fb_out       fb_out       vss 146f
+cw_even_est     even_est     vss  96f
+cw_even_out     even_out     vss  98f
+cw_even_est_top even_est_top vss  93f
+cw_even_out_top even_out_top vss 119f
+cw_odd_est_top  odd_est_top  vss  94f
+cw_odd_out_top  odd_out_top  vss 113f
 .ends section_wires

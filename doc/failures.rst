@@ -348,3 +348,61 @@ Fix
       of the tg's 3.83 um2), tgd_delay as in 1: -0.07 mV and 1.73 mV at tt,
       -1.05 mV and -1.21 mV at ff_hot, -0.61 mV and 2.57 mV at ss_cold
       (``taps`` on the schematic, with the scaled OTA). Kept.
+
+Output offsets with the drawn H0
+--------------------------------
+
+Symptom
+   With the extracted H0 in the sign-off run, the H0 output sat -7.6 mV off
+   at tt and -6.3 mV at ff_hot (taps), against -0.07 mV and -1.05 mV with the
+   schematic H0. Over 40 mismatch samples at ss_cold, H0 spanned -6.8 mV to
+   -4.1 mV and H1 1.6 mV to 4.3 mV at 3 sigma, against the limit of 4 mV.
+
+Cause
+   Phase-line coupling in the drawn section, read from its extraction:
+
+   - each switch's gate lane rose to the channel 1.2 um from the next
+     device's lanes, so the top plates coupled 2.3 fF to 1BE and 4.9 fF to
+     its complement;
+   - the out track ran the length of the row beside 2BE's complement, where
+     the shorter vin and vd tracks had ended: 12 fF. Its kick on the pin,
+     which floats before each 1A, was not settled out at the 1A read;
+   - the three 2BE transfer gates' P gates couple about twice what their N
+     gates do to the summing node (3.3 fF to 2BE, 4.0 fF to its complement
+     with the dummies).
+
+   Scratch copies of the tt extraction with the coupling of each group set
+   to the mean of true and complement (decks not kept) moved H0 by +2.6 mV
+   for the summing node's 2BE pair, +2.5 mV for out, -0.45 mV for the top
+   plates and -0.7 mV for x; the 2A and 1B reset gates on the summing node
+   moved it by less than 0.3 mV, as their charge is taken up by the next
+   reset.
+
+   H1 is not drawn and carries none of this; its own switch charge leaves it
+   2.8 mV high at ss_cold, where the mismatch limit is judged.
+
+Fix
+   Three attempts, each with the extracted H0 (``taps``, one run a corner,
+   tt, ss_cold and ff_hot):
+
+   1. A vss shield lane beside every gate lane, 0.7 um from it, rising past
+      the last phase track: top plates 1.8 fF to 1BE and to its complement.
+      H0 -3.9 mV, -1.9 mV and -2.2 mV; H1 1.3 mV, 2.9 mV and 2.2 mV. The
+      drawn block alone (``h0_block``) moved from -4.1 mV to -1.5 mV at tt.
+   2. As 1, with the out track moved between the vdd and vss tracks: H0
+      -2.2 mV, -1.7 mV and -1.2 mV; H1 1.5 mV, 2.8 mV and 2.6 mV. The worst
+      tap fell from 0.38 % to 0.13 % at ss_cold, as the kick had also left
+      a slow tail in 1A; the even tap then read 0.3 % high at tt.
+   3. As 2, with the P of the delay's dummy widened, which raises the held
+      VD and so moves H0 up and H1 down by half of it, Cf_e's second plate
+      at 20 um and H1's wire loads taken again from the new extraction. The
+      P was tried at 1.8 um (``delay_hold`` at ss_cold: held offset -2.4 mV
+      against -2.0 mV, the wrong way), 3.4 um (schematic H0: H1 2.26 mV at
+      ss_cold), 4.0 um and 5.5 um (with the extraction of attempt 1: H1
+      2.42 mV and 2.07 mV at ss_cold, H0 0.23 mV and 1.96 mV at ff_hot). At
+      5 um: H0 -0.26 mV, -1.00 mV and 2.37 mV, H1 -0.56 mV, 2.23 mV and
+      -1.01 mV; worst tap 0.23 %, 0.19 % and 0.33 %. Kept.
+
+   The summing node's 2BE pair is not mended in the layout: its imbalance is
+   in the gates themselves, and the sections' offsets are now centred by
+   the delay instead.

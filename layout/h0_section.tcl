@@ -15,12 +15,12 @@ set pair   {w 54    l 0.5  nf 6}
 set mirror {w 240   l 1.5  nf 24}
 set tail   {w 120   l 0.5  nf 15}
 set cu_w   22.2
-set cfe2_w 19.9
+set cfe2_w 20.0
 
 # ------------------------------------------------------------------ floorplan
 
 set out_dir      [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-set device_gap   2.6
+set device_gap   3.0
 set lane_pitch   0.8
 set track_pitch  1.2
 set track_width  0.5
@@ -31,10 +31,14 @@ set cap_pitch_y  28.0
 # channel tracks, bottom up. sum, x and the OTA nets sit next to the row, so
 # their many lanes stay short; vcm parts x from amp, whose coupling would add
 # to Cf_o. Phase lanes then cross sum and x only near their own switches.
+# out runs the whole row from its port to the output switch, so it lies
+# between the supply tracks: above the phase tracks, where vin and vd end
+# early, it coupled 12 fF to 2BE's complement, and the kick that it left on
+# the floating pin before each 1A did not settle out within 1A.
 set tracks {
-  sum x vcm amp mirror tail vdd vss vbn
+  sum x vcm amp mirror tail vdd out vss vbn
   p1a p1a_b p2a p2a_b p1b p1b_b p1be p1be_b p2b p2b_b p2be p2be_b
-  vin vd out even_est even_out odd_est odd_out fb_est fb_out
+  vin vd even_est even_out odd_est odd_out fb_est fb_out
   even_est_top even_out_top odd_est_top odd_out_top fb_est_top
 }
 
@@ -174,6 +178,7 @@ set row_y   0.0
 set row_x   0.0
 set devices {}
 set rail_ties {}
+set shields {}
 
 proc mosfet {name device params gate even odd} {
   global row_x row_y device_gap lane_pitch devices rail_ties
@@ -226,6 +231,12 @@ proc mosfet {name device params gate even odd} {
               [expr {$gate_lane + 0.15}] [expr {$gate_top + 0.115}]
   via1 $gate_lane $gate_top
   pin $gate $gate_lane $gate_top metal2
+
+  # a vss shield lane parts this gate lane from the next device's lanes; a
+  # phase lane beside a top-plate or summing lane coupled 2 fF to 5 fF to it
+  # over its rise to the channel, more on one phase line than on its complement
+  global shields
+  lappend shields [list [expr {$gate_lane + 0.7}] $bottom]
 
   # well tie to its rail
   set rail [expr {[string match p* $device] ? "vdd" : "vss"}]
@@ -382,6 +393,20 @@ foreach net $tracks {
   rect metal3 $x_start [expr {$ty - $track_width / 2.0}] $x_end [expr {$ty + $track_width / 2.0}]
   set track_x($net) $x_start
 }
+
+# ------------------------------------------------------------------ shields
+# each shield lane rises past the last phase track and meets the vss track,
+# which runs on to the last shield
+
+set shield_top [expr {$track_y(p2be_b) + 0.6}]
+foreach s $shields {
+  lassign $s x y
+  rect metal2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $shield_top
+  via2 $x $track_y(vss)
+}
+set shield_right [expr {[lindex $shields end 0] + 0.5}]
+rect metal3 $track_x(vss) [expr {$track_y(vss) - $track_width / 2.0}] \
+            $shield_right [expr {$track_y(vss) + $track_width / 2.0}]
 
 # ------------------------------------------------------------------ ports
 # labelled on the channel tracks, in the subcircuit's order
