@@ -108,9 +108,13 @@ The table lists what was run and what was not.
        is one flop on CLK rising followed by the frame latch, which takes RUN
        half a period later; two flops did not fit the first cut's
        200-MOSFET budget, which R17 later dropped.
-     - ``clockgen_reset`` deck, ten releases across one CLK period:
-       no order, FRAME or PHOLD error at tt, ss_cold and ff_hot; non-overlap
-       2.29 ns to 3.42 ns, ff_hot 1.75 ns. Met. The sequencer's bench is not
+     - ``clockgen_reset`` deck (``make review``, 45-minute budget), ten
+       releases across one CLK period, with the 1B and 2BE drivers of R17:
+       no order, FRAME or PHOLD error at tt, ss_cold and ff_hot, at least six
+       whole frames after each release, and the first four releases again at
+       a 0.5 ns step with the same sequence; shortest non-overlap 2.07 ns,
+       2.77 ns and 1.54 ns, FRAME margin 2.15 ns, 2.83 ns and 1.63 ns, first
+       1A at most 99.9 ns after release. Met. The sequencer's bench is not
        built yet.
    * - R10
      - About 66 whole-macro runs of 3 CPU minutes exceed 30 minutes on
@@ -140,9 +144,14 @@ The table lists what was run and what was not.
      - The extracted H0 section is held to one row, so its offset, yield and
        margin are judged on the schematic only.
      - costs margin
-     - The H0 section's own configuration will carry the tap, offset, yield
-       and phase-margin rows, simulated from the extracted netlist.
-     - Not built yet: the layout comes with the next stage of work.
+     - h0_section is drawn (``layout/h0_section.tcl``) and has its layout
+       key in ``signoff/krihad.toml``, so the macro's taps, offsets, yield,
+       phase margin, power and trim rows are simulated with the extracted
+       H0; ``stability_h0`` instantiates h0_section itself. The drawn block
+       alone has its own configuration, ``signoff/h0_section.toml`` (DRC,
+       LVS, extraction and ``h0_block``).
+     - The sign-off run of CI with the extracted H0; its figures are in the
+       README's table of results.
    * - R14
      - FRAME has no defined level in 1A, so the sequencer can derive SAMPLE
        from the wrong frame half.
@@ -238,7 +247,13 @@ CORNER --samples 0`` on the schematic with the taps decks at a 0.2 ns step.
        which FRAME does not alternate every period or PHOLD every frame.
      - ``tests/test_taps.py``: a skipped PHOLD toggle and a repeated FRAME
        level, each at two places, fail. ``make convergence`` (the taps deck
-       at 0.2 ns and at 0.1 ns over twice its length): 0.029 points and 0.29 mV at ss_cold, 0.048 points and 1.42 mV at ff_hot, against 0.02 and 0.1, so 0.2 ns is not converged by that test (pending); it was kept because 0.1 ns puts a whole CI run near its limit. The trim
+       at 0.2 ns and at 0.1 ns over twice its length), with the shielded H0
+       layout: 0.009 points and 0.09 mV at ss_cold, which holds, and 0.013
+       points and 0.72 mV at ff_hot, where the H1 offset reads -1.02 mV at
+       0.2 ns and -1.74 mV at 0.1 ns, against 0.02 and 0.1 (pending). Before
+       the out track was moved the gaps were 0.029 points and 0.29 mV, and
+       0.048 points and 1.42 mV. 0.2 ns was kept because 0.1 ns puts a whole
+       CI run near its limit. The trim
        table was run again at 0.2 ns.
    * - R23
      - The stability deck rebuilds every loop from the shared files, so it
