@@ -201,7 +201,7 @@ CORNER --samples 0`` on the schematic with the taps decks at a 0.2 ns step.
        not cancel: systematic offsets of 21 mV at tt and 38 mV at ff_hot.
      - blocks
      - A tapered driver chain per phase line (inv_8 on the N gates, inv_16 on the heavier 1B and 2BE lines, clkinv_16 on the P gates), the delay's decode sized for its switches, and the frame logic clocked ahead of the drivers. The gates' N and P channel charge is not balanced (pending); the dummies are sized to the charge that each gate leaves.
-     - ``clockgen_loads`` (rows phase_edge and phase_skew, own), with the extracted H0: worst edge 0.80 ns and skew 0.11 ns at ss_cold, 0.51 ns and 0.08 ns at tt, 0.44 ns and 0.06 ns at ff_hot. With inv_8 on 1B and 2BE the skew was 0.28 ns at ss_cold. ``taps`` in the sign-off run, extracted H0: systematic offsets -7.6 mV (H0) and 1.1 mV (H1) at tt, -6.3 mV and 2.2 mV at ff_hot, H0 missed; on the schematic with the charge-sized dummies -0.07 mV and 1.7 mV at tt, -1.05 mV and -1.2 mV at ff_hot (failure notes, systematic offset from switch charge). The H0 difference is the drawn section's phase-line coupling onto its summing and x nodes (pending).
+     - ``clockgen_loads`` (rows phase_edge and phase_skew, own), with the shielded extracted H0 in the CI sign-off run: worst edge 0.92 ns and skew 0.14 ns at ss_cold, 0.59 ns and 0.07 ns at tt, 0.51 ns and 0.06 ns at ff_hot. With inv_8 on 1B and 2BE the skew was 0.28 ns at ss_cold. ``taps`` in the same run: systematic offsets -0.26 mV (H0) and -0.56 mV (H1) at tt, 2.37 mV and -1.01 mV at ff_hot, met. Before the section's gate lanes were shielded and its output track moved, and before the delay's dummy P was widened, H0 read -7.6 mV at tt and -6.3 mV at ff_hot with the extraction, against -0.07 mV and -1.05 mV on the schematic (failure notes, systematic offset from switch charge and output offsets with the drawn H0).
    * - R18
      - Five settled frames a parity, four at the corners of the range, hide
        nonlinearity and memory and mix gain error into the offset.
@@ -221,7 +221,7 @@ CORNER --samples 0`` on the schematic with the taps decks at a 0.2 ns step.
        lowest that meets the corner's own limit. It prints the corner by code
        table of tap error and supply current.
      - ``tests/test_trim.py``: non-monotonic curves in both orders take the
-       lowest passing code. ``trim`` in the CI sign-off run with the extracted H0: codes 0, 5 and 0 at tt, ss_cold and ff_hot, worst taps 0.22 %, 0.45 % and 0.49 %; the ff_hot column is not monotonic (0.49 % to 0.51 % over codes 0 to 2, 0.44 % at code 6). The trimmed supply ratios, 1.34 and 1.20, miss their goals (pending).
+       lowest passing code. ``trim`` in the CI sign-off run with the shielded extracted H0: codes 1, 4 and 0 at tt, ss_cold and ff_hot, worst taps 0.24 %, 0.41 % and 0.34 %; tt misses 0.3 % at code 0 (0.32 %), and the ff_hot column is flat and not monotonic (0.33 % to 0.35 % over codes 0 to 5). The trimmed supply ratios, 1.11 and 1.07, meet their goals. The revision before gave codes 0, 5 and 0 and ratios of 1.34 and 1.20.
    * - R20
      - Absolute kit paths in three committed files abort ngspice on a
        machine with another PDK_ROOT.

@@ -70,23 +70,23 @@ single runs of `signoff sim` at the corner named. The taps decks run at a
 
 | Row | Limit | Figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| Worst tap, typical | at most 0.3 % | 0.20 % | tt | taps, extracted H0 | met |
-| Worst tap | at most 0.5 % | 0.20 %, 0.33 %, 0.47 % | tt, ss_cold, ff_hot | taps, extracted H0 | met |
+| Worst tap, typical | at most 0.3 % | 0.23 % | tt | taps, extracted H0 | met |
+| Worst tap | at most 0.5 % | 0.23 %, 0.19 %, 0.33 % | tt, ss_cold, ff_hot | taps, extracted H0 | met |
 | Taps within 1 %, 40 samples | at least 95 % | 40 of 40 | ss_cold | taps, extracted H0 | met |
-| Worst tap at the trimmed code | at most 0.5 % | 0.22 %, 0.45 %, 0.49 % (codes 0, 5, 0) | tt, ss_cold, ff_hot | trim, extracted H0 | met |
-| Trimmed supply, ss_cold and ff_hot over tt | 0.8 to 1.2 (goal) | 1.34, 1.20 | ss_cold, ff_hot | trim, extracted H0 | missed |
-| H0 worst tap, block alone | at most 0.5 % | 0.11 %, 0.22 %, 0.09 % | tt, ss_cold, ff_hot | h0_block, extracted | met |
-| H0 offset, 40 samples, 3 sigma | within 4 mV | -6.8 mV to -4.1 mV | ss_cold | taps, extracted H0 | missed |
-| H1 offset, 40 samples, 3 sigma | within 4 mV | 1.6 mV to 4.3 mV | ss_cold | taps, extracted H0 | missed |
-| Systematic offset, H0 | within 4 mV | -7.6 mV, -6.3 mV | tt, ff_hot | taps, extracted H0 | missed |
-| Systematic offset, H1 | within 4 mV | 1.1 mV, 2.2 mV | tt, ff_hot | taps, extracted H0 | met |
-| Phase margin, every loop phase | at least 55 deg | 68.0 deg worst | ss_cold | stability and stability_h0, extracted H0, in the sign-off run | met |
+| Worst tap at the trimmed code | at most 0.5 % | 0.24 %, 0.41 %, 0.34 % (codes 1, 4, 0) | tt, ss_cold, ff_hot | trim, extracted H0 | met |
+| Trimmed supply, ss_cold and ff_hot over tt | 0.8 to 1.2 (goal) | 1.11, 1.07 | ss_cold, ff_hot | trim, extracted H0 | met |
+| H0 worst tap, block alone | at most 0.5 % | 0.25 %, 0.34 %, 0.22 % | tt, ss_cold, ff_hot | h0_block, extracted | met |
+| H0 offset, 40 samples, 3 sigma | within 4 mV | -2.5 mV to 0.4 mV | ss_cold | taps, extracted H0 | met |
+| H1 offset, 40 samples, 3 sigma | within 4 mV | 1.0 mV to 3.7 mV | ss_cold | taps, extracted H0 | met |
+| Systematic offset, H0 | within 4 mV | -0.26 mV, 2.37 mV | tt, ff_hot | taps, extracted H0 | met |
+| Systematic offset, H1 | within 4 mV | -0.56 mV, -1.01 mV | tt, ff_hot | taps, extracted H0 | met |
+| Phase margin, every loop phase | at least 55 deg | 67.7 deg worst | ss_cold | stability and stability_h0, extracted H0, in the sign-off run | met |
 | Reference current after start-up | at least 2 uA | 9.96, 8.40, 11.87 uA | tt, ss_cold, ff_hot | startup | met |
 | Supply power | under 3.0 mW | 1.64 mW | tt, code 7 | taps, extracted H0 | met |
 | OTA gain at both window ends | at least 40 V/V | 29.8, 29.7, 15.6 V/V | tt, ss_cold, ff_hot | headroom | missed |
 | OTA tail margin | at least 50 mV | 94.6, 80.0, 103.5 mV | tt, ss_cold, ff_hot | headroom | met |
-| Phase edge at the switch gates | under 1 ns | 0.55, 0.85, 0.48 ns | tt, ss_cold, ff_hot | clockgen_loads, extracted H0, in the sign-off run | met |
-| True to complement skew | within 0.2 ns | 0.07, 0.10, 0.06 ns | tt, ss_cold, ff_hot | clockgen_loads, extracted H0, in the sign-off run | met |
+| Phase edge at the switch gates | under 1 ns | 0.59, 0.92, 0.51 ns | tt, ss_cold, ff_hot | clockgen_loads, extracted H0, in the sign-off run | met |
+| True to complement skew | within 0.2 ns | 0.07, 0.14, 0.06 ns | tt, ss_cold, ff_hot | clockgen_loads, extracted H0, in the sign-off run | met |
 
 The H0 section passes its own sign-off (`signoff/h0_section.toml`: DRC,
 LVS, extraction and its block row at all three corners). Every unmet row,
