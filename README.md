@@ -127,7 +127,7 @@ minutes (7 min 16 s to 7 min 47 s of wall time at ff_hot, tt and ss_cold
 on one ngspice thread, with other simulations on the machine), against 9 min
 48 s at 0.1 ns at tt on an earlier revision. A whole CI run holds about 70 such runs (three corners,
 40 mismatch samples and 24 trim runs). The last full CI run on record, on a
-clean clone with 8 cores and an empty HOME, took 103 minutes (of which
-5750 s in the krihad configuration's rows), well over the 30 minutes aimed
-at. The step is
+clean clone with 8 cores and an empty HOME, took 86 minutes (85 min 48 s,
+of which 4777 s in the krihad configuration's rows), well over the 30
+minutes aimed at. The step is
 kept for accuracy (design review R22).
