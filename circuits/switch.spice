@@ -52,10 +52,12 @@ xp a on  a vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=1.02 as=1.02 pd=7.58 
 * than half of its N charge and less than half of its P charge. Their dummy
 * carries a 3/0.15 N (0.71 fC). Its P, 5/0.35 (5.6 fC), is wider than the
 * 2.4 um (2.7 fC) that nulls the delay alone: each um raises the held VD by
-* about 0.5 mV at ss_cold and 1.7 mV at tt, which adds half of that to H0
-* and takes half of it from H1, whose own switch charge leaves it 2.8 mV
-* high at ss_cold (taps). These plates sit at VCM whenever a switch opens,
-* so this dummy need not follow a signal level.
+* about 0.5 mV at ss_cold and 1.7 mV at tt (delay_hold), which adds half of
+* that to H0 and takes half of it from H1; at ff_hot H0 rises and H1 falls
+* by about 1.4 mV an um (taps). H1's own switch charge leaves it 2.8 mV
+* high at ss_cold (taps), where the mismatch limit is judged. These plates
+* sit at VCM whenever a switch opens, so this dummy need not follow a
+* signal level.
 .subckt tgd_delay a on onb vdd vss
 xn a onb a vss sky130_fd_pr__nfet_01v8_lvt w=3   l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xp a on  a vdd sky130_fd_pr__pfet_01v8_lvt w=5   l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -232,9 +232,9 @@ proc mosfet {name device params gate even odd} {
   via1 $gate_lane $gate_top
   pin $gate $gate_lane $gate_top metal2
 
-  # a vss shield lane parts this gate lane from the next device's lanes; a
-  # phase lane beside a top-plate or summing lane coupled 2 fF to 5 fF to it
-  # over its rise to the channel, more on one phase line than on its complement
+  # a vss shield lane parts this gate lane from the next device's lanes;
+  # without it each top plate coupled 2.3 fF to 1BE and 4.9 fF to its
+  # complement over the lanes' rise to the channel (extraction)
   global shields
   lappend shields [list [expr {$gate_lane + 0.7}] $bottom]
 
