@@ -43,9 +43,9 @@ charges 2B overwrites.
 
 Every spectrum is integrated from 1 kHz to 100 GHz, and the power above is
 extrapolated from the top decade's slope. Series resistances across
-capacitive dividers leave a slowly falling floor above about 10 GHz, which
-the switches' 0.5 ns edges would not sample, so a tail of up to 5 % of the
-power is accepted and added rather than cut.
+capacitive dividers leave a slowly falling floor above about 10 GHz, far
+beyond the switches' 0.5 ns edges. A tail of up to 5 % of the power is
+accepted and added rather than cut.
 
 The OTA's flicker noise appears in both the output and the estimate terms.
 Correlated double sampling between the end of 2B and the end of 1A cancels
