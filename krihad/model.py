@@ -85,6 +85,19 @@ def settled_fraction(step_v, linear_v, slew_v_per_s, tau_s, time_s):
     return np.exp(-time_s / tau_s)
 
 
+def tap_gap_pp(predicted, measured, ideal):
+    """Largest difference between two sets of signed tap errors, in points:
+    100 |t_model - t_transistor| / |t_ideal| over every tap."""
+    gaps = []
+    for name, target in ideal.items():
+        if name not in predicted or name not in measured:
+            raise ModelError(f"no {name} to compare")
+        gaps.append(100.0 * abs(predicted[name] - measured[name]) / abs(target))
+    if not gaps:
+        raise ModelError("no taps to compare")
+    return max(gaps)
+
+
 # ------------------------------------------------------------------------------
 # OTA
 # ------------------------------------------------------------------------------

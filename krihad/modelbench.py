@@ -393,7 +393,9 @@ def main():
         print(f"transistor_{name} = {measured[name]:.6g}")
     print(f"model_tap_error_pct = {predicted['tap_error_pct']:.6g}")
     print(f"transistor_tap_error_pct = {measured['tap_error_pct']:.6g}")
-    gap = abs(predicted["tap_error_pct"] - measured["tap_error_pct"])
+    ideal = {f"{band}_tap{tap}": value for band, pair in taps.IDEAL.items()
+             for tap, value in enumerate(pair)}
+    gap = model.tap_gap_pp(predicted, measured, ideal)
     print(f"tap_gap_pp = {gap:.6g}")
 
     # the noise is an estimate: .noise in each phase held at DC, and kT/C
