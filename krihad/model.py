@@ -95,6 +95,8 @@ def tap_gap_pp(predicted, measured, ideal):
         gaps.append(100.0 * abs(predicted[name] - measured[name]) / abs(target))
     if not gaps:
         raise ModelError("no taps to compare")
+    if not np.all(np.isfinite(gaps)):
+        raise ModelError("a tap is not a number")
     return max(gaps)
 
 
@@ -113,6 +115,9 @@ class Ota:
     tail_a: np.ndarray
 
     def __post_init__(self):
+        for values in (self.input_v, self.output_v, self.level_v, self.gm_s, self.tail_a):
+            if not np.all(np.isfinite(values)):
+                raise ModelError("the OTA tables hold a value that is not a number")
         order = np.argsort(self.output_v)
         self._out = np.asarray(self.output_v)[order]
         self._in = np.asarray(self.input_v)[order]

@@ -116,9 +116,12 @@ def read_columns(path):
         if not fields or fields[0] == header[0]:
             continue
         try:
-            rows.append([float(value) for value in fields])
+            row = [float(value) for value in fields]
         except ValueError as error:
             raise SimulationError(f"{path}: unreadable line {line!r}") from error
+        if not np.all(np.isfinite(row)):
+            raise SimulationError(f"{path}: a value that is not a number in {line!r}")
+        rows.append(row)
     if not rows or any(len(row) != len(header) for row in rows):
         raise SimulationError(f"{path}: rows do not match the header")
     return header, np.array(rows)
@@ -135,7 +138,8 @@ def ota_parameters(folder, log):
         vin = rows[:, header.index("v(inh)")]
         current = rows[:, header.index("i(vouth)")]
         supply = rows[:, header.index("i(vdd_held)")]
-        sign = np.nonzero(np.diff(np.sign(current)))[0]
+        # a sample at exactly zero current belongs to the interval above it
+        sign = np.nonzero(np.diff(np.where(current >= 0, 1, -1)))[0]
         if len(sign) != 1:
             raise SimulationError(f"OTA output current does not cross zero once at {level} V")
         k = sign[0]
@@ -154,6 +158,8 @@ def switch_parameters(folder):
     header, table = read_columns(folder / "switch_charge.txt")
     time = table[:, 0]
     before, after = np.searchsorted(time, 4e-9), np.searchsorted(time, 19e-9)
+    if time[0] > 1e-12 or before >= len(time) or time[before] >= 5e-9:
+        raise SimulationError("switch charge run has no rows before the opening")
     if after >= len(time):
         raise SimulationError("switch charge run ended early")
     levels = {}
@@ -168,13 +174,18 @@ def switch_parameters(folder):
 
 
 def figure(log, name):
-    match = re.search(rf"^{name}\s+(\S+)\s*$", log, re.M)
-    if not match:
+    matches = re.findall(rf"^{name}\s+(\S+)\s*$", log, re.M)
+    if not matches:
         raise SimulationError(f"no {name} in the log")
+    if len(set(matches)) > 1:
+        raise SimulationError(f"{name} is printed with {len(set(matches))} values")
     try:
-        return float(match.group(1))
+        value = float(matches[0])
     except ValueError as error:
-        raise SimulationError(f"{name} is not a number: {match.group(1)}") from error
+        raise SimulationError(f"{name} is not a number: {matches[0]}") from error
+    if not np.isfinite(value):
+        raise SimulationError(f"{name} is not a number: {matches[0]}")
+    return value
 
 
 def cap_figure(log, name):

@@ -17,7 +17,6 @@ from krihad.model import (VCM, ModelError, Network, Ota, Phase, SwitchCharge, kt
 from krihad.simulate import SimulationError
 
 CASES = Path(__file__).parent / "cases"
-NOT_RAISED = pytest.fail.Exception
 
 SAMPLE_F   = 200e-15
 FEEDBACK_F = 100e-15
@@ -212,20 +211,14 @@ def test_tap_gap_takes_the_larger(names):
 
 @pytest.mark.parametrize("names", [
     ("h1_tap1", "h0_tap0"),
-    pytest.param(("h0_tap0", "h1_tap1"), marks=pytest.mark.xfail(
-        strict=True, raises=AssertionError,
-        reason="tap_gap_pp takes max() over the gaps, so a NaN gap after a finite one "
-               "is dropped and the finite gap is returned")),
+    ("h0_tap0", "h1_tap1"),
 ])
 def test_tap_gap_never_hides_a_nan(names):
     predicted = {"h0_tap0": 0.501, "h1_tap1": math.nan}
     measured = {"h0_tap0": 0.500, "h1_tap1": -0.500}
     ideal = {name: IDEAL_TAPS[name] for name in names}
-    try:
-        gap = tap_gap_pp(predicted, measured, ideal)
-    except ModelError:
-        return
-    assert not math.isfinite(gap)
+    with pytest.raises(ModelError, match="not a number"):
+        tap_gap_pp(predicted, measured, ideal)
 
 
 FIGURE_NAMES = ("h0_tap0", "h0_tap1", "h1_tap0", "h1_tap1", "offset_h0_mv", "offset_h1_mv",
@@ -286,10 +279,6 @@ def test_short_ota_transfer_fails():
         line_ota(200.0, points=9)
 
 
-@pytest.mark.xfail(strict=True, raises=NOT_RAISED,
-                   reason="Ota checks the span on the sorted outputs, where a NaN "
-                          "sorts last and passes the 1.4 V test, so a transfer "
-                          "ending at 1.3 V is accepted")
 def test_ota_transfer_with_nan_fails():
     output = np.append(np.linspace(0.3, 1.3, 21), math.nan)
     with pytest.raises(ModelError):
@@ -354,17 +343,11 @@ def test_missing_or_garbled_figure_fails(case, name, message):
         modelbench.figure((CASES / case).read_text(), name)
 
 
-@pytest.mark.xfail(strict=True, raises=NOT_RAISED,
-                   reason="figure() returns float('nan') for a figure that the "
-                          "deck echoed as nan")
 def test_nan_figure_fails():
     with pytest.raises(SimulationError):
         modelbench.figure((CASES / "model_ota_log_nan.txt").read_text(), "ota_input_cap")
 
 
-@pytest.mark.xfail(strict=True, raises=NOT_RAISED,
-                   reason="figure() returns the first of two different values "
-                          "for the same name")
 def test_figure_printed_twice_fails():
     with pytest.raises(SimulationError):
         modelbench.figure((CASES / "model_ota_log_twice.txt").read_text(), "ota_input_cap")
@@ -392,9 +375,6 @@ def test_missing_columns_file_fails(tmp_path):
         modelbench.read_columns(tmp_path / "ota_transfer.txt")
 
 
-@pytest.mark.xfail(strict=True, raises=NOT_RAISED,
-                   reason="read_columns() parses -nan as a float and returns "
-                          "it in the table")
 def test_nan_in_columns_fails():
     with pytest.raises(SimulationError):
         modelbench.read_columns(CASES / "model_columns_nan.txt")
@@ -440,9 +420,6 @@ def test_ota_run_without_held_table_fails(tmp_path):
         modelbench.ota_parameters(folder, (CASES / "model_ota_log.txt").read_text())
 
 
-@pytest.mark.xfail(strict=True, raises=SimulationError,
-                   reason="a held sample at exactly zero current counts as two "
-                          "sign changes, so ota_parameters() rejects a valid table")
 def test_held_sample_at_zero_current_is_read(tmp_path):
     folder = ota_folder(tmp_path, held="model_ota_held_zero_sample.txt")
     ota, _, _ = modelbench.ota_parameters(folder, (CASES / "model_ota_log.txt").read_text())
@@ -476,10 +453,6 @@ def test_missing_switch_run_fails(tmp_path):
         modelbench.switch_parameters(tmp_path)
 
 
-@pytest.mark.xfail(strict=True, raises=NOT_RAISED,
-                   reason="switch_parameters() takes the first row as the level "
-                          "before the opening, so a table without its rows before "
-                          "4 ns gives zero charge for every switch")
 def test_switch_run_missing_its_start_fails(tmp_path):
     folder = folder_with(tmp_path, switch_charge="model_switch_late_start.txt")
     with pytest.raises(SimulationError):
