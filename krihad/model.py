@@ -493,8 +493,11 @@ def simulate(p, pairs, record=None):
     injected = {}
     outputs = []
     for frame, (even, odd) in enumerate(pairs):
-        # the odd sample is tracked in the A period, the even one in the B period
-        for name, level in (("1A", odd), ("2A", odd), ("1B", even), ("2B", even)):
+        # The odd sample is tracked in the A period and the even one in the B
+        # period. VIN moves to the next sample during phase 2, where no switch
+        # reaches it, so only the plates coupled to VIN see the new level.
+        next_odd = pairs[frame + 1][1] if frame + 1 < len(pairs) else odd
+        for name, level in (("1A", odd), ("2A", even), ("1B", even), ("2B", next_odd)):
             phase = macro_phase(name, frame, time_s)
             sources = {GROUND: 0.0, "vcm": VCM, "vin": VCM + level}
             voltages = run_phase(network, phase, sources, voltages, injected, record)
