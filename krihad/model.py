@@ -30,8 +30,10 @@ falls as 1/A^2 where a single copy leaves 1/A (residue_single,
 residue_duplicated).
 
 Settling is applied to each OTA's charge at the end of its phase: a slewing
-part at the tail current into the load that the output sees, then a single
-pole with tau = C_load / (beta gm), both read from the same network.
+part at the tail current into the load that the output sees, then the tail
+of two real poles, the loop's tau = C_load / (beta gm) read from the same
+network and, where sampled plates are transferred, the RC of a unit plate
+through its two switches.
 """
 
 from dataclasses import dataclass, field
@@ -69,20 +71,31 @@ def kt_over_c_uv(capacitance_f, temp_c):
     return 1e6 * np.sqrt(1.380649e-23 * (temp_c + 273.15) / capacitance_f)
 
 
-def settled_fraction(step_v, linear_v, slew_v_per_s, tau_s, time_s):
+def two_pole_tail(time_s, tau_s, input_tau_s=0.0):
+    """Error left by a unit step through two real poles, the OTA loop and the
+    switched plates' own RC: (t1 e^(-t/t1) - t2 e^(-t/t2)) / (t1 - t2)."""
+    if input_tau_s <= 0.0:
+        return np.exp(-time_s / tau_s)
+    if abs(tau_s - input_tau_s) < 1e-6 * tau_s:
+        return (1.0 + time_s / tau_s) * np.exp(-time_s / tau_s)
+    return ((tau_s * np.exp(-time_s / tau_s) - input_tau_s * np.exp(-time_s / input_tau_s))
+            / (tau_s - input_tau_s))
+
+
+def settled_fraction(step_v, linear_v, slew_v_per_s, tau_s, time_s, input_tau_s=0.0):
     """Part of a step still unsettled after time_s: slewing at slew_v_per_s
-    until the error falls to linear_v, then exp(-t / tau)."""
+    until the error falls to linear_v, then the two-pole tail."""
     step = abs(step_v)
     if step == 0.0:
         return 0.0
-    if tau_s <= 0.0 or slew_v_per_s <= 0.0 or linear_v <= 0.0:
+    if tau_s <= 0.0 or slew_v_per_s <= 0.0 or linear_v <= 0.0 or input_tau_s < 0.0:
         raise ModelError("settling needs a positive tau, slew rate and linear range")
     if step > linear_v:
         slewing = (step - linear_v) / slew_v_per_s
         if slewing >= time_s:
             return (step - slew_v_per_s * time_s) / step
-        return linear_v * np.exp(-(time_s - slewing) / tau_s) / step
-    return np.exp(-time_s / tau_s)
+        return linear_v * two_pole_tail(time_s - slewing, tau_s, input_tau_s) / step
+    return two_pole_tail(time_s, tau_s, input_tau_s)
 
 
 def tap_gap_pp(predicted, measured, ideal):
@@ -174,6 +187,7 @@ class Phase:
     otas: list                       # (name, inn node, out node)
     openings: list = field(default_factory=list)   # (holding node, kind), as the phase ends
     time_s: float = 0.0
+    input_tau_s: dict = field(default_factory=dict)  # OTA name -> RC of the plates it takes charge from
 
 
 class Network:
@@ -339,7 +353,8 @@ def run_phase(network, phase, sources, previous, injected, record=None):
         tau = load / (beta * gm)
         linear = tail / (gm * beta)
         step = final[node] - start[node]
-        left = settled_fraction(step, linear, tail / load, tau, phase.time_s)
+        left = settled_fraction(step, linear, tail / load, tau, phase.time_s,
+                                phase.input_tau_s.get(name, 0.0))
         delivered[name] = (1.0 - left) * (charge_final - charge_start)
         if record is not None:
             record.setdefault(name, []).append({"tau_s": tau, "beta": beta, "load_f": load,
@@ -366,6 +381,7 @@ class Parameters:
     gate_drain_f: float       # OTA input, gate to drain
     parasitic_f: dict = field(default_factory=dict)   # node -> C to ground
     coupling_f: list = field(default_factory=list)    # (node, node, C)
+    switch_ohm: float = 0.0   # tg on-resistance at VCM
     period_s: float = 100e-9
     nonoverlap_s: float = 2.5e-9
     read_before_s: float = 0.5e-9
@@ -458,13 +474,22 @@ BRANCH_STATES = {          # (serving this frame, serving the last one)
 }
 
 
-def macro_phase(name, frame, time_s):
-    closed, openings, otas = [], [], []
+# phases in which each OTA takes a sampled plate's charge through two switches
+TRANSFERS = {"1A", "2B"}
+BRANCH_TRANSFERS = {"estimate", "hold"}
+
+
+def macro_phase(name, frame, time_s, plate_tau_s=0.0):
+    """plate_tau_s: a unit plate's RC through its two switches, a pole ahead
+    of the OTA loop wherever charge is transferred."""
+    closed, openings, otas, input_tau = [], [], [], {}
     for s in SECTIONS:
         c, o = section_phase(s, name, time_s)
         closed += c
         openings += o
         otas.append((s, f"{s}.sum", f"{s}.amp"))
+        if name in TRANSFERS:
+            input_tau[s] = plate_tau_s
     serving = BRANCHES[frame % 2]
     last = BRANCHES[(frame + 1) % 2]
     for branch, state in zip((serving, last), BRANCH_STATES[name]):
@@ -473,7 +498,9 @@ def macro_phase(name, frame, time_s):
         openings += o
         if active:
             otas.append((branch, f"{branch}.n", f"{branch}.out"))
-    return Phase(closed, otas, openings, time_s)
+            if state in BRANCH_TRANSFERS:
+                input_tau[branch] = plate_tau_s
+    return Phase(closed, otas, openings, time_s, input_tau)
 
 
 def simulate(p, pairs, record=None):
@@ -498,7 +525,7 @@ def simulate(p, pairs, record=None):
         # reaches it, so only the plates coupled to VIN see the new level.
         next_odd = pairs[frame + 1][1] if frame + 1 < len(pairs) else odd
         for name, level in (("1A", odd), ("2A", even), ("1B", even), ("2B", next_odd)):
-            phase = macro_phase(name, frame, time_s)
+            phase = macro_phase(name, frame, time_s, 2 * p.switch_ohm * p.unit_f)
             sources = {GROUND: 0.0, "vcm": VCM, "vin": VCM + level}
             voltages = run_phase(network, phase, sources, voltages, injected, record)
             if name == "1A":

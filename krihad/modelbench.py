@@ -355,7 +355,7 @@ def parameters_at_corner(env, folder):
         ota=ota, switches=switches, unit_f=unit,
         fb_est_f={"h0": unit + cap_figure(caps, "fb_est_h0"), "h1": unit + cap_figure(caps, "fb_est_h1")},
         prescale_f=cap_figure(caps, "prescale"), load_f=cap_figure(caps, "load"),
-        gate_f=gate, gate_drain_f=gate_drain,
+        gate_f=gate, gate_drain_f=gate_drain, switch_ohm=figure(caps, "switch tg_ohm"),
         parasitic_f=loads.ground, coupling_f=loads.coupling)
 
 

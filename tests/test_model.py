@@ -13,7 +13,7 @@ import pytest
 from krihad import modelbench, noise, taps
 from krihad.model import (VCM, ModelError, Network, Ota, Phase, SwitchCharge, kt_over_c_uv,
                           residue_duplicated, residue_single, run_phase, settled_fraction,
-                          tap_gap_pp)
+                          tap_gap_pp, two_pole_tail)
 from krihad.simulate import SimulationError
 
 CASES = Path(__file__).parent / "cases"
@@ -171,6 +171,23 @@ def test_slewing_meets_the_exponential():
 
 def test_zero_step_is_settled():
     assert settled_fraction(0.0, 0.2, 1e8, 2e-9, 5e-9) == 0.0
+
+
+def test_two_pole_tail():
+    # 4 ns and 2 ns poles at 10 ns: (4 e^-2.5 - 2 e^-5) / 2 = 0.157432
+    assert two_pole_tail(10e-9, 4e-9, 2e-9) == pytest.approx(0.157432, rel=1e-5)
+    assert two_pole_tail(10e-9, 2e-9, 4e-9) == pytest.approx(0.157432, rel=1e-5)
+
+    # equal poles of 4 ns at 10 ns: (1 + 2.5) e^-2.5 = 0.287297
+    assert two_pole_tail(10e-9, 4e-9, 4e-9) == pytest.approx(0.287297, rel=1e-5)
+
+    # without the plate pole, one exponential
+    assert two_pole_tail(10e-9, 4e-9) == pytest.approx(math.exp(-2.5), rel=1e-12)
+
+
+def test_plate_pole_slows_the_linear_tail():
+    # 0.1 V step inside a 0.2 V linear range: the two-pole tail, 0.157432
+    assert settled_fraction(0.1, 0.2, 1e8, 4e-9, 10e-9, 2e-9) == pytest.approx(0.157432, rel=1e-5)
 
 
 def test_solver_settling_of_one_stage():

@@ -1,4 +1,4 @@
-krihad model, capacitor values and switch terminal loads at the corner
+krihad model, capacitor values, switch terminal loads and on-resistance at the corner
 * ------------------------------------------------------------------------------
 * caps.sp: MIM plates and switch terminals for the charge model
 * ------------------------------------------------------------------------------
@@ -29,6 +29,13 @@ vp_source p_source 0 0.9
 xn n_drain 0   n_source 0   sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58
 xp p_drain vdd p_source vdd sky130_fd_pr__pfet_01v8_lvt w=9   l=0.35 ad=2.61 as=2.61 pd=18.6 ps=18.6
 
+* ------------------------------------------------------------------ switch resistance
+* one tg fully on, both sides at VCM, where its conductance is lowest
+vr_a r_a 0 dc 0.9 ac 1
+vr_b r_b 0 0.9
+xrn r_a vdd r_b 0   sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58
+xrp r_a 0   r_b vdd sky130_fd_pr__pfet_01v8_lvt w=9   l=0.35 ad=2.61 as=2.61 pd=18.6 ps=18.6
+
 .control
 ac lin 1 1meg 1meg
 let scale = 1/(2*pi*1e6)
@@ -46,5 +53,7 @@ let c = abs(imag(i(vn_drain)))*scale/4.5
 echo "cap n_per_um $&c"
 let c = abs(imag(i(vp_drain)))*scale/9
 echo "cap p_per_um $&c"
+let r = 1/abs(real(i(vr_a)))
+echo "switch tg_ohm $&r"
 .endc
 .end
