@@ -30,8 +30,10 @@ The table lists what was run and what was not.
        -0.78 % at tt, -0.61 % at ss_cold and -1.24 % at ff_hot, which is the
        constant held offset (-4.1 mV, -3.3 mV, -6.0 mV) on 0.5 V. The staircase
        gives a held-value gain error of +0.024 %, +0.044 % and -0.085 %.
-       ``taps`` at tt: worst tap 0.18 %. Met at tt. The model test of the
-       1/A^2 law is not built yet.
+       ``taps`` at tt: worst tap 0.18 %. Met at tt. ``tests/test_model.py``
+       runs a duplicated stage through the charge model's solver: its
+       residue matches the closed form to 1e-5 at A = 200, 1000 and 2000 and
+       falls to a quarter when A doubles, where a single copy halves. Met.
    * - R2
      - H1's odd tap from a swapped stored plate carries its parasitic and
        switch charge into Cf, 0.4 % to 1 %.
@@ -114,8 +116,13 @@ The table lists what was run and what was not.
        whole frames after each release, and the first four releases again at
        a 0.5 ns step with the same sequence; shortest non-overlap 2.07 ns,
        2.77 ns and 1.54 ns, FRAME margin 2.15 ns, 2.83 ns and 1.63 ns, first
-       1A at most 99.9 ns after release. Met. The sequencer's bench is not
-       built yet.
+       1A at most 99.9 ns after release. Met. krihad_seq keeps no frame
+       divider of its own: it counts frames from FRAME, and the ``logic``
+       bench checks it on CLK and FRAME of a transistor-level clockgen run
+       (17 frames, SAMPLE in every A period and READY at the start of frame
+       15 counted from frame 0) and against a model of the output timing
+       with reset released at many points of the CLK period (17064 checks,
+       no failure). Met.
    * - R10
      - About 66 whole-macro runs of 3 CPU minutes exceed 30 minutes on
        8 cores.
@@ -158,9 +165,14 @@ The table lists what was run and what was not.
      - blocks the function
      - FRAME is 0 throughout 1A and 1 throughout 1B and changes only at the
        start of phase 2, while CLK is low.
-     - ``clockgen_reset`` checks FRAME in every 1A and 1B. Met for clockgen;
-       the sequencer check against transistor-level waveforms is not built
-       yet.
+     - ``clockgen_reset`` checks FRAME in every 1A and 1B. Met for clockgen.
+       The ``logic`` bench runs krihad_seq under d_cosim on the
+       transistor-level clockgen at tt: SAMPLE is high only in the CLK-high
+       half of A periods with FRAME low, and falls 1.56 ns before the 1A
+       line. SAMPLE rises with CLK, while the previous 2B line still falls
+       through its drivers, 1.58 ns of overlap; this is accepted because
+       OUT is not driven then and holds on its pin, and the bench fails on
+       more than 4 ns, the top of the non-overlap budget. Met.
    * - R15
      - The start-up bench from all nodes at 0 V passes even with the start-up
        device removed.

@@ -408,3 +408,49 @@ Fix
    (means -1.04 mV and 2.31 mV), within 4 mV. The summing node's 2BE pair is
    not mended in the layout: its imbalance is in the gates themselves, and
    the sections' offsets are centred by the delay instead.
+
+Model against the transistors
+-----------------------------
+
+Symptom
+   The first charge model (``model`` bench, extracted H0) put H0's newer tap
+   above the taps deck at every corner, by 0.291 points at tt, 0.502 at
+   ss_cold and 0.356 at ff_hot, against 0.1. These were the worst tap gaps
+   at each corner.
+
+Cause
+   Two effects were missing. The extraction couples the bottom plates of
+   H0's even copies to VIN by 6.8 fF each, and VIN moves to the next sample in
+   the middle of each phase 2, while those plates float. The model held VIN
+   at one level over the whole CLK period. At ss_cold the outputs are also
+   still moving at the read edge. A copy of the taps deck that saved the
+   section nodes (deck not kept) showed OUT1 at ss_cold 3.6 mV short of its
+   read value 10 ns before the edge and 1.2 mV short 5 ns before it, a tail
+   of about 6 ns, against the model's 4.3 ns loop pole. In the frames
+   compared (H0 at tt over one frame, H1 at ss_cold over seven), the summing nodes
+   stayed within 0.3 mV of the model at every phase end, while floating
+   plates (the estimate copies in 1A, the output copies in 2B) were up to
+   40 mV away from it, from the charge of the bottom-plate switches, which
+   the taps do not see because the top plate's charge is conserved.
+
+Fix
+   Three attempts at tt, ss_cold and ff_hot. The first and third are runs of
+   the ``model`` bench. The second was computed by the model on the
+   parameters and taps deck results of the first runs (script not kept).
+
+   1. The first model: 0.291, 0.502 and 0.356 points.
+   2. VIN moved to the next sample in each phase 2, as the taps stimulus
+      does: 0.034, 0.397 and 0.066 points. H0's newer tap now agrees within
+      0.03 points at tt.
+   3. A second settling pole, the RC of a unit plate through its two
+      switches, with the tg on-resistance read at each corner (496 ohm at
+      tt, 2256 ohm at ss_cold, 277 ohm at ff_hot): 0.034, 0.356 and
+      0.066 points.
+
+   tt and ff_hot meet the limit. At ss_cold the model still reads every tap
+   high: H0's older tap, through the delay, by 0.356 points, H0's newer tap
+   by 0.174 and both H1 taps by 0.118. The transistor tail at ss_cold is slower than both poles together, so a
+   third pole (the OTA mirror, or the next stage's switch and load) is
+   likely. The delay's hold onto h0's odd copies in 1B has only the same two
+   poles, which fits H0's older tap having the largest gap. The row stays
+   pending with its best figure.
