@@ -61,7 +61,7 @@ clean:
 # Layout of the drawn H0 section
 # ------------------------------------------------------------------------------
 
-.PHONY: layout layout-png
+.PHONY: layout layout-png datasheet
 
 layout:
 	mkdir -p build/layout
@@ -69,3 +69,15 @@ layout:
 
 layout-png: layout
 	klayout -zz -r layout/png.py -rd gds=build/layout/h0_section.gds -rd png=doc/h0_section_layout.png
+
+# ------------------------------------------------------------------------------
+# Datasheet plots from a sign-off run
+# ------------------------------------------------------------------------------
+
+# RUN is the spec folder of signoff run, or X/spec after signoff sim --out X.
+# The nominal taps run sits in taps/tt itself, because mismatch samples get
+# sibling folders (CORNER_sample_SEED), never subfolders of tt.
+RUN ?= spec
+
+datasheet: layout-png
+	$(PYTHON) -m krihad.datasheet --trim $(wildcard $(RUN)/trim/*/trim_table.csv) --taps $(RUN)/taps/tt/taps.txt --out doc

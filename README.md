@@ -112,6 +112,10 @@ that failed is on the pending list.
 - `make layout` builds the H0 section's GDS into `build/layout/` with Magic,
   and `make layout-png` draws `doc/h0_section_layout.png` from it. The test
   command builds the layout before sign-off.
+- `make datasheet` draws the datasheet's plots `doc/tap_error_by_code.png`
+  and `doc/output_settling.png` with matplotlib, from the trim tables and the
+  tt taps run under `RUN` (default `spec`, where `signoff run` leaves its
+  runs), after the layout picture.
 - `make convergence` runs the taps deck at its own step and at half of it
   over twice its length, at ss_cold and ff_hot.
 - `make crossings` runs each block's decks at the crossings of the
