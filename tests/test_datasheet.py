@@ -154,8 +154,7 @@ def test_absent_taps_table_fails():
 # ------------------------------------------------------------------------------
 
 def test_main_writes_both_plots(tmp_path):
-    pytest.importorskip("matplotlib")
-    image = pytest.importorskip("PIL.Image")
+    from PIL import Image as image
     table = settling_table()
     taps_path = tmp_path / "taps.txt"
     np.savetxt(taps_path, np.column_stack([table[name] for name in taps.COLUMNS]),

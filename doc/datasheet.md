@@ -102,8 +102,11 @@ stage must sample them within the CLK-high half of the A period and open its
 switch on the CLK falling edge, which comes at least 1.56 ns before the
 macro's own 1A line falls (logic bench on the transistor-level clockgen at
 tt). The macro's output is read 0.5 ns before that edge in every bench. The
-plot below shows OUT0 and OUT1 settling in one 1A at tt (taps, extracted
-H0).
+plot below shows OUT0 and OUT1 in the 1A with the largest step at tt, as the
+distance from their value at the read edge (taps deck run by the model
+bench, extracted H0). After a full-scale step of OUT0, both outputs are
+within 0.5 mV from 41.3 ns after the CLK rise and move by less than 0.3 mV
+over the last 5 ns.
 
 ![Output settling in 1A](output_settling.png)
 
