@@ -454,3 +454,21 @@ Fix
    likely. The delay's hold onto h0's odd copies in 1B has only the same two
    poles, which fits H0's older tap having the largest gap. The row stays
    pending with its best figure.
+
+Operating point with the drawn H0
+---------------------------------
+
+Symptom
+   The ``stability_h0`` deck's operating point failed gmin and source
+   stepping and came from ngspice's transient ramp. Its OTA outputs then sat
+   at 1.00 V and 1.17 V in the estimate and output loops at tt, where the
+   1 MH inductor should hold them at the OTA's own unity-gain level.
+
+Cause
+   The extraction leaves the plates of the dummy MIM capacitors on nets of
+   their own, with no DC path. The noise decks had met the same nets.
+
+Fix
+   A 1 Tohm shunt on every node (``.option rshunt=1e12``) in the deck. At tt
+   every loop then sits at 0.904 V and the margins are unchanged to 0.2
+   degrees (80.5 to 96.2 degrees, ``stability_h0``).
