@@ -121,10 +121,11 @@ acts on nothing inside the macro.
 ## 5 Performance
 
 The table below gives every row of the specification, with the H0 section
-simulated from its extracted layout where the run says so. The taps, trim,
-stability and clock-load figures come from the sign-off run of CI on a clean
-clone (`make test`). The model, logic and flow figures come from single runs
-of `signoff sim` at the corner named, on the same revision of every circuit.
+simulated from its extracted layout where the run says so. The taps,
+start-up, headroom, stability and clock-load figures come from the sign-off
+run of CI on a clean clone (`make test`). The trim, 20 MS/s, model, logic
+and flow figures come from single runs of `signoff sim` at each corner, on
+the same revision of every circuit.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
@@ -151,7 +152,7 @@ of `signoff sim` at the corner named, on the same revision of every circuit.
 | Routed setup slack, slow and fast Liberty | at least 0 ns | 9.388 ns | | | flow |
 | Routed hold slack, slow and fast Liberty | at least 0 ns | 0.171 ns | | | flow |
 | Routing and antenna violations | 0 | 0 | | | flow |
-| Worst tap error at 20 MS/s (stretch) | at most 0.5 % | @T20_TT@ | @T20_SS@ | @T20_FF@ | taps20, extracted H0 |
+| Worst tap error at 20 MS/s (stretch) | at most 0.5 % | 0.91 % | 11.5 % | 0.52 % | taps20, extracted H0 |
 | SNR estimate, full-scale sine (stretch) | at least 60 dB | 59.9 dB | no estimate | 58.4 dB | model, extracted H0 |
 
 The logic, flow and trim-ratio rows have no transistor corner of their own.
@@ -257,4 +258,5 @@ The rows below are not met. Each stays on the pending list that CI prints.
 | Taps deck step (design review) | 0.013 points and 0.72 mV at ff_hot between the 0.2 ns and 0.1 ns steps, against 0.02 points and 0.1 mV | The finer step would add about a third to every taps run. |
 | Switch charge balance (design review) | 1.1 fC in the N channel against 10 fC in the P at 0.9 V | A balancing N would be 43 um wide. The dummies are sized to the charge that each gate leaves. |
 | Standard-cell junctions | not simulated | The kit's standard-cell netlists carry no junction areas, so clockgen runs without them. |
+| Worst tap at 20 MS/s (stretch) | 0.91 % at tt, 11.5 % at ss_cold, 0.52 % at ff_hot, against 0.5 % | At 20 MHz each phase lasts under 25 ns, and the outputs are still moving by 12 mV to 42 mV over the last 5 ns before the read. The macro is designed for 10 MS/s. |
 | CI time | 86 minutes on 8 cores, against 30 minutes aimed at | A whole run holds about 70 whole-macro taps runs of about 7 CPU minutes. |
