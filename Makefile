@@ -77,7 +77,7 @@ layout-png: layout
 # RUN is the spec folder of signoff run, or X/spec after signoff sim --out X.
 # The nominal taps run sits in taps/tt itself, because mismatch samples get
 # sibling folders (CORNER_sample_SEED), never subfolders of tt.
-RUN ?= spec
+RUN ?= build/signoff/krihad/spec
 
 datasheet: layout-png
 	$(PYTHON) -m krihad.datasheet --trim $(wildcard $(RUN)/trim/*/trim_table.csv) --taps $(RUN)/taps/tt/taps.txt --out doc

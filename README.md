@@ -96,8 +96,8 @@ that failed is on the pending list.
   command builds the layout before sign-off.
 - `make datasheet` draws the datasheet's plots `doc/tap_error_by_code.png`
   and `doc/output_settling.png` with matplotlib, from the trim tables and the
-  tt taps run under `RUN` (default `spec`, where `signoff run` leaves its
-  runs), after the layout picture.
+  tt taps run under `RUN` (default `build/signoff/krihad/spec`, where
+  `signoff run` leaves its runs), after the layout picture.
 - `make convergence` runs the taps deck at its own step and at half of it
   over twice its length, at ss_cold and ff_hot.
 - `make crossings` runs each block's decks at the crossings of the
@@ -121,11 +121,9 @@ OpenROAD and the flow scripts are present, installs the Python packages
 `python3 -m krihad.stimulus`.
 
 One whole-macro taps run at the deck's 0.2 ns step takes about 7 CPU
-minutes (7 min 16 s to 7 min 47 s of wall time at ff_hot, tt and ss_cold
-on one ngspice thread, with other simulations on the machine), against 9 min
-48 s at 0.1 ns at tt on an earlier revision. A whole CI run holds about 70 such runs (three corners,
-40 mismatch samples and 24 trim runs). The last full CI run on record, on a
-clean clone with 8 cores and an empty HOME, took 86 minutes (85 min 48 s,
-of which 4777 s in the krihad configuration's rows), well over the 30
-minutes aimed at. The step is
-kept for accuracy (design review R22).
+minutes on one ngspice thread. A whole CI run holds 73 such runs
+(three corners, 40 mismatch samples, 24 trim runs, the model and the
+20 MS/s rows). The last full CI run, on a clean clone with 8 cores and an
+empty HOME, took 100 minutes (6013 s), well over the 30 minutes aimed at,
+which the taps runs alone exceed. The step is kept for accuracy (design
+review R22).

@@ -103,8 +103,8 @@ switch on the CLK falling edge, which comes at least 1.56 ns before the
 macro's own 1A line falls (logic bench on the transistor-level clockgen at
 tt). The macro's output is read 0.5 ns before that edge in every bench. The
 plot below shows OUT0 and OUT1 in the 1A with the largest step at tt, as the
-distance from their value at the read edge (taps deck run by the model
-bench, extracted H0). After a full-scale step of OUT0, both outputs are
+distance from their value at the read edge (taps, extracted H0, in the
+sign-off run of CI). After a full-scale step of OUT0, both outputs are
 within 0.5 mV from 41.3 ns after the CLK rise and move by less than 0.3 mV
 over the last 5 ns.
 
@@ -123,9 +123,9 @@ acts on nothing inside the macro.
 The table below gives every row of the specification, with the H0 section
 simulated from its extracted layout where the run says so. The taps,
 start-up, headroom, stability and clock-load figures come from the sign-off
-run of CI on a clean clone (`make test`). The trim, 20 MS/s, model, logic
-and flow figures come from single runs of `signoff sim` at each corner, on
-the same revision of every circuit.
+run of CI on a clean clone (`make test`, 100 minutes on 8 cores), which
+also reproduced every trim, 20 MS/s, model, logic and flow figure below
+from single runs of `signoff sim` at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
@@ -259,4 +259,5 @@ The rows below are not met. Each stays on the pending list that CI prints.
 | Switch charge balance (design review) | 1.1 fC in the N channel against 10 fC in the P at 0.9 V | A balancing N would be 43 um wide. The dummies are sized to the charge that each gate leaves. |
 | Standard-cell junctions | not simulated | The kit's standard-cell netlists carry no junction areas, so clockgen runs without them. |
 | Worst tap at 20 MS/s (stretch) | 0.91 % at tt, 11.5 % at ss_cold, 0.52 % at ff_hot, against 0.5 % | At 20 MHz each phase lasts under 25 ns, and the outputs are still moving by 12 mV to 42 mV over the last 5 ns before the read. The macro is designed for 10 MS/s. |
-| CI time | 86 minutes on 8 cores, against 30 minutes aimed at | A whole run holds about 70 whole-macro taps runs of about 7 CPU minutes. |
+| CI time | 100 minutes on 8 cores, against 30 minutes aimed at | A whole run holds 73 whole-macro taps runs of about 7 CPU minutes. |
+| Operating point of the macro decks | transient fallback | The taps, taps20 and clockgen_loads decks reach their operating point only through ngspice's transient ramp, because the extracted H0's dummy plates have no DC path. Their fits skip the start-up frames. |
