@@ -41,7 +41,6 @@ BRIDGE_LAG = 0.1 * NS
 # Section 5, Timing); OUT is not driven then and holds on its pin.
 PHASE_TWO_LEAD = 4.0 * NS
 READY_DELAY = 2.0 * NS
-COMPILE_SECONDS = 120
 RUN_SECONDS = 600
 
 

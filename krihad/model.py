@@ -43,7 +43,6 @@ from scipy.optimize import fsolve
 
 VCM = 0.9
 GROUND = "gnd"
-FIXED = ("gnd", "vcm", "vin")
 
 
 class ModelError(ValueError):
@@ -417,7 +416,7 @@ def macro_capacitors(p):
     return caps
 
 
-def section_phase(s, name, t):
+def section_phase(s, name):
     """Closed switches and openings of a section in one phase."""
     x, amp, out = f"{s}.x", f"{s}.amp", f"{s}.out"
     h0 = s == "h0"
@@ -484,7 +483,7 @@ def macro_phase(name, frame, time_s, plate_tau_s=0.0):
     of the OTA loop wherever charge is transferred."""
     closed, openings, otas, input_tau = [], [], [], {}
     for s in SECTIONS:
-        c, o = section_phase(s, name, time_s)
+        c, o = section_phase(s, name)
         closed += c
         openings += o
         otas.append((s, f"{s}.sum", f"{s}.amp"))

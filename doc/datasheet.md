@@ -10,7 +10,8 @@ decimated to 5 MS/s:
 
 Tap 0 weights the newer sample x[2m] of frame m and tap 1 the older sample
 x[2m-1]. The four OTAs are plain five-transistor amplifiers with a gain of
-only 15 V/V to 70 V/V. Every sampled charge exists twice, and an auxiliary
+only 15 V/V to 70 V/V (headroom at the window ends, and the model bench's
+open-loop sweep at tt). Every sampled charge exists twice, and an auxiliary
 capacitor Ca stores the OTA input error while the estimate copy settles,
 then sits in series with the OTA input while the output copy settles, so the
 finite-gain residue falls as 1/A^2. The scheme follows "A Switched-Capacitor
