@@ -5,15 +5,18 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit stimulus-check signoff sim review convergence crossings clean
+.PHONY: test unit stimulus-check cells-check signoff sim review convergence seeds trim-table crossings clean
 
-test: unit stimulus-check layout signoff
+test: unit stimulus-check cells-check layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q
 
 stimulus-check:
 	$(PYTHON) -m krihad.stimulus --check
+
+cells-check:
+	$(PYTHON) -m krihad.cells --check
 
 # every configuration, whole; the pending list is printed even when one fails.
 # signoff exits 0 on PASS and OPEN, 1 on FAIL and 2 on ERROR.
@@ -38,12 +41,30 @@ review:
 	  done; \
 	done
 
-# transient setting of the taps decks: the deck's step against half of it,
-# over twice the bench's length, at the two extreme corners
+# transient setting of the taps decks against half of it, over twice the
+# bench's length, at every corner
 convergence:
-	@for corner in ss_cold ff_hot; do \
+	@for corner in tt ss_cold ff_hot; do \
 	  signoff sim signoff/krihad.toml convergence --corner $$corner --samples 0 --out build/convergence/$$corner \
 	    | grep -E '^convergence:|step_' ; \
+	done
+
+# the taps deck on a second seed of its stimulus
+seeds:
+	@for corner in tt ss_cold; do \
+	  signoff sim signoff/krihad.toml seeds --corner $$corner --samples 0 --out build/seeds/$$corner \
+	    | grep -E '^seeds|seed_' ; \
+	done
+
+# the whole corner by code table of the trim bench, recorded for the datasheet
+TRIM_CORNERS := tt ss_cold ff_hot
+trim-table:
+	@mkdir -p doc/trim
+	@for corner in $(TRIM_CORNERS); do \
+	  signoff sim signoff/krihad.toml trim_table --corner $$corner --samples 0 --out build/trim_table/$$corner \
+	    | grep -E '^trim' ; \
+	  { echo "# recorded by make trim-table; do not edit"; \
+	    cat build/trim_table/$$corner/spec/trim_table/$$corner/trim_table.csv; } > doc/trim/trim_table_$$corner.csv; \
 	done
 
 # each block's shortest decks at the crossings of the specification's ranges
@@ -76,8 +97,9 @@ layout-png: layout
 
 # RUN is the spec folder of signoff run, or X/spec after signoff sim --out X.
 # The nominal taps run sits in taps/tt itself, because mismatch samples get
-# sibling folders (CORNER_sample_SEED), never subfolders of tt.
+# sibling folders (CORNER_sample_SEED), never subfolders of tt. The trim
+# tables are the record of make trim-table.
 RUN ?= build/signoff/krihad/spec
 
 datasheet: layout-png
-	$(PYTHON) -m krihad.datasheet --trim $(wildcard $(RUN)/trim/*/trim_table.csv) --taps $(RUN)/taps/tt/taps.txt --out doc
+	$(PYTHON) -m krihad.datasheet --trim $(wildcard doc/trim/trim_table_*.csv) --taps $(RUN)/taps/tt/taps.txt --out doc

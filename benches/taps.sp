@@ -13,7 +13,7 @@ krihad taps, 10 MS/s
 * 0.5 ns the parity flop missed toggles in long runs.
 .control
 save v(clk) v(frame) v(xdut.phold) v(vin) v(vcm) v(out0) v(out1) i(vdd)
-tran 0.2n 3.86u
+tran 0.2n 7.86u
 set wr_singlescale
 set wr_vecnames
 wrdata taps.txt v(clk) v(frame) v(xdut.phold) v(vin) v(vcm) v(out0) v(out1) i(vdd)

@@ -2,6 +2,9 @@
 * clockgen.spice: non-overlapping four-phase clock generator
 * ------------------------------------------------------------------------------
 
+* simulation view of the kit cells, one instance per group of parallel fingers
+.include sc_hd_cells.spice
+
 .subckt clockgen CLK RST_N FRAME P1A P1A_B P1AE P1AE_B P2A P2A_B P2AE P2AE_B
 + P1B P1B_B P1BE P1BE_B P2B P2B_B P2BE P2BE_B PHOLD PHOLD_B VDD VSS
 

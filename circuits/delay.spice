@@ -5,6 +5,7 @@
 .include ota.spice
 .include switch.spice
 .include unitcap.spice
+.include sc_hd_cells.spice
 
 * ------------------------------------------------------------------------------
 * One sample-and-hold branch

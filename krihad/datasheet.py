@@ -61,7 +61,7 @@ def read_trim_table(path):
     if not path.is_file():
         raise DatasheetError(f"{path}: no such trim table")
     with path.open(newline="") as handle:
-        rows = list(csv.reader(handle))
+        rows = [row for row in csv.reader(handle) if not (row and row[0].startswith("#"))]
     if not rows or [field.strip() for field in rows[0]] != TRIM_HEADER:
         raise DatasheetError(f"{path}: the header is not {','.join(TRIM_HEADER)}")
 

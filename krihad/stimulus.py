@@ -6,6 +6,13 @@
 One level a clock period. Odd samples are taken in the A periods and even
 samples in the B periods; each level changes in the middle of the phase-2
 half before the phase that samples it.
+
+Each delay branch gets the whole grid of four levels per sample about VCM,
+-0.5 V, -1/6 V, +1/6 V and +0.5 V, so every (even, odd) pair meets its own
+negative and both outputs reach 1.0 V p-p, plus two frames at VCM for the
+offset. The seed shuffles the order of the frames and jitters the two inner
+levels by up to an eighth of the grid pitch, a pair and its negative by
+opposite amounts.
 """
 
 import argparse
@@ -20,13 +27,29 @@ SWING = 0.5
 FIRST_A_PERIOD = 2
 START_FRAMES = 2
 
-# (even, odd) pairs relative to VCM, fed once to each delay branch: two at
-# VCM for the offset, the four full-scale corners that take H0 and H1 over
-# 1.0 V p-p, and two at mixed half-scale levels
-PAIRS = [(0.0, 0.0), (0.0, 0.0),
-         (+SWING, +SWING), (-SWING, -SWING), (+SWING, -SWING), (-SWING, +SWING),
-         (+SWING / 2, -SWING), (-SWING / 2, +SWING)]
-MEASURED_FRAMES = 2 * len(PAIRS)
+LEVELS = (-SWING, -SWING / 3, SWING / 3, SWING)
+JITTER = (2 * SWING / 3) / 8
+AT_VCM_FRAMES = 2
+FRAMES_PER_BRANCH = len(LEVELS) ** 2 + AT_VCM_FRAMES
+MEASURED_FRAMES = 2 * FRAMES_PER_BRANCH
+
+
+def branch_pairs(rng):
+    """One branch's (even, odd) pairs, in seeded order."""
+    def moved(level, shift):
+        return level if abs(level) >= SWING else level + shift
+
+    pairs = [(0.0, 0.0)] * AT_VCM_FRAMES
+    for even in LEVELS:
+        for odd in LEVELS:
+            if (even, odd) < (-even, -odd):
+                continue
+            shift_even = rng.uniform(-JITTER, JITTER)
+            shift_odd = rng.uniform(-JITTER, JITTER)
+            pair = (moved(even, shift_even), moved(odd, shift_odd))
+            pairs += [pair, (-pair[0], -pair[1])]
+    rng.shuffle(pairs)
+    return pairs
 
 
 def frame_pairs(seed, repeats=1):
@@ -39,9 +62,7 @@ def frame_pairs(seed, repeats=1):
     pairs = [(free(), free()) for _ in range(START_FRAMES)]
     by_parity = {}
     for parity in (0, 1):
-        chosen = list(PAIRS) * repeats
-        rng.shuffle(chosen)
-        by_parity[parity] = chosen
+        by_parity[parity] = [pair for _ in range(repeats) for pair in branch_pairs(rng)]
     for frame in range(MEASURED_FRAMES * repeats):
         parity = (START_FRAMES + frame) % 2
         pairs.append(by_parity[parity].pop())
@@ -88,6 +109,8 @@ TARGETS = {
     "benches/stimulus/taps_20msps.spice": 50e-9,
 }
 SEED = 7
+# the second seed of the same kind, for the seed comparison
+OTHER_SEED = 11
 
 
 def main(argv=None):

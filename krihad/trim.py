@@ -3,12 +3,16 @@
 # ------------------------------------------------------------------------------
 """Trim search of the sign-off trim bench.
 
-Runs the taps deck at every trim code, because the tap error need not fall
-monotonically with the code, and keeps the lowest code whose worst tap meets
-the corner's own limit. Prints the code, its tap error and supply current,
-the whole code table, and writes it to trim_table.csv in the run folder.
+Runs the taps deck at trim codes from 0 upward and stops at the first code
+whose worst tap meets the corner's own limit, which is the lowest passing
+code whether or not the tap error falls monotonically with the code. Prints
+the code, its tap error and supply current and the codes that were run.
+
+With --full it runs every code instead and writes the whole code table to
+trim_table.csv in the run folder, for the datasheet's record.
 """
 
+import argparse
 import csv
 import os
 import sys
@@ -32,6 +36,17 @@ def lowest_passing(table, limit):
     return passing[0] if passing else None
 
 
+def scan(evaluate, limit, codes=CODES):
+    """Codes from the lowest up, stopping at the first that meets limit.
+    Returns the table of the codes run and that code, or None."""
+    table = {}
+    for code in codes:
+        table[code] = evaluate(code)
+        if table[code][0] <= limit:
+            return table, code
+    return table, None
+
+
 def table_text(corner, table):
     lines = [f"trim table {corner}: code  tap_error_pct  supply_ma"]
     for code in sorted(table):
@@ -40,8 +55,23 @@ def table_text(corner, table):
     return "\n".join(lines)
 
 
-def main():
-    env = signoff_environment()
+def write_table(path, corner, table):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "code", "tap_error_pct", "supply_ma"])
+        for code in sorted(table):
+            writer.writerow([corner, code, f"{table[code][0]:.5f}", f"{table[code][1]:.5f}"])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--full", action="store_true", help="run every code and write trim_table.csv")
+    args = parser.parse_args(argv)
+    try:
+        env = signoff_environment()
+    except SimulationError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
     corner = os.environ.get("SIGNOFF_CORNER", "")
     limit = LIMIT_PCT.get(corner, DEFAULT_LIMIT_PCT)
     vdd = float(env["SIGNOFF_VDD"])
@@ -52,23 +82,21 @@ def main():
         text = deck_with_parameters(DECK, {"code": code})
         run_deck(text, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], run_folder, "taps")
         result = taps.report(run_folder / "taps.txt", vdd)
-        return code, (result["tap_error_pct"], result["power_mw"] / vdd)
+        return result["tap_error_pct"], result["power_mw"] / vdd
 
     try:
-        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            table = dict(pool.map(evaluate, CODES))
+        if args.full:
+            with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+                table = dict(zip(CODES, pool.map(evaluate, CODES)))
+            code = lowest_passing(table, limit)
+            write_table(folder / "trim_table.csv", corner, table)
+        else:
+            table, code = scan(evaluate, limit)
     except (SimulationError, WaveformError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
 
-    with open(folder / "trim_table.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["corner", "code", "tap_error_pct", "supply_ma"])
-        for code in sorted(table):
-            writer.writerow([corner, code, f"{table[code][0]:.5f}", f"{table[code][1]:.5f}"])
     print(table_text(corner, table))
-
-    code = lowest_passing(table, limit)
     if code is None:
         print(f"trim: no code meets {limit} % at {corner}; the highest code is reported")
         code = max(table)

@@ -26,7 +26,7 @@ def test_offset_gap_in_millivolts():
 
 def test_long_deck_replaces_step_and_stimulus(tmp_path):
     text = convergence.long_deck(0.05e-9, tmp_path / "long.spice")
-    assert "tran 0.05n 7060n" in text
+    assert "tran 0.05n 15060n" in text
     assert f".include {tmp_path / 'long.spice'}" in text
 
 

@@ -1,11 +1,11 @@
 # ------------------------------------------------------------------------------
-# test_trim.py: trim bisection and deck parameters
+# test_trim.py: trim scan and deck parameters
 # ------------------------------------------------------------------------------
 
 import pytest
 
 from krihad.simulate import ROOT, SimulationError, deck_with_parameters
-from krihad.trim import lowest_passing, table_text
+from krihad.trim import lowest_passing, scan, table_text
 
 
 def table_with(errors):
@@ -52,3 +52,33 @@ def test_missing_deck_parameter_fails(tmp_path):
 def test_taps_deck_has_one_code_parameter():
     text = deck_with_parameters(ROOT / "benches" / "taps.sp", {"code": 5})
     assert text.count("code=5") == 1
+
+
+def scanned(errors, limit):
+    runs = []
+
+    def evaluate(code):
+        runs.append(code)
+        return errors[code], 0.4 + 0.02 * code
+
+    table, code = scan(evaluate, limit)
+    return runs, table, code
+
+
+def test_scan_stops_at_the_first_passing_code():
+    runs, table, code = scanned([31.0, 2.0, 0.6, 0.45, 0.3, 0.2, 0.2, 0.1], 0.5)
+    assert code == 3 and runs == [0, 1, 2, 3] and sorted(table) == runs
+
+
+@pytest.mark.parametrize("errors, expected", [
+    ([2.0, 0.4, 0.9, 0.3, 0.8, 0.2, 0.6, 0.1], 1),
+    ([2.0, 0.9, 0.4, 3.0, 0.8, 0.2, 0.6, 0.1], 2),
+])
+def test_scan_takes_the_lowest_pass_of_a_non_monotonic_curve(errors, expected):
+    runs, _, code = scanned(errors, 0.5)
+    assert code == expected and runs == list(range(expected + 1))
+
+
+def test_scan_with_no_passing_code_runs_every_code():
+    runs, _, code = scanned([1.0] * 8, 0.5)
+    assert code is None and runs == list(range(8))
