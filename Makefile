@@ -5,9 +5,14 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit stimulus-check cells-check signoff sim review convergence seeds trim-table crossings clean
+.PHONY: test checks unit stimulus-check cells-check signoff sim review convergence seeds trim-table crossings clean
 
-test: unit stimulus-check cells-check layout signoff
+# every check, with its CPU time by bench in build/cpu_table.md
+test:
+	$(PYTHON) -m krihad.cputime --out build/test_time.txt --table build/cpu_table.md -- \
+	  $(MAKE) --no-print-directory checks
+
+checks: unit stimulus-check cells-check layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q

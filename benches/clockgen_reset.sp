@@ -40,8 +40,8 @@ cload_p2b     p2b     0  115f
 cload_p2b_b   p2b_b   0  185f
 cload_p2be    p2be    0  122f
 cload_p2be_b  p2be_b  0  153f
-cload_phold   phold   0  90f
-cload_phold_b phold_b 0  90f
+cload_phold   phold   0  115f
+cload_phold_b phold_b 0  115f
 cload_frame   frame   0  20f
 
 * ------------------------------------------------------------------ analysis

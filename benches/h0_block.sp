@@ -34,8 +34,10 @@ cframe frame 0 20f
 xbias vdd 0 vcm vdd vdd vdd vbn bias
 
 * ------------------------------------------------------------------ input and delayed sample
+* rvd stands for the delay's tgw output switch at ss_cold: 744 ohm at VCM
+* (model caps deck), about 0.78 kohm at its peak near 0.87 V
 rin vin_src vin 200
-rvd vd_src  vd  2k
+rvd vd_src  vd  780
 
 vin_src vin_src 0 pwl(
 +      0n 0.900

@@ -168,11 +168,6 @@ x_h0_reset_1bc vin_h0_reset_1bc vd_h0_reset_1bc vcm_h0_reset_1bc out_h0_reset_1b
 xload_switch_h0_reset_1bc out_h0_reset_1bc load_h0_reset_1bc 0 vdd vdd 0 tg
 xload_h0_reset_1bc load_h0_reset_1bc vcm_src_h0_reset_1bc sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
-* Extraction leaves the dummy capacitors' plates on nets of their own, which
-* defeat gmin and source stepping, so the operating point fell back to a
-* transient ramp. A 1 Tohm shunt on every node gives them a DC level.
-.option rshunt=1e12
-
 * ------------------------------------------------------------------ loop gain
 .control
 set gbw_min = 1e6

@@ -58,9 +58,9 @@ xframe_b       P2B_DRIVE_B FRAME VSS VSS VDD VDD FRAME_B sky130_fd_sc_hd__nand2_
 * ------------------------------------------------------------------ parity
 * Clocked by the first stage of the 1B driver, not by the loaded P1B line,
 * and fed back from its own inverter, so the flop sees a sharp edge and a
-* light D net.
+* light D net. That inverter also drives the PHOLD stage (inv_16, fanout 4).
 xparity        P1B_TRUE_1 PARITY_B RUN VSS VSS VDD VDD PARITY sky130_fd_sc_hd__dfrtp_1
-xparity_i      PARITY VSS VSS VDD VDD PARITY_B sky130_fd_sc_hd__inv_1
+xparity_i      PARITY VSS VSS VDD VDD PARITY_B sky130_fd_sc_hd__inv_4
 
 * ------------------------------------------------------------------ phase decode
 xp1a_n         P1_MAIN FRAME_B VSS VSS VDD VDD P1A_DRIVE_B sky130_fd_sc_hd__nand2_1
@@ -75,17 +75,21 @@ xp2be_n        P2_EARLY SELECT_2B VSS VSS VDD VDD P2BE_DRIVE_B sky130_fd_sc_hd__
 * ------------------------------------------------------------------ phase drivers
 * Gate loads of H0, H1 and the delay as charge over a full swing (tt: tg N
 * gate 3.9 fF, P gate 8.3 fF, about three times that in strong inversion;
-* the tgd dummies 3.2 fF on the true line and 3.0 fF on the complement),
-* with the wire estimate of benches/clockgen_loads.sp, and the phase-line
-* wiring extracted from the drawn H0 (true and complement):
-*   line      true (N gates)          complement (P gates)       H0 wiring
-*   1A        10 tg        105 fF     10 tg, 4 inputs      200 fF   104 / 111 fF
-*   2A        2 tgw, 2 tg   95 fF     2 tgw, 2 tg, 2 in    175 fF    90 /  93 fF
-*   1B        2 tgw, 14 tg 145 fF     2 tgw, 14 tg         230 fF   118 / 114 fF
-*   2B        8 tg, 2 P    115 fF     8 tg, 2 N, 2 inputs  185 fF   100 / 112 fF
-*   1BE       8 tg, 8 tgd  122 fF     8 tg, 8 tgd          153 fF    70 /  73 fF
-*   2BE       8 tg, 8 tgd  122 fF     8 tg, 8 tgd          153 fF   120 / 105 fF
-*   PHOLD     3 tg N, 3 tg P, 5 inputs, each way            90 fF
+* tgw three times tg; the tgd dummies 3.2 fF on the true line and 3.0 fF on
+* the complement), with the wire estimate of benches/clockgen_loads.sp, and
+* the phase-line wiring extracted from the drawn H0 (true and complement).
+* The last column gives the driver's MOSFET instances as simulated, with
+* the figure before the early and hold drivers were cut to fewer stages:
+*   line   true (N gates)         complement (P gates)      H0 wiring   MOSFETs
+*   1A     10 tg        105 fF    10 tg, 4 inputs     200 fF  104 / 111 fF  10
+*   2A     2 tgw, 2 tg   95 fF    2 tgw, 2 tg, 2 in   175 fF   90 /  93 fF  10
+*   1B     2 tgw, 14 tg 145 fF    2 tgw, 14 tg        230 fF  118 / 114 fF  10
+*   2B     8 tg, 2 P    115 fF    8 tg, 2 N, 2 inputs 185 fF  100 / 112 fF  10
+*   1BE    8 tg, 8 tgd  122 fF    8 tg, 8 tgd         153 fF   70 /  73 fF  10
+*   2BE    8 tg, 8 tgd  122 fF    8 tg, 8 tgd         153 fF  120 / 105 fF  10
+*   1AE    none           5 fF    2 inputs             45 fF      -         6 (10)
+*   2AE    none           5 fF    2 inputs             45 fF      -         6 (10)
+*   PHOLD  2 tg and 1 tgw N, 2 tg and 1 tgw P, 5 inputs, each way 115 fF   4 (8)
 * About 35 fF of each H0 wiring figure couples a line to its own complement,
 * and 33 fF couples 2BE to 2B_B, which falls as 2BE rises.
 * The true line takes three inversions from the decode and the complement
@@ -132,25 +136,23 @@ xp2be_t3       P2BE_TRUE_2  VSS VSS VDD VDD P2BE        sky130_fd_sc_hd__inv_16
 xp2be_c1       P2BE_DRIVE_B VSS VSS VDD VDD P2BE_INV_1  sky130_fd_sc_hd__inv_2
 xp2be_c2       P2BE_INV_1   VSS VSS VDD VDD P2BE_B      sky130_fd_sc_hd__clkinv_16
 
-* 1AE and 2AE reach only the delay's decode inputs
-xp1ae_t1       P1AE_DRIVE_B VSS VSS VDD VDD P1AE_TRUE_1 sky130_fd_sc_hd__inv_1
-xp1ae_t2       P1AE_TRUE_1  VSS VSS VDD VDD P1AE_TRUE_2 sky130_fd_sc_hd__inv_1
-xp1ae_t3       P1AE_TRUE_2  VSS VSS VDD VDD P1AE        sky130_fd_sc_hd__inv_1
+* 1AE and 2AE reach only the delay's decode inputs, through their
+* complements. The true copy is taken from the complement, which keeps it
+* three inversions behind the decode for one stage less.
 xp1ae_c1       P1AE_DRIVE_B VSS VSS VDD VDD P1AE_INV_1  sky130_fd_sc_hd__inv_1
 xp1ae_c2       P1AE_INV_1   VSS VSS VDD VDD P1AE_B      sky130_fd_sc_hd__inv_2
+xp1ae_t1       P1AE_B       VSS VSS VDD VDD P1AE        sky130_fd_sc_hd__inv_1
 
-xp2ae_t1       P2AE_DRIVE_B VSS VSS VDD VDD P2AE_TRUE_1 sky130_fd_sc_hd__inv_1
-xp2ae_t2       P2AE_TRUE_1  VSS VSS VDD VDD P2AE_TRUE_2 sky130_fd_sc_hd__inv_1
-xp2ae_t3       P2AE_TRUE_2  VSS VSS VDD VDD P2AE        sky130_fd_sc_hd__inv_1
 xp2ae_c1       P2AE_DRIVE_B VSS VSS VDD VDD P2AE_INV_1  sky130_fd_sc_hd__inv_1
 xp2ae_c2       P2AE_INV_1   VSS VSS VDD VDD P2AE_B      sky130_fd_sc_hd__inv_2
+xp2ae_t1       P2AE_B       VSS VSS VDD VDD P2AE        sky130_fd_sc_hd__inv_1
 
-* PARITY_B lags PARITY by one inv_1, so the PHOLD path starts with an inv_1
-* and the PHOLD_B path with a faster inv_2.
-xphold_t1      PARITY      VSS VSS VDD VDD PHOLD_INV_1  sky130_fd_sc_hd__inv_1
-xphold_t2      PHOLD_INV_1 VSS VSS VDD VDD PHOLD        sky130_fd_sc_hd__inv_8
-xphold_c1      PARITY_B    VSS VSS VDD VDD PHOLD_B_INV_1 sky130_fd_sc_hd__inv_2
-xphold_c2      PHOLD_B_INV_1 VSS VSS VDD VDD PHOLD_B    sky130_fd_sc_hd__inv_8
+* PHOLD_B is one stage from PARITY and PHOLD two, through the parity
+* inverter. The inv_16 (fanout 3) makes up for that inverter, and the inv_4
+* (fanout 11) slows the complement's hvt rise by as much, which splits the
+* skew between the two edges of the pair.
+xphold_b       PARITY      VSS VSS VDD VDD PHOLD_B      sky130_fd_sc_hd__inv_4
+xphold         PARITY_B    VSS VSS VDD VDD PHOLD        sky130_fd_sc_hd__inv_16
 
 * ------------------------------------------------------------------ wire loads
 cw_clk           CLK           VSS  6f

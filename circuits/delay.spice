@@ -79,11 +79,17 @@ xdummy_x_est     x           estimate_early estimate_early_b vdd vss tgd_delay
 
 * hold
 * In the idle 1B that follows a hold the OTA runs open loop and its output
-* rails. At ff_hot the off output switch then leaks about 0.1 uA into VD,
-* which the other branch holds 0.6 mV high until 1B ends.
+* rails. At ff_hot the off output switch then leaks into VD, which the other
+* branch holds high until 1B ends.
+* The output switch is outside the loop, in series with H0's odd input
+* switches, and VD must settle onto H0's two odd plates within 1B. No dummy
+* is placed on it, because it opens at the start of 1B as the other branch
+* takes VD over, and its kick settles long before H0's odd plates open.
 xhold_right  right_o x   hold hold_b vdd vss tg
 xhold_left   left_o  out hold hold_b vdd vss tg
-xhold_output out     vd  hold hold_b vdd vss tg
+* 0.74k x 2.5 pF (VD, H0's odd plates) = 1.9 ns at ss_cold against 5.6 ns
+* for a tg, ahead of each plate's own 2 x 2.3k x 1.2 pF = 5.3 ns
+xhold_output out     vd  hold hold_b vdd vss tgw
 
 * reset
 * Ca stays on n as the load in unity gain, because a bare follower has too

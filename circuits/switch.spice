@@ -5,7 +5,8 @@
 * tg: closed while on is high (onb is its complement). 4.5/0.15 N with 9/0.35 P
 * peaks at 2.4 kohm near 0.87 V over 0.3 V to 1.5 V at ss, 1.62 V, -20 C.
 * tgw: triple-width gate for unity-gain resets, so the reset RC into the OTA
-* input and Ca sits well above the loop crossover.
+* input and Ca sits well above the loop crossover, and for the delay's output,
+* whose RC onto the sampling plates lies outside its loop.
 * tgs: minimum gate for the small estimate pre-scale capacitors.
 * tgd, tgd_delay: dummies driven in antiphase, placed on the plate side of a
 * switch that opens onto a holding plate.

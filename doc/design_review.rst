@@ -285,6 +285,153 @@ CORNER --samples 0`` on the schematic with the taps decks at a 0.2 ns step.
      - ``taps`` at tt with VCMI on the plates: 113 %, VCMI swinging 0.58 V to
        1.19 V; with VCMI on the OTA input and Cf_e only: 4.94 %.
 
+Review of the built macro
+-------------------------
+
+The macro with the drawn H0 section, the model, the sequencer and its flow
+was read again from its netlists, layout script, model and documents and
+from the runs of one whole CI run. R25 to R30 and R36 come from that
+reading, and R31 to R35 from a reading of the planned power-down and CPU
+budget against the built circuits. Rows that this revision does not close
+name the work that they wait for and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+   * - R25
+     - In 1B, VD reaches H0's two odd plates through the delay's output
+       switch and H0's odd input switch in series, outside the delay's loop.
+       At ss_cold H0's tap 1 read 0.49907 against 0.50031 for tap 0
+       (``taps``), 0.49828 against 0.50000 on the block alone
+       (``h0_block``), and the output still moved 1.65 mV over the last 5 ns
+       of 1A. The charge model sampled VD at once, so model_agreement missed
+       by 0.356 points at ss_cold.
+     - blocks model_agreement
+     - The delay's output switch is a tgw (744 ohm at ss_cold), 1.9 ns onto
+       VD and H0's odd plates against 5.6 ns for a tg. The model carries
+       the 1B sampling RC, the 1A output-pin RC and the phase start read
+       from a clock generator run at each corner. The gap that is left lies
+       in the drawn H0's odd path, and the 1A tail is the sections' own
+       output settling (failure notes).
+     - ``h0_block`` at ss_cold: tap 0 0.50004 and tap 1 0.49926,
+       0.16 points apart, 0.15 with an ideal VD, against 0.05, missed.
+       ``model``: settle_tail_mv 1.65 mV at ss_cold, missed;
+       model_agreement 0.041, 0.056 and 0.0999 points at tt, ss_cold and
+       ff_hot, met.
+   * - R26
+     - The H0 offset at ff, 1.62 V, 85 C with the extracted H0 is 5.70 mV
+       against the plan's 4 mV, and no project deck prints an offset at that
+       crossing.
+     - costs margin
+     - Not closed here. Gates and dummies sized over the whole supply and
+       temperature range, with the crossing kept as a row of a small
+       configuration that CI runs, are the next work.
+     - None in this revision.
+   * - R27
+     - H1's offset over the 40 samples at ss_cold is 3.74 mV as mean plus
+       3 sigma, 2.23 mV of it systematic, and the delay's dummy trades H0
+       against H1. The model takes switch charge from isolated switches and
+       misses the offsets by up to 15 mV.
+     - costs margin on offset_h1
+     - Not closed here. H1's own charge correction and the model's switch
+       charge taken in place are the next work.
+     - ``taps`` over the 40 samples at ss_cold in each CI run (offset_h1).
+   * - R28
+     - The estimate is pre-scaled (Cf_e 8 % to 10 % under 2 Cu, the delay's
+       52 fF copy), so the residue is first order in the gain's departure
+       from the value that the pre-scale suits, not 1/A^2. At tt the taps
+       read 0.290 % against the 0.3 % limit on the stimulus of R36, and
+       0.305 % before the delay's output switch and the hold driver changed.
+     - costs margin on tap_error_typical
+     - Not closed here. The documents are to state the pre-scaled scheme,
+       and the pre-scale is to be set from the model over the gain spread at
+       every corner and code.
+     - ``taps`` at tt, tap_error_typical: 0.290 % against 0.3 %, met by 0.01 point.
+   * - R29
+     - A whole CI run held 73 whole-macro taps runs of 6 to 9 CPU minutes
+       each and took 100 minutes on 8 cores, about five hours on 2.
+     - blocks landing on a small machine
+     - The kit cells are simulated with their parallel fingers merged, so
+       clockgen is 298 MOSFET instances as simulated; the trim scan stops
+       at the first passing code and the whole table is ``make
+       trim-table``; ``make test`` writes a CPU table by bench.
+     - Profile of one taps run at ss_cold at 0.2 ns (scratch copy with
+       ``.options acct``): 46,975 timepoints, 2,825 rejected, 167,061
+       Newton iterations, 4,114 equations; 484 CPU seconds, of which device
+       evaluation and load 323 s (67 %), factoring 82 s and solving 35 s.
+       The CPU table of the last CI run is in the README.
+   * - R30
+     - The drawn H0's dummy plates were shorted together and tied to
+       nothing, so four decks reached their operating point only through
+       ngspice's transient fallback and the stability deck carried a shunt.
+     - hides a fault
+     - The dummy ring is tied to VSS in the layout script, and the shunt is
+       removed from the stability deck.
+     - ``signoff run signoff/h0_section.toml``: DRC, LVS and extraction pass
+       and h0_block passes at the three corners with no fallback note.
+       ``taps``, ``taps20`` and ``clockgen_loads`` in the CI run reach their
+       operating point by gmin stepping.
+   * - R31
+     - A power-down that holds the bias loop in its dead state leaves the
+       start-up device conducting, about 8 uA at tt and 40 uA at ff_hot.
+     - blocks the standby row
+     - Not built here. A PD switch in series with the start-up device and
+       the bias lines pulled to their rails are the next work.
+     - None in this revision.
+   * - R32
+     - In power-down FRAME stays 0, so a next stage that samples on CLK
+       keeps pulsing its switch with no 1A.
+     - hides a fault
+     - Not built here. krihad_seq is to hold SAMPLE low in power-down.
+     - None in this revision.
+   * - R33
+     - The ff_hot supply is 1.20 times tt's at every code, so the ff_hot
+       ratio goal holds only while tt fails at code 0.
+     - blocks two goals
+     - Not closed here. The full trim table is a make target read by the
+       datasheet (``make trim-table``); narrowing the bias spread is the
+       next work.
+     - ``make trim-table`` at the three corners, recorded in ``doc/trim/``.
+   * - R34
+     - A wake bench that compares frames with the taps' prediction cannot
+       resolve a wake error under the fit residual.
+     - blocks the wake row
+     - Not built here. The wake deck is to repeat its input later in the
+       same run and compare frame by frame.
+     - None in this revision.
+   * - R35
+     - 200 CPU minutes against about 60 whole-macro runs needs about
+       2.5 CPU minutes a run. Error control at the circuit's edges, not the
+       maximum step, sets the step count (the tt deck at 1 ns and trtol=1
+       took 591 CPU seconds for 18,900 points against 492 seconds for
+       22,000 at 0.2 ns).
+     - costs CI time
+     - Merged cell fingers halved the cost of a simulated microsecond
+       (127 to 64 CPU seconds at tt). Clockgen cut from 310 to 298
+       instances. A looser error control (1 ns, trtol=1) took longer, and a
+       tighter charge floor (chgtol=1e-16) took about 2.4 times the CPU time.
+     - ``make convergence`` at tt, ss_cold and ff_hot, and the CPU table of
+       the last CI run (README); the budget is missed and stands in the
+       pending list with the three attempts.
+   * - R36
+     - The taps bench fitted about eight frames a branch, most at the
+       corners of the range or at VCM, and a spread stimulus read up to
+       0.06 points worse.
+     - hides a fault
+     - The stimulus spreads its levels over a sign-balanced grid across the
+       whole range with more frames a branch, and the worst fit residual is
+       printed.
+     - ``make seeds`` at tt and ss_cold: seeds 7 and 11 differ by
+       0.076 points and 0.167 points on H0's tap 1, against 0.03, missed
+       (failure notes). The taps bench prints fit_residual_mv at every
+       corner.
+
 Range crossings
 ---------------
 

@@ -472,3 +472,168 @@ Fix
    A 1 Tohm shunt on every node (``.option rshunt=1e12``) in the deck. At tt
    every loop then sits at 0.904 V and the margins are unchanged to 0.2
    degrees (80.5 to 96.2 degrees, ``stability_h0``).
+
+Hold driver skew after the stage cut
+------------------------------------
+
+Symptom
+   With PHOLD_B taken from PARITY through an inv_6 and PHOLD from PARITY_B
+   through an inv_12, the parity inverter being an inv_2, PHOLD rose
+   0.226 ns after its complement fell at ss_cold (``clockgen_loads``),
+   against the 0.2 ns skew limit. The deck was not kept.
+
+Cause
+   The inv_2 parity inverter drove the inv_12 at a fanout near 6, and on the
+   rising edge its delay added to the hvt P rise of the PHOLD stage.
+
+Fix
+   An inv_4 parity inverter, an inv_16 on PHOLD and an inv_4 on PHOLD_B,
+   which split the skew between the two edges: -0.091 ns and +0.108 ns at
+   ss_cold (``clockgen_loads``). With the 1AE and 2AE true copies taken
+   from their complements, clockgen is 298 MOSFET instances as simulated
+   (``python3 -m krihad.cells --count clockgen``), from 310.
+
+Sampling of VD onto H0's odd plates
+-----------------------------------
+
+Symptom
+   At ss_cold H0's tap 1 read 0.49828 against 0.50000 for tap 0 on the
+   block alone (``signoff sim signoff/h0_section.toml h0_block``, VD driven
+   through 2 kohm), a gap of 0.34 points against the 0.05 points aimed at.
+
+Cause
+   Partly the delay's output switch, a plain tg of 2.3 kohm at ss_cold in
+   series with H0's odd input switches outside the delay's loop. Three
+   attempts at ss_cold, the gap being 100 |tap1 - tap0| / 0.5:
+
+   1. The output switch widened to tgw (744 ohm at VCM, 780 ohm in the
+      block deck): tap 0 0.50004, tap 1 0.49926, 0.16 points.
+   2. A gate of six times tg, as 390 ohm in the block deck: 0.50005 and
+      0.49933, 0.14 points (deck not kept).
+   3. An ideal VD (1 ohm): 0.50004 and 0.49931, 0.15 points (deck not
+      kept).
+
+   With an ideal VD the gap stays, so the rest lies inside the drawn H0's
+   odd path (its input and top-plate switches and extracted wiring).
+
+Fix
+   The output switch is a tgw, 1.9 ns onto VD and H0's odd plates at
+   ss_cold against 5.6 ns for a tg. The gap inside the H0 odd path is not
+   fixed and stands in the pending list.
+
+Output tail at ss_cold
+----------------------
+
+Symptom
+   The macro's outputs still move 1.65 mV over the last 5 ns of 1A at
+   ss_cold (``taps`` settle_tail_mv, model bench taps run), against 0.5 mV,
+   and did not change when VD's path was made three times faster.
+
+Cause
+   The tail grows with the output level (1.65 mV at 0.5 V from VCM, under
+   0.1 mV at VCM) and decays with about 7.5 ns in 1A. It is the sections'
+   own output settling through the OTA, the output pin and the next
+   stage's switch and plate, not VD.
+
+Fix
+   Not fixed. The model now carries the output-pin pole in 1A, so it
+   predicts the effect on the taps (model_agreement 0.056 points at
+   ss_cold). The row stands in the pending list.
+
+Model against the transistors at ss_cold
+----------------------------------------
+
+Symptom
+   model_agreement read 0.356 points at ss_cold (previous entry's third
+   attempt), and 0.186 points with the delay's tgw alone.
+
+Cause
+   The model sampled VD at once in 1B, took the phases as starting 2.5 ns
+   after the CLK edge, and left out the RC from each section's output
+   through the pin onto the next stage's plate.
+
+Fix
+   Three poles in cascade where the path has them: the 1B sampling RC of VD
+   onto H0's odd plates (0.90 ns, 4.53 ns and 0.45 ns at tt, ss_cold and
+   ff_hot), the 1A output-pin RC (0.58 ns, 2.91 ns and 0.29 ns for H0), and
+   the phase start read from ``benches/model/phases.sp`` (4.04 ns, 4.99 ns
+   and 3.05 ns after CLK). ``model``: 0.041, 0.056 and 0.0999 points at
+   tt, ss_cold and ff_hot. Without the measured phase start ss_cold read
+   0.122 points, and without the pin pole 0.187. Counting each plate's
+   top-plate switch in the sampling RC as well read H0 tap 1 0.16 to 0.4
+   points low, so it is left out.
+
+Taps against a second stimulus seed
+-----------------------------------
+
+Symptom
+   The taps deck on its stimulus seed 7 and on seed 11 of the same
+   sign-balanced four-level grid (18 frames a branch) differs by
+   0.076 points at tt and 0.167 points at ss_cold (``make seeds``), both
+   on H0's tap 1, against 0.03.
+
+Cause
+   The grid's order changes with the seed, and H0's tap 1 carries history
+   that the three-term fit of each branch does not hold: the previous
+   output's weight is about 0.001 (memory_term), and at ss_cold the
+   outputs are still settling at the read edge.
+
+Fix
+   Not fixed. A refit of the same two runs with the previous output as a
+   fourth term (script not kept) cut the gap to 0.036 points at tt and
+   0.044 at ss_cold. Twice the frames a branch would double every taps run.
+   The row stands in the pending list.
+
+Transient setting
+-----------------
+
+Symptom
+   ``make convergence`` at tt: the taps at 0.2 ns and 0.1 ns agree within
+   0.017 points, but the H0 offset reads -0.34 mV at 0.2 ns and +0.38 mV at
+   0.1 ns, a gap of 0.72 mV against 0.1 mV. At ff_hot the gap is 0.007
+   points and 0.67 mV (H0, 3.07 mV against 2.40 mV). At ss_cold the setting
+   holds (0.008 points, 0.05 mV).
+
+Cause
+   Most likely ngspice's truncation error control on charge, whose floor
+   (chgtol, 10 fC) lies far above the femtocoulombs that the switch charge
+   leaves on a 1 pF plate, so that the maximum step sets the step at a
+   switch edge.
+
+Fix
+   Not fixed. The taps deck with a floor of 0.1 fC (``.options
+   chgtol=1e-16``, scratch copy, deck not kept) at 0.2 ns took 1.7 times
+   the timepoints and about 2.4 times the CPU time, and read the H0 offset
+   at +0.60 mV; its run at 0.1 ns was stopped for time. A 1 ns maximum step
+   with trtol=1 took longer than 0.2 ns (591 CPU seconds against 492) and
+   moved the tt offsets by 0.6 mV. The 0.2 ns step is kept and the row
+   stands in the pending list.
+
+CPU time of the sign-off
+------------------------
+
+Symptom
+   One whole CI run took 567 CPU minutes and 82 to 100 minutes on 8 cores,
+   against 200 CPU minutes for the whole of ``make test``.
+
+Cause
+   About 57 whole-macro taps runs (three corners, 40 mismatch samples, the
+   trim scan, three model runs, three 20 MS/s runs), each 7.86 us of
+   simulated time at a 0.2 ns step, with device evaluation taking two
+   thirds of each run (design review, R29).
+
+Fix
+   Three attempts, each measured on one taps run at tt:
+
+   1. The kit cells simulated with their parallel fingers merged (clockgen
+      712 to 310 instances, the whole deck 1,220 to 766) and the trim scan
+      stopped at the first passing code (24 runs to 8): 64 CPU seconds a
+      simulated microsecond against 127.
+   2. The transient setting: 1 ns with trtol=1 took 591 CPU seconds
+      against 492, and a charge floor of 0.1 fC about 2.4 times the CPU
+      time (previous entry). Neither was kept.
+   3. Clockgen cut to 298 instances: 452 CPU seconds against 501 (runs
+      under different machine load, not a controlled comparison).
+
+   The budget is still missed. The README gives the CPU table of the last
+   CI run, and the row stands in the pending list.

@@ -23,6 +23,7 @@ TARGET = ROOT / "circuits" / "sc_hd_cells.spice"
 USERS = ("circuits/clockgen.spice", "circuits/delay.spice", "benches/taps_netlist.spice")
 KIT = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CELL = re.compile(r"\bsky130_fd_sc_hd__\w+")
+MOSFET = re.compile(r"sky130_fd_pr__\w*fet\w*")
 
 
 class CellError(RuntimeError):
@@ -101,10 +102,59 @@ def instance_count(text):
     return sum(1 for line in text.splitlines() if line.startswith("X"))
 
 
+def joined(text):
+    """Lines of a netlist with continuation lines appended to their first line."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def mosfet_instances(netlist, view, name):
+    """Kit MOSFET instances of subcircuit name, with its cells flattened from view."""
+    per_cell = {cell: sum(1 for line in lines if MOSFET.fullmatch(line.split()[5]))
+                for cell, (_, lines) in kit_cells(view).items()}
+    body, inside = [], False
+    for line in joined(netlist):
+        fields = line.split()
+        if fields[:1] == [".subckt"] and fields[1:2] == [name]:
+            inside = True
+        elif inside and fields[:1] == [".ends"]:
+            break
+        elif inside:
+            body.append(fields)
+    if not inside:
+        raise CellError(f"no subcircuit {name}")
+    count = 0
+    for fields in body:
+        if not fields or fields[0][0] not in "xXmM":
+            continue
+        names = [field for field in fields[1:] if "=" not in field]
+        if any(MOSFET.fullmatch(field) for field in names):
+            count += 1
+        elif names and names[-1] in per_cell:
+            count += per_cell[names[-1]]
+        else:
+            raise CellError(f"neither a cell of the view nor a MOSFET: {' '.join(fields)}")
+    return count
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--check", action="store_true", help="fail if the committed view differs")
+    parser.add_argument("--count", metavar="BLOCK", help="print the MOSFET instances of circuits/BLOCK.spice")
     args = parser.parse_args(argv)
+    if args.count:
+        try:
+            netlist = (ROOT / "circuits" / f"{args.count}.spice").read_text()
+            print(mosfet_instances(netlist, TARGET.read_text(), args.count))
+        except (CellError, OSError) as error:
+            print(f"cells: {error}", file=sys.stderr)
+            return 1
+        return 0
     try:
         text = view_text(kit_text(), used_cells())
     except (CellError, OSError) as error:

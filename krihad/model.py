@@ -31,14 +31,18 @@ residue_duplicated).
 
 Settling is applied to each OTA's charge at the end of its phase: a slewing
 part at the tail current into the load that the output sees, then the tail
-of two real poles, the loop's tau = C_load / (beta gm) read from the same
-network and, where sampled plates are transferred, the RC of a unit plate
-through its two switches.
+of real poles in cascade: the loop's tau = C_load / (beta gm) read from the
+same network, the RC of a unit plate through its two switches where sampled
+plates are transferred and, after the loop, the RC through which a node
+outside it follows: H0's odd plates taking VD from the delay in 1B, and the
+output pin with the next stage's plate in 1A. Each phase runs from its rise,
+measured on the clock generator at the corner, to the read edge.
 """
 
 from dataclasses import dataclass, field
 
 import numpy as np
+from scipy.linalg import expm
 from scipy.optimize import fsolve
 
 VCM = 0.9
@@ -81,20 +85,40 @@ def two_pole_tail(time_s, tau_s, input_tau_s=0.0):
             / (tau_s - input_tau_s))
 
 
-def settled_fraction(step_v, linear_v, slew_v_per_s, tau_s, time_s, input_tau_s=0.0):
+def pole_chain_tail(time_s, taus):
+    """Error left by a unit step through first-order lags in cascade, from
+    the chain's state matrix, so that equal poles need no special case."""
+    taus = [tau for tau in taus if tau > 0.0]
+    if len(taus) <= 2:
+        return two_pole_tail(time_s, *taus)
+    size = len(taus)
+    matrix = np.zeros((size + 1, size + 1))
+    for number, tau in enumerate(taus):
+        matrix[number, number] = -1.0 / tau
+        matrix[number, number - 1 if number else size] = 1.0 / tau
+    # the last state is the unit input, held constant
+    state = expm(matrix * time_s) @ np.concatenate((np.zeros(size), [1.0]))
+    return float(1.0 - state[size - 1])
+
+
+def settled_fraction(step_v, linear_v, slew_v_per_s, tau_s, time_s, input_tau_s=0.0,
+                     output_tau_s=0.0):
     """Part of a step still unsettled after time_s: slewing at slew_v_per_s
-    until the error falls to linear_v, then the two-pole tail."""
+    until the error falls to linear_v, then the tail of the loop pole, the
+    plate pole ahead of it and the sampling pole after it."""
     step = abs(step_v)
     if step == 0.0:
         return 0.0
-    if tau_s <= 0.0 or slew_v_per_s <= 0.0 or linear_v <= 0.0 or input_tau_s < 0.0:
+    if (tau_s <= 0.0 or slew_v_per_s <= 0.0 or linear_v <= 0.0 or input_tau_s < 0.0
+            or output_tau_s < 0.0):
         raise ModelError("settling needs a positive tau, slew rate and linear range")
+    poles = (tau_s, input_tau_s, output_tau_s)
     if step > linear_v:
         slewing = (step - linear_v) / slew_v_per_s
         if slewing >= time_s:
             return (step - slew_v_per_s * time_s) / step
-        return linear_v * two_pole_tail(time_s - slewing, tau_s, input_tau_s) / step
-    return two_pole_tail(time_s, tau_s, input_tau_s)
+        return linear_v * pole_chain_tail(time_s - slewing, poles) / step
+    return pole_chain_tail(time_s, poles)
 
 
 def tap_gap_pp(predicted, measured, ideal):
@@ -187,6 +211,7 @@ class Phase:
     openings: list = field(default_factory=list)   # (holding node, kind), as the phase ends
     time_s: float = 0.0
     input_tau_s: dict = field(default_factory=dict)  # OTA name -> RC of the plates it takes charge from
+    output_tau_s: dict = field(default_factory=dict)  # OTA name -> RC to plates sampling it off the loop
 
 
 class Network:
@@ -352,12 +377,14 @@ def run_phase(network, phase, sources, previous, injected, record=None):
         tau = load / (beta * gm)
         linear = tail / (gm * beta)
         step = final[node] - start[node]
+        output_tau = phase.output_tau_s.get(name, 0.0)
         left = settled_fraction(step, linear, tail / load, tau, phase.time_s,
-                                phase.input_tau_s.get(name, 0.0))
+                                phase.input_tau_s.get(name, 0.0), output_tau)
         delivered[name] = (1.0 - left) * (charge_final - charge_start)
         if record is not None:
             record.setdefault(name, []).append({"tau_s": tau, "beta": beta, "load_f": load,
-                                                "step_v": step, "unsettled": left})
+                                                "step_v": step, "unsettled": left,
+                                                "output_tau_s": output_tau})
     settled, _, _, _ = network.solve(phase, sources, previous, injected,
                                      active=False, delivered=delivered)
     return settled
@@ -381,8 +408,9 @@ class Parameters:
     parasitic_f: dict = field(default_factory=dict)   # node -> C to ground
     coupling_f: list = field(default_factory=list)    # (node, node, C)
     switch_ohm: float = 0.0   # tg on-resistance at VCM
+    hold_switch_ohm: float = 0.0   # the delay's output switch at VCM
     period_s: float = 100e-9
-    nonoverlap_s: float = 2.5e-9
+    phase_start_s: float = 2.5e-9   # phase rise after its CLK edge
     read_before_s: float = 0.5e-9
 
 
@@ -478,10 +506,27 @@ TRANSFERS = {"1A", "2B"}
 BRANCH_TRANSFERS = {"estimate", "hold"}
 
 
-def macro_phase(name, frame, time_s, plate_tau_s=0.0):
+def sampling_tau(p):
+    """Elmore RC from the delay's output through its output switch, VD and
+    H0's odd input switches onto H0's two odd plates in 1B."""
+    plates = [p.unit_f + p.parasitic_f.get(f"h0.{node}", 0.0) for node in ("oe", "oo")]
+    return (p.hold_switch_ohm * (p.parasitic_f.get("vd", 0.0) + sum(plates))
+            + p.switch_ohm * max(plates))
+
+
+def pin_tau(p, section):
+    """Elmore RC from the section's OTA output through its output switch,
+    the pin and the next stage's switch onto its plate in 1A."""
+    load = p.load_f + p.parasitic_f.get(f"{section}.load", 0.0)
+    return p.switch_ohm * (p.parasitic_f.get(f"{section}.out", 0.0) + 2.0 * load)
+
+
+def macro_phase(name, frame, time_s, plate_tau_s=0.0, sampling_tau_s=0.0, pin_tau_s=None):
     """plate_tau_s: a unit plate's RC through its two switches, a pole ahead
-    of the OTA loop wherever charge is transferred."""
-    closed, openings, otas, input_tau = [], [], [], {}
+    of the OTA loop wherever charge is transferred. sampling_tau_s: the RC
+    after the holding delay's output in 1B, where H0 samples VD. pin_tau_s:
+    section -> the RC after its OTA output in 1A, where the pin is read."""
+    closed, openings, otas, input_tau, output_tau = [], [], [], {}, {}
     for s in SECTIONS:
         c, o = section_phase(s, name)
         closed += c
@@ -489,6 +534,8 @@ def macro_phase(name, frame, time_s, plate_tau_s=0.0):
         otas.append((s, f"{s}.sum", f"{s}.amp"))
         if name in TRANSFERS:
             input_tau[s] = plate_tau_s
+        if name == "1A" and pin_tau_s:
+            output_tau[s] = pin_tau_s.get(s, 0.0)
     serving = BRANCHES[frame % 2]
     last = BRANCHES[(frame + 1) % 2]
     for branch, state in zip((serving, last), BRANCH_STATES[name]):
@@ -499,7 +546,9 @@ def macro_phase(name, frame, time_s, plate_tau_s=0.0):
             otas.append((branch, f"{branch}.n", f"{branch}.out"))
             if state in BRANCH_TRANSFERS:
                 input_tau[branch] = plate_tau_s
-    return Phase(closed, otas, openings, time_s, input_tau)
+            if name == "1B" and state == "hold":
+                output_tau[branch] = sampling_tau_s
+    return Phase(closed, otas, openings, time_s, input_tau, output_tau)
 
 
 def simulate(p, pairs, record=None):
@@ -513,7 +562,10 @@ def simulate(p, pairs, record=None):
         for node in (a, b):
             if node not in network.index:
                 raise ModelError(f"coupling names an unknown node {node}")
-    time_s = 0.5 * p.period_s - p.nonoverlap_s - p.read_before_s
+    time_s = 0.5 * p.period_s - p.phase_start_s - p.read_before_s
+    if time_s <= 0.0:
+        raise ModelError("the phase starts after its read edge")
+    pins = {s: pin_tau(p, s) for s in SECTIONS}
     voltages = np.full(network.size, VCM)
     voltages[network.index[GROUND]] = 0.0
     injected = {}
@@ -524,7 +576,8 @@ def simulate(p, pairs, record=None):
         # reaches it, so only the plates coupled to VIN see the new level.
         next_odd = pairs[frame + 1][1] if frame + 1 < len(pairs) else odd
         for name, level in (("1A", odd), ("2A", even), ("1B", even), ("2B", next_odd)):
-            phase = macro_phase(name, frame, time_s, 2 * p.switch_ohm * p.unit_f)
+            phase = macro_phase(name, frame, time_s, 2 * p.switch_ohm * p.unit_f,
+                                sampling_tau(p), pins)
             sources = {GROUND: 0.0, "vcm": VCM, "vin": VCM + level}
             voltages = run_phase(network, phase, sources, voltages, injected, record)
             if name == "1A":

@@ -7,9 +7,10 @@ Short block simulations at the corner give the model its parameters: the
 OTA's transfer, gm and tail current over the window and its input
 capacitances (benches/model/ota_dc.sp), the charge that each kind of switch
 leaves as it opens against the held level (a deck written here), and the
-MIM plates and switch terminal loads (benches/model/caps.sp). Wiring comes
-from the sign-off netlist: the extraction of the drawn H0, the wire loads of
-the schematic blocks. The model then predicts the four taps and both
+MIM plates, switch terminal loads and on-resistances (benches/model/caps.sp),
+and the phase start after its CLK edge (benches/model/phases.sp). Wiring
+comes from the sign-off netlist: the extraction of the drawn H0, the wire
+loads of the schematic blocks. The model then predicts the four taps and both
 offsets from the taps stimulus, and the taps deck is run for the
 comparison. Prints the model's figures, the transistors' and tap_gap_pp,
 and the noise estimate with snr_db.
@@ -220,6 +221,22 @@ def parameter(fields, name):
     raise model.ModelError(f"no {name}= in {' '.join(fields)}")
 
 
+def hold_switch_kind(netlist_text):
+    """Gate of the delay branch's output switch, from OUT to VD."""
+    blocks = subcircuits(netlist_text)
+    if "delay_branch" not in blocks:
+        raise model.ModelError("the netlist has no subcircuit delay_branch")
+    kinds = []
+    for line in blocks["delay_branch"][1]:
+        fields = line.split()
+        if len(fields) > 3 and fields[0].lower().startswith("x") \
+                and {fields[1].lower(), fields[2].lower()} == {"out", "vd"}:
+            kinds.append(fields[-1].lower())
+    if len(kinds) != 1 or kinds[0] not in SWITCH_WIDTHS:
+        raise model.ModelError(f"the delay's output switch is not one known gate: {kinds}")
+    return kinds[0]
+
+
 def terminal_load(kind, per_um):
     n_width, p_width = SWITCH_WIDTHS[kind]
     return n_width * per_um["n"] + p_width * per_um["p"]
@@ -341,21 +358,26 @@ def parameters_at_corner(env, folder):
 
     jobs = [("ota_dc", (DECKS / "ota_dc.sp").read_text()),
             ("caps", (DECKS / "caps.sp").read_text()),
+            ("phases", (DECKS / "phases.sp").read_text()),
             ("switch_charge", switch_deck())]
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        logs = dict(pool.map(lambda job: block(*job), jobs))
+    # one block at a time, beside the taps deck
+    logs = dict(block(*job) for job in jobs)
 
     ota, gate, gate_drain = ota_parameters(folder / "ota_dc", logs["ota_dc"])
     switches = switch_parameters(folder / "switch_charge")
     caps = logs["caps"]
     per_um = {"n": cap_figure(caps, "n_per_um"), "p": cap_figure(caps, "p_per_um")}
     unit = cap_figure(caps, "unit")
-    loads = netlist_loads(Path(netlist).read_text(), TOP.read_text(), NEXT_STAGE.read_text(), per_um)
+    netlist_text = Path(netlist).read_text()
+    loads = netlist_loads(netlist_text, TOP.read_text(), NEXT_STAGE.read_text(), per_um)
+    hold_switch = hold_switch_kind(netlist_text)
     return model.Parameters(
         ota=ota, switches=switches, unit_f=unit,
         fb_est_f={"h0": unit + cap_figure(caps, "fb_est_h0"), "h1": unit + cap_figure(caps, "fb_est_h1")},
         prescale_f=cap_figure(caps, "prescale"), load_f=cap_figure(caps, "load"),
         gate_f=gate, gate_drain_f=gate_drain, switch_ohm=figure(caps, "switch tg_ohm"),
+        hold_switch_ohm=figure(caps, f"switch {hold_switch}_ohm"),
+        phase_start_s=figure(logs["phases"], "phase start_s"),
         parasitic_f=loads.ground, coupling_f=loads.coupling)
 
 
@@ -399,6 +421,12 @@ def main():
         print(f"model settling {name}: worst unsettled part {worst['unsettled']:.3g}, "
               f"tau {1e9 * worst['tau_s']:.2f} ns, beta {worst['beta']:.3f}, "
               f"load {1e12 * worst['load_f']:.2f} pF, step {worst['step_v']:.3f} V")
+    print(f"model timing: phases rise {1e9 * parameters.phase_start_s:.2f} ns after CLK")
+    print(f"model sampling: VD onto the H0 odd plates in 1B, tau "
+          f"{1e9 * model.sampling_tau(parameters):.2f} ns")
+    for section in model.SECTIONS:
+        print(f"model pin {section}: OUT onto the next stage in 1A, tau "
+              f"{1e9 * model.pin_tau(parameters, section):.2f} ns")
     for name in ("h0_tap0", "h0_tap1", "h1_tap0", "h1_tap1", "offset_h0_mv", "offset_h1_mv"):
         print(f"model_{name} = {predicted[name]:.6g}")
         print(f"transistor_{name} = {measured[name]:.6g}")

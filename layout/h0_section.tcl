@@ -349,6 +349,7 @@ for {set r 0} {$r < 5} {incr r} {
     if {$top eq "D"} {
       # dummy: plates shorted
       rect metal4 [expr {$cx + $half_plate - 2.0}] [expr {$cy - 1.0}] [expr {$cx + $half_plate + 0.8}] [expr {$cy + 1.0}]
+      set dummy($r,$c) [list $left $bottom $right $upper]
       continue
     }
     # rows 1..3 from the bottom; the lowest row takes the lane nearest its plate
@@ -407,6 +408,31 @@ foreach s $shields {
 set shield_right [expr {[lindex $shields end 0] + 0.5}]
 rect metal3 $track_x(vss) [expr {$track_y(vss) - $track_width / 2.0}] \
             $shield_right [expr {$track_y(vss) + $track_width / 2.0}]
+
+# ------------------------------------------------------------------ dummy ties
+# Dummy bottom plates are strapped in metal3 to the dummy beside them in the
+# top and bottom rows and to the one below, and the bottom corners drop in
+# metal4 to the vss track. The bottom row's straps pass under the lanes, so
+# its middle gap, which holds six, is left open.
+
+foreach key [array names dummy] {
+  lassign [split $key ,] r c
+  lassign $dummy($key) left bottom right upper
+  set cx [expr {($left + $right) / 2.0}]
+  set cy [expr {($bottom + $upper) / 2.0}]
+  set beside $r,[expr {$c + 1}]
+  if {$r in {0 4} && $beside ne "4,3" && [info exists dummy($beside)]} {
+    rect metal3 $right [expr {$cy - 0.5}] [lindex $dummy($beside) 0] [expr {$cy + 0.5}]
+  }
+  set below [expr {$r + 1}],$c
+  if {[info exists dummy($below)]} {
+    rect metal3 [expr {$cx - 0.5}] [lindex $dummy($below) 3] [expr {$cx + 0.5}] $bottom
+  }
+  if {$r == 4 && $c in {0 5}} {
+    rect metal4 [expr {$cx - 0.25}] $track_y(vss) [expr {$cx + 0.25}] $cy
+    via3 $cx $track_y(vss)
+  }
+}
 
 # ------------------------------------------------------------------ ports
 # labelled on the channel tracks, in the subcircuit's order

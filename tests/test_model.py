@@ -11,9 +11,10 @@ import numpy as np
 import pytest
 
 from krihad import modelbench, noise, taps
-from krihad.model import (VCM, ModelError, Network, Ota, Phase, SwitchCharge, kt_over_c_uv,
-                          residue_duplicated, residue_single, run_phase, settled_fraction,
-                          tap_gap_pp, two_pole_tail)
+from krihad.model import (VCM, ModelError, Network, Ota, Parameters, Phase, SwitchCharge,
+                          kt_over_c_uv, macro_phase, pin_tau, pole_chain_tail,
+                          residue_duplicated, residue_single, run_phase, sampling_tau,
+                          settled_fraction, simulate, tap_gap_pp, two_pole_tail)
 from krihad.simulate import SimulationError
 
 CASES = Path(__file__).parent / "cases"
@@ -190,6 +191,112 @@ def test_plate_pole_slows_the_linear_tail():
     assert settled_fraction(0.1, 0.2, 1e8, 4e-9, 10e-9, 2e-9) == pytest.approx(0.157432, rel=1e-5)
 
 
+# ------------------------------------------------------------------------------
+# Poles in cascade
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("taus", [(4e-9, 2e-9), (2e-9, 4e-9), (4e-9, 4e-9), (4e-9,)])
+def test_pole_chain_of_two_is_the_two_pole_tail(taus):
+    assert pole_chain_tail(10e-9, taus) == pytest.approx(two_pole_tail(10e-9, *taus), rel=1e-9)
+
+
+def test_pole_chain_skips_absent_poles():
+    assert pole_chain_tail(10e-9, (4e-9, 0.0, 2e-9)) == pytest.approx(0.157432, rel=1e-5)
+
+
+def test_pole_chain_of_three_equal_poles():
+    # (1 + x + x^2 / 2) e^-x at x = 2.5: 0.543813
+    assert pole_chain_tail(10e-9, (4e-9, 4e-9, 4e-9)) == pytest.approx(0.543813, rel=1e-5)
+
+
+def test_pole_chain_of_three_distinct_poles():
+    # sum over i of t_i^2 e^(-t/t_i) / prod over j != i of (t_i - t_j)
+    taus = (4e-9, 2e-9, 1e-9)
+    expected = sum(a * a * math.exp(-10e-9 / a) / np.prod([a - b for b in taus if b != a])
+                   for a in taus)
+    assert expected == pytest.approx(0.205433, rel=1e-5)
+    assert pole_chain_tail(10e-9, taus) == pytest.approx(expected, rel=1e-9)
+    assert pole_chain_tail(10e-9, taus[::-1]) == pytest.approx(expected, rel=1e-9)
+
+
+def test_output_pole_slows_the_linear_tail():
+    assert settled_fraction(0.1, 0.2, 1e8, 4e-9, 10e-9, 2e-9, 1e-9) \
+        == pytest.approx(0.205433, rel=1e-5)
+
+
+def test_negative_output_pole_fails():
+    with pytest.raises(ModelError):
+        settled_fraction(0.1, 0.2, 1e8, 4e-9, 10e-9, 0.0, -1e-9)
+
+
+def small_parameters(**changes):
+    no_charge = (np.array([0.3, 1.5]), np.zeros(2))
+    kinds = ("bare", "small", "plate_pair", "sum_pair", "delay_pair", "reset_wide")
+    values = dict(ota=line_ota(120.0), switches=SwitchCharge({kind: no_charge for kind in kinds}),
+                  unit_f=1e-12,
+                  fb_est_f={"h0": 1.9e-12, "h1": 1.9e-12}, prescale_f=50e-15, load_f=0.5e-12,
+                  gate_f=80e-15, gate_drain_f=10e-15, switch_ohm=2e3, hold_switch_ohm=700.0,
+                  parasitic_f={"vd": 100e-15, "h0.oe": 50e-15, "h0.oo": 60e-15,
+                               "h0.out": 120e-15, "h0.load": 10e-15, "h1.out": 120e-15})
+    values.update(changes)
+    return Parameters(**values)
+
+
+def test_sampling_and_pin_poles_from_their_paths():
+    p = small_parameters()
+    # 0.7k (0.1 + 1.05 + 1.06) pF + 2k x 1.06 pF = 3.667 ns
+    assert sampling_tau(p) == pytest.approx(3.667e-9, rel=1e-9)
+    # 2k (0.12 + 2 x 0.51) pF = 2.28 ns, and 2k (0.12 + 2 x 0.5) pF for h1
+    assert pin_tau(p, "h0") == pytest.approx(2.28e-9, rel=1e-9)
+    assert pin_tau(p, "h1") == pytest.approx(2.24e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("frame", [0, 1])
+def test_poles_after_the_loop_sit_on_their_phases(frame):
+    holding = ("p", "q")[frame % 2]
+    pins = {"h0": 2e-9, "h1": 3e-9}
+    for name in ("1A", "2A", "1B", "2B"):
+        phase = macro_phase(name, frame, 40e-9, 4e-9, 5e-9, pins)
+        if name == "1B":
+            assert phase.output_tau_s == {holding: 5e-9}
+        elif name == "1A":
+            assert phase.output_tau_s == pins
+        else:
+            assert phase.output_tau_s == {}
+
+
+def test_phase_starting_after_its_read_edge_fails():
+    with pytest.raises(ModelError, match="after its read edge"):
+        simulate(small_parameters(phase_start_s=50e-9), [(0.0, 0.0)] * 3)
+
+
+def test_later_phase_start_leaves_more_unsettled():
+    pairs = [(0.5, -0.5), (-0.5, 0.5)] * 3
+    worst = []
+    for start in (2.5e-9, 30e-9):
+        record = {}
+        simulate(small_parameters(phase_start_s=start), pairs, record)
+        worst.append(max(step["unsettled"] for step in record["h0"]))
+    assert worst[1] > worst[0]
+
+
+def test_hold_switch_read_from_the_delay():
+    netlist = (".subckt delay_branch vin vd out\nxhold_output out vd hold hold_b vdd vss tgw\n"
+               ".ends delay_branch\n")
+    assert modelbench.hold_switch_kind(netlist) == "tgw"
+
+
+@pytest.mark.parametrize("body", [
+    "",
+    "xa out vd hold hold_b vdd vss tgw\nxb vd out hold hold_b vdd vss tg\n",
+    "xa out vd hold hold_b vdd vss tgq\n",
+])
+def test_hold_switch_not_one_known_gate_fails(body):
+    netlist = f".subckt delay_branch vin vd out\n{body}.ends delay_branch\n"
+    with pytest.raises(ModelError, match="output switch"):
+        modelbench.hold_switch_kind(netlist)
+
+
 def test_solver_settling_of_one_stage():
     record = {}
     network, levels = charge_transfer(1000.0, time_s=20e-9, record=record)
@@ -263,7 +370,7 @@ def test_bench_prints_the_worst_settling_step(monkeypatch, tmp_path, capsys, ste
     monkeypatch.setattr(modelbench, "signoff_environment", lambda: environment)
     monkeypatch.setattr(modelbench, "run_deck", lambda *arguments: "")
     monkeypatch.setattr(modelbench, "parameters_at_corner",
-                        lambda env, folder: SimpleNamespace(ota=line_ota(120.0)))
+                        lambda env, folder: small_parameters(phase_start_s=4.5e-9))
     monkeypatch.setattr(modelbench, "predicted_figures", predicted)
     monkeypatch.setattr(taps, "report", lambda path, vdd: dict(figures))
     monkeypatch.setattr(noise, "estimate", no_noise)
@@ -271,6 +378,9 @@ def test_bench_prints_the_worst_settling_step(monkeypatch, tmp_path, capsys, ste
     assert modelbench.main() == 0
     printed = capsys.readouterr().out
     assert "model settling h0: worst unsettled part 0.3, tau 3.00 ns" in printed
+    assert "model timing: phases rise 4.50 ns after CLK" in printed
+    assert "model sampling: VD onto the H0 odd plates in 1B, tau 3.67 ns" in printed
+    assert "model pin h0: OUT onto the next stage in 1A, tau 2.28 ns" in printed
     assert "tap_gap_pp = 0" in printed
 
 

@@ -1,4 +1,4 @@
-krihad model, capacitor values, switch terminal loads and on-resistance at the corner
+krihad model, capacitor values, switch terminal loads and on-resistances at the corner
 * ------------------------------------------------------------------------------
 * caps.sp: MIM plates and switch terminals for the charge model
 * ------------------------------------------------------------------------------
@@ -36,6 +36,12 @@ vr_b r_b 0 0.9
 xrn r_a vdd r_b 0   sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58
 xrp r_a 0   r_b vdd sky130_fd_pr__pfet_01v8_lvt w=9   l=0.35 ad=2.61 as=2.61 pd=18.6 ps=18.6
 
+* one tgw, the delay's output switch, likewise
+vw_a w_a 0 dc 0.9 ac 1
+vw_b w_b 0 0.9
+xwn w_a vdd w_b 0   sky130_fd_pr__nfet_01v8_lvt w=13.5 l=0.15 nf=3 ad=2.61 as=3.92 pd=19.2 ps=28.7
+xwp w_a 0   w_b vdd sky130_fd_pr__pfet_01v8_lvt w=27   l=0.35 nf=3 ad=5.22 as=7.83 pd=37.2 ps=55.8
+
 .control
 ac lin 1 1meg 1meg
 let scale = 1/(2*pi*1e6)
@@ -55,5 +61,7 @@ let c = abs(imag(i(vp_drain)))*scale/9
 echo "cap p_per_um $&c"
 let r = 1/abs(real(i(vr_a)))
 echo "switch tg_ohm $&r"
+let r = 1/abs(real(i(vw_a)))
+echo "switch tgw_ohm $&r"
 .endc
 .end

@@ -38,7 +38,7 @@ and `krihad.spice` is the top level.
 | h0_section | h0_section.spice | compensated sum section, 1 pF unit capacitors, Cf_o = 2 Cu; drawn by `layout/h0_section.tcl` (693.0 um x 200.8 um) |
 | h1_section | h1_section.spice | as h0_section, odd sample taken delay-free and inverting from VD; its wire loads are the H0 extraction's per-net totals |
 | bias | bias.spice | beta-multiplier loop on res_high_po with an lvt and a regular-threshold device, start-up, 3-bit tail trim, 2 pF VBN and 4 pF VCM decoupling |
-| clockgen | clockgen.spice | sky130_fd_sc_hd cells only, 720 MOSFETs, a tapered driver chain per phase line |
+| clockgen | clockgen.spice | sky130_fd_sc_hd cells only, 298 MOSFET instances as simulated with parallel fingers merged (720 in the kit's netlists), a tapered driver chain per phase line |
 
 ## 2 Ports
 
@@ -89,8 +89,12 @@ that failed is on the pending list.
   package `krihad`, a check that the generated stimulus is current, then
   `signoff run` on every configuration in `signoff/`, and finally
   `signoff/pending` in full. It fails when sign-off says FAIL or ERROR.
+  It runs under `python3 -m krihad.cputime`, which writes the CPU time of
+  the whole run to `build/test_time.txt` and by bench to
+  `build/cpu_table.md`.
 - `make sim` runs the taps bench at tt with `signoff sim` and prints the taps,
-  offsets and power.
+  offsets and power. It takes about 8 minutes on one core (7.5 CPU minutes,
+  the taps run at tt in the last CI run).
 - `make layout` builds the H0 section's GDS into `build/layout/` with Magic,
   and `make layout-png` draws `doc/h0_section_layout.png` from it. The test
   command builds the layout before sign-off.
@@ -99,7 +103,11 @@ that failed is on the pending list.
   tt taps run under `RUN` (default `build/signoff/krihad/spec`, where
   `signoff run` leaves its runs), after the layout picture.
 - `make convergence` runs the taps deck at its own step and at half of it
-  over twice its length, at ss_cold and ff_hot.
+  over twice its length at tt, ss_cold and ff_hot, and `make seeds` runs it
+  on a second seed of its stimulus at tt and ss_cold.
+- `make trim-table` runs the whole macro at every trim code and corner and
+  records the table in `doc/trim/`, which `make datasheet` reads. The trim
+  bench of the sign-off run stops at the first passing code.
 - `make crossings` runs each block's decks at the crossings of the
   specification's supply, temperature and passive ranges
   (`review/crossings.toml`), and `make review` the design-review decks.

@@ -17,8 +17,9 @@ The block has three horizontal bands.
 - The channel above it holds one metal3 track per net. Lanes from the row
   rise to their track, and metal4 lanes drop to it from the capacitor array.
 - The capacitor array on top is a 6 by 5 grid of MIM sites with a ring of
-  shorted dummies. Every capacitor leaves in metal4 down the gaps between
-  columns, its top plate to the left and its bottom plate to the right.
+  dummies, whose shorted plates are tied to VSS. Every capacitor leaves in
+  metal4 down the gaps between columns, its top plate to the left and its
+  bottom plate to the right.
 
 The supply rails run in metal2 under the row, and each guard ring is strapped
 down to its rail in metal1.
