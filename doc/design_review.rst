@@ -365,7 +365,9 @@ name the work that they wait for and stand in ``signoff/pending``.
        ``.options acct``): 46,975 timepoints, 2,825 rejected, 167,061
        Newton iterations, 4,114 equations; 484 CPU seconds, of which device
        evaluation and load 323 s (67 %), factoring 82 s and solving 35 s.
-       The CPU table of the last CI run is in the README.
+       The CI run of commit 0a6acd4 took 584 CPU minutes and 105 minutes
+       on 8 cores against 200 CPU minutes, missed; its CPU table is in the
+       README.
    * - R30
      - The drawn H0's dummy plates were shorted together and tied to
        nothing, so four decks reached their operating point only through

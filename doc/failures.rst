@@ -635,5 +635,6 @@ Fix
    3. Clockgen cut to 298 instances: 452 CPU seconds against 501 (runs
       under different machine load, not a controlled comparison).
 
-   The budget is still missed. The README gives the CPU table of the last
-   CI run, and the row stands in the pending list.
+   The budget is still missed: 584 CPU minutes in the CI run of commit
+   0a6acd4, whose taps deck is twice as long as before (18 frames a branch).
+   The README gives its CPU table, and the row stands in the pending list.

@@ -81,8 +81,8 @@ The three sign-off corners are tt (typical, 1.80 V, 27 C), ss_cold (slow,
 ## 4 Timing
 
 CLK high is phase 1 and CLK low is phase 2. clockgen makes the four phase
-lines non-overlapping (shortest gaps 2.07 ns, 2.77 ns and 1.54 ns at tt,
-ss_cold and ff_hot, clockgen_reset) and toggles FRAME once per CLK period, so a 200 ns frame
+lines non-overlapping (shortest gaps 2.06 ns, 2.72 ns and 1.56 ns at tt,
+ss_cold and ff_hot, clockgen_reset with `signoff sim` at each corner) and toggles FRAME once per CLK period, so a 200 ns frame
 holds 1A, 2A, 1B and 2B. FRAME changes at the start of phase 2, while CLK is
 low. The first frame after RST_N is released starts with 1A, at most 99.9 ns
 after the release (clockgen_reset).
@@ -105,7 +105,8 @@ macro's own 1A line falls (logic bench on the transistor-level clockgen at
 tt). The macro's output is read 0.5 ns before that edge in every bench. The
 plot below shows OUT0 and OUT1 in the 1A with the largest step at tt, as the
 distance from their value at the read edge (taps, extracted H0, in the
-sign-off run of CI). After a full-scale step of OUT0, both outputs are
+sign-off run of CI before the delay's output switch and hold driver
+changed; the CI run of commit 0a6acd4 reads a tail of 0.29 mV at tt). After a full-scale step of OUT0, both outputs are
 within 0.5 mV from 41.3 ns after the CLK rise and move by less than 0.3 mV
 over the last 5 ns.
 
@@ -122,38 +123,37 @@ acts on nothing inside the macro.
 ## 5 Performance
 
 The table below gives every row of the specification, with the H0 section
-simulated from its extracted layout where the run says so. The taps,
-start-up, headroom, stability and clock-load figures come from the sign-off
-run of CI on a clean clone (`make test`, 100 minutes on 8 cores), which
-also reproduced every trim, 20 MS/s, model, logic and flow figure below
-from single runs of `signoff sim` at each corner.
+simulated from its extracted layout where the run says so. Every figure
+comes from the sign-off run of the CI run of commit 0a6acd4 on a clean clone
+with an empty HOME (`make test`, 105 minutes on 8 cores, README Section
+4.1), and the H0 section's own row from the same run's H0 sign-off.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| Worst tap error | at most 0.5 % | 0.23 % | 0.19 % | 0.33 % | taps, extracted H0 |
-| Worst tap error, typical | at most 0.3 % | 0.23 % | | | taps, extracted H0 |
+| Worst tap error | at most 0.5 % | 0.29 % | 0.15 % | 0.27 % | taps, extracted H0 |
+| Worst tap error, typical | at most 0.3 % | 0.29 % | | | taps, extracted H0 |
 | Taps within 1 %, 40 mismatch samples | at least 95 % | | 40 of 40 | | taps, extracted H0 |
-| H0 offset, 40 samples, mean +- 3 sigma | within 4 mV | | -2.5 mV to 0.4 mV | | taps, extracted H0 |
-| H1 offset, 40 samples, mean +- 3 sigma | within 4 mV | | 1.0 mV to 3.7 mV | | taps, extracted H0 |
-| H0 systematic offset | within 4 mV | -0.26 mV | -1.00 mV | 2.37 mV | taps, extracted H0 |
-| H1 systematic offset | within 4 mV | -0.56 mV | 2.23 mV | -1.01 mV | taps, extracted H0 |
-| Phase margin, every loop phase | at least 55 deg | | 67.7 deg (worst corner) | | stability and stability_h0, extracted H0 |
+| H0 offset, 40 samples, mean +- 3 sigma | within 4 mV | | -2.3 mV to 1.1 mV | | taps, extracted H0 |
+| H1 offset, 40 samples, mean +- 3 sigma | within 4 mV | | 0.9 mV to 3.5 mV | | taps, extracted H0 |
+| H0 systematic offset | within 4 mV | 0.43 mV | -0.71 mV | 3.03 mV | taps, extracted H0 |
+| H1 systematic offset | within 4 mV | -1.02 mV | 2.20 mV | -1.41 mV | taps, extracted H0 |
+| Phase margin, every loop phase | at least 55 deg | | | 73.2 deg (worst corner) | stability and stability_h0, extracted H0 |
 | Reference current after start-up | at least 2 uA | 9.96 uA | 8.40 uA | 11.87 uA | startup |
 | Supply power, code 7 | at most 3.0 mW | 1.64 mW | | | taps, extracted H0 |
-| Worst tap at the trimmed code | at most 0.5 % | 0.24 % (code 1) | 0.41 % (code 4) | 0.34 % (code 0) | trim, extracted H0 |
-| Trimmed supply over tt (goal) | 0.8 to 1.2 | | 1.11 | 1.07 | trim, extracted H0 |
-| H0 section alone, worst tap | at most 0.5 % | 0.25 % | 0.34 % | 0.22 % | h0_block, extracted |
+| Worst tap at the trimmed code | at most 0.5 % | 0.29 % (code 2) | 0.39 % (code 3) | 0.28 % (code 0) | trim, extracted H0 |
+| Trimmed supply over tt (goal) | 0.8 to 1.2 | | 0.92 | 0.97 | trim, extracted H0 |
+| H0 section alone, worst tap | at most 0.5 % | 0.21 % | 0.15 % | 0.14 % | h0_block, extracted |
 | OTA gain at both window ends | at least 40 V/V | 29.8 V/V | 29.7 V/V | 15.6 V/V | headroom, schematic OTA |
 | OTA tail margin | at least 50 mV | 94.6 mV | 80.0 mV | 103.5 mV | headroom, schematic OTA |
 | Phase edge at the switch gates | under 1 ns | 0.59 ns | 0.92 ns | 0.51 ns | clockgen_loads, extracted H0 |
-| True to complement skew | within 0.2 ns | 0.07 ns | 0.14 ns | 0.06 ns | clockgen_loads, extracted H0 |
-| Model against transistors, worst tap | at most 0.1 points | 0.034 | 0.356 | 0.066 | model, extracted H0 |
+| True to complement skew | within 0.2 ns | 0.08 ns | 0.14 ns | 0.09 ns | clockgen_loads, extracted H0 |
+| Model against transistors, worst tap | at most 0.1 points | 0.041 | 0.056 | 0.0999 | model, extracted H0 |
 | Logic bench failures | 0 | 0 of 17064 checks | | | logic |
 | Unknown outputs after reset | 0 | 0 | | | logic |
 | Routed setup slack, slow and fast Liberty | at least 0 ns | 9.388 ns | | | flow |
 | Routed hold slack, slow and fast Liberty | at least 0 ns | 0.171 ns | | | flow |
 | Routing and antenna violations | 0 | 0 | | | flow |
-| Worst tap error at 20 MS/s (stretch) | at most 0.5 % | 0.91 % | 11.5 % | 0.52 % | taps20, extracted H0 |
+| Worst tap error at 20 MS/s (stretch) | at most 0.5 % | 0.75 % | 9.94 % | 0.74 % | taps20, extracted H0 |
 | SNR estimate, full-scale sine (stretch) | at least 60 dB | 59.9 dB | no estimate | 58.4 dB | model, extracted H0 |
 
 The logic, flow and trim-ratio rows have no transistor corner of their own.
@@ -163,25 +163,25 @@ by the RST_N input bound, the CLK paths having about 42 ns.
 
 ## 6 Trim
 
-TRIM[2:0] sets the OTA tail current in eight steps. The trim bench runs the
-whole macro at every code and picks the lowest code that meets the corner's
-tap limit (0.3 % at tt, 0.5 % elsewhere). The table below gives the worst
-tap error and the supply current at each code (trim, extracted H0).
+TRIM[2:0] sets the OTA tail current in eight steps. The trim bench of the
+sign-off run scans the codes up from 0 at each corner and stops at the
+first that meets the corner's tap limit (0.3 % at tt, 0.5 % elsewhere). The
+table below gives what the scan ran in the CI run of commit 0a6acd4 (trim,
+extracted H0), with the picked code in bold.
 
 | Code | tt error | tt supply | ss_cold error | ss_cold supply | ff_hot error | ff_hot supply |
 |---|---|---|---|---|---|---|
-| 0 | 0.32 % | 0.498 mA | 1.46 % | 0.418 mA | **0.34 %** | **0.598 mA** |
-| 1 | **0.24 %** | **0.558 mA** | 1.02 % | 0.468 mA | 0.35 % | 0.670 mA |
-| 2 | 0.22 % | 0.618 mA | 0.73 % | 0.519 mA | 0.34 % | 0.742 mA |
-| 3 | 0.21 % | 0.677 mA | 0.54 % | 0.568 mA | 0.33 % | 0.814 mA |
-| 4 | 0.23 % | 0.737 mA | **0.41 %** | **0.619 mA** | 0.34 % | 0.884 mA |
-| 5 | 0.21 % | 0.796 mA | 0.32 % | 0.668 mA | 0.33 % | 0.955 mA |
-| 6 | 0.22 % | 0.854 mA | 0.24 % | 0.717 mA | 0.33 % | 1.026 mA |
-| 7 | 0.23 % | 0.913 mA | 0.19 % | 0.765 mA | 0.33 % | 1.096 mA |
+| 0 | 0.33 % | 0.499 mA | 1.09 % | 0.419 mA | **0.28 %** | **0.598 mA** |
+| 1 | 0.32 % | 0.559 mA | 0.75 % | 0.469 mA | | |
+| 2 | **0.29 %** | **0.618 mA** | 0.53 % | 0.520 mA | | |
+| 3 | | | **0.39 %** | **0.569 mA** | | |
 
-The code picked at each corner is in bold: 1 at tt, 4 at ss_cold and 0 at
-ff_hot. The supply current at the picked code is 1.11 times the typical
-one at ss_cold and 1.07 times at ff_hot, within the goal of 0.8 to 1.2.
+The supply current at the picked code is 0.92 times the typical one at
+ss_cold and 0.97 times at ff_hot, within the goal of 0.8 to 1.2. The whole
+corner by code table is `make trim-table`, recorded in `doc/trim/` and read
+by `make datasheet`. It has not been run on this revision, so no table is
+recorded yet, and the plot below is that of the earlier revision's trim
+bench, which ran every code.
 
 ![Tap error and supply current against trim code](tap_error_by_code.png)
 
@@ -195,28 +195,51 @@ Section 6.
 
 `krihad/model.py` is a phase-by-phase charge model of the macro. It takes
 the OTA's open-loop transfer, gm and tail current across the output window,
-the charge that each kind of switch leaves as it opens, the tg on-resistance
-and the capacitances from short block runs and from the sign-off netlist,
-including the extraction of the drawn H0, and predicts the four taps and the
-two offsets from the taps stimulus. The model bench runs the taps deck
-itself and compares the two tap by tap.
+the charge that each kind of switch leaves as it opens, the on-resistances of
+the tg and tgw gates, the phase start after the CLK edge from a clock
+generator run, and the capacitances from short block runs and from the
+sign-off netlist, including the extraction of the drawn H0. It predicts the
+four taps and the two offsets from the taps stimulus. Each OTA's charge
+settles through real poles in cascade: the loop pole, the RC of a unit
+plate through its two switches where charge is transferred, the RC of VD
+onto H0's odd plates in 1B, and the RC of each output through the pin onto
+the next stage's plate in 1A. The model bench runs the taps deck itself and
+compares the two tap by tap. The table below gives both at each corner
+(model bench, extracted H0, CI run of commit 0a6acd4).
 
 | Tap | Model tt | Transistors tt | Model ss_cold | Transistors ss_cold | Model ff_hot | Transistors ff_hot |
 |---|---|---|---|---|---|---|
-| H0 tap 0 | 0.50098 | 0.50113 | 0.50118 | 0.50031 | 0.49958 | 0.49969 |
-| H0 tap 1 | 0.50053 | 0.50043 | 0.50085 | 0.49907 | 0.49868 | 0.49835 |
-| H1 tap 0 | 0.50084 | 0.50101 | 0.50090 | 0.50031 | 0.49975 | 0.49965 |
-| H1 tap 1 | -0.50095 | -0.50107 | -0.50112 | -0.50053 | -0.49954 | -0.49966 |
-| H0 offset (mV) | -4.40 | -0.26 | 1.54 | -1.00 | -12.76 | 2.37 |
-| H1 offset (mV) | -2.91 | -0.56 | 1.97 | 2.23 | -10.11 | -1.01 |
+| H0 tap 0 | 0.50140 | 0.50145 | 0.50076 | 0.50075 | 0.50067 | 0.50063 |
+| H0 tap 1 | 0.50049 | 0.50029 | 0.49940 | 0.49942 | 0.49915 | 0.49865 |
+| H1 tap 0 | 0.50089 | 0.50087 | 0.50011 | 0.49983 | 0.50012 | 0.49996 |
+| H1 tap 1 | -0.50099 | -0.50101 | -0.50016 | -0.50019 | -0.49975 | -0.49983 |
+| H0 offset (mV) | -4.26 | 0.43 | 1.68 | -0.71 | -12.61 | 3.03 |
+| H1 offset (mV) | -2.91 | -1.02 | 2.06 | 2.20 | -10.11 | -1.41 |
 
-The largest gap between a model tap and the transistors' tap is 0.034
-points at tt, 0.356 at ss_cold and 0.066 at ff_hot (model bench, extracted
-H0), against 0.1. At ss_cold the model reads every tap high, because the
-transistor outputs are still settling at the read edge with a slower tail
-than the model's two poles. The offsets are not yet predicted: the model
-misses them by up to 15 mV, because it takes the switch charge from isolated
-switches onto 1 pF and has no phase-line coupling of the drawn H0.
+The largest gap between a model tap and the transistors' tap is 0.041
+points at tt, 0.056 at ss_cold and 0.0999 at ff_hot
+(model bench, extracted H0), against 0.1. The offsets are not yet
+predicted: the model takes the switch charge from isolated switches onto
+1 pF and has no phase-line coupling of the drawn H0.
+
+The table below gives the poles and the phase start that the model bench
+read at each corner.
+
+| Corner | Phase start after CLK | 1B sampling RC | 1A output-pin RC (H0) |
+|---|---|---|---|
+| tt | 4.04 ns | 0.90 ns | 0.58 ns |
+| ss_cold | 4.99 ns | 4.53 ns | 2.91 ns |
+| ff_hot | 3.05 ns | 0.45 ns | 0.29 ns |
+
+A planted fault shows that the model follows the circuit. With the OTA's
+input pair entered at a tenth of its width (the patch
+`tests/faults/ota_pair_width_slip.patch`, applied to a copy), the model
+bench at tt predicts H1's tap 0 at 0.48620 against 0.50089 without the
+fault and H0's tap 0 at 0.49198 against 0.50140, and the transistors of the
+same copy read 0.48125 and 0.50213 (model bench on the patched copy, once,
+against the model run of the CI run named above). The model's tap error
+moves from 0.28 % to 2.76 %, and its gap to the transistors widens to
+2.17 points.
 
 The noise estimate adds the kT/C of every sampling event and the OTA noise
 from .noise runs of the sections and the delay held in each phase. ngspice
@@ -250,15 +273,16 @@ extraction. The sequencer krihad_seq is placed and routed on sky130hd in a
 ## 10 Unmet rows
 
 The rows below are not met. Each stays on the pending list that CI prints.
+@@RELEASE
 
 | Row | Best figure | Reason |
 |---|---|---|
 | OTA gain at both window ends | 29.8 V/V at tt, 29.7 V/V at ss_cold, 15.6 V/V at ff_hot, against 40 V/V | The pair runs out of drain-source room at a 0.4 V output at ff_hot and the lvt mirror out of headroom at 1.4 V at ss_cold. The compensation keeps every tap within its limit at this gain. |
-| Model against transistors | 0.356 points at ss_cold, against 0.1 | At ss_cold the outputs are still settling at the read edge with a tail slower than the model's two poles. tt and ff_hot meet the row. |
-| SNR estimate (stretch) | 59.9 dB at tt, 58.4 dB at ff_hot, none at ss_cold, against 60 dB | The OTA noise frozen on Ca in 2B is the largest term. The ss_cold estimate does not converge within its sweep. |
-| Taps deck step (design review) | 0.013 points and 0.72 mV at ff_hot between the 0.2 ns and 0.1 ns steps, against 0.02 points and 0.1 mV | The finer step would add about a third to every taps run. |
+| SNR estimate (stretch) | 59.9 dB at tt, 58.4 dB at ff_hot, none at ss_cold | The OTA noise frozen on Ca in 2B is the largest term. The ss_cold estimate does not converge within its sweep. |
+| Worst tap at 20 MS/s (stretch) | 0.75 % at tt, 9.94 % at ss_cold, 0.74 % at ff_hot, against 0.5 % | At 20 MHz each phase lasts under 25 ns, and the outputs are still moving over the last 5 ns before the read. The macro is designed for 10 MS/s. |
+| VD sampling and output tail (design review) | H0 tap 1 0.16 points under tap 0 on the block alone at ss_cold, against 0.05, and an output tail of 1.65 mV at ss_cold, against 0.5 mV | With an ideal VD the block keeps a 0.15-point gap, which lies in the drawn H0's odd path. The tail is the sections' own settling in 1A. |
+| Taps against a second stimulus seed (design review) | 0.076 points at tt and 0.167 points at ss_cold on H0 tap 1, against 0.03 | The fit of 18 frames a branch does not hold the outputs' history, whose weight is about 0.001. |
+| Taps deck step (design review) | 0.72 mV at tt and 0.67 mV at ff_hot on the H0 offset between the 0.2 ns and 0.1 ns steps, against 0.1 mV; the taps agree within 0.02 points | A tighter charge tolerance took about 2.4 times the CPU time. |
 | Switch charge balance (design review) | 1.1 fC in the N channel against 10 fC in the P at 0.9 V | A balancing N would be 43 um wide. The dummies are sized to the charge that each gate leaves. |
 | Standard-cell junctions | not simulated | The kit's standard-cell netlists carry no junction areas, so clockgen runs without them. |
-| Worst tap at 20 MS/s (stretch) | 0.91 % at tt, 11.5 % at ss_cold, 0.52 % at ff_hot, against 0.5 % | At 20 MHz each phase lasts under 25 ns, and the outputs are still moving by 12 mV to 42 mV over the last 5 ns before the read. The macro is designed for 10 MS/s. |
-| CI time | 100 minutes on 8 cores, against 30 minutes aimed at | A whole run holds 73 whole-macro taps runs of about 7 CPU minutes. |
-| Operating point of the macro decks | transient fallback | The taps, taps20 and clockgen_loads decks reach their operating point only through ngspice's transient ramp, because the extracted H0's dummy plates have no DC path. Their fits skip the start-up frames. |
+| CI time | 584 CPU minutes and 105 minutes on 8 cores (CI run of commit 0a6acd4), against 200 CPU minutes | 57 whole-macro taps runs of 7.5 to 10 CPU minutes each (README, Section 4.1). |
