@@ -273,7 +273,6 @@ extraction. The sequencer krihad_seq is placed and routed on sky130hd in a
 ## 10 Unmet rows
 
 The rows below are not met. Each stays on the pending list that CI prints.
-@@RELEASE
 
 | Row | Best figure | Reason |
 |---|---|---|
