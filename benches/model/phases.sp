@@ -33,7 +33,7 @@ cp1ae   p1ae    0  10f
 cp1ae_b p1ae_b  0  10f
 cp2ae   p2ae    0  10f
 cp2ae_b p2ae_b  0  10f
-* three tg gates and a tgw's three on each hold line
+* two tg gates and a tgw on each hold line, as in the load table
 cphold   phold   0 115f
 cphold_b phold_b 0 115f
 

@@ -276,8 +276,9 @@ The rows below are not met. Each stays on the pending list that CI prints.
 The release run (`signoff run signoff/krihad.toml --release` on commit
 0a6acd4, started while the CI run of the same commit was still running)
 gave SIGNOFF FAIL. It names one row, ota_gain (15.6 V/V at ff_hot, against
-40 V/V), and passed the other 21 rows of the specification, the four goals
-and the three planted faults; the stretch rows (20 MS/s taps, SNR
+40 V/V), and passed the other 21 rows of its spec check (the
+specification's and the project's own), the four goals and the three
+planted faults; the stretch rows (20 MS/s taps, SNR
 estimate) are printed as notes, and the project's own rows below are not
 judged by it.
 
