@@ -3,9 +3,11 @@ krihad stability of h1_section and the delay, every loop phase
 * stability.sp: loop gain of h1_section and the delay
 * ------------------------------------------------------------------------------
 * h1_section and the delay are instantiated as they are, with their phases
-* held by DC levels. PHOLD is low, so the delay's branch P runs the phase
-* under test while branch Q holds VD onto two unit capacitors (H0's odd
-* copies in 1B). The delay estimate and hold loops share those levels.
+* held by DC levels. PHOLD is low, so the delay's branch P runs its estimate
+* and reset loops while branch Q holds VD. The hold loop is measured in each
+* phase of its hold with the load that VD then carries: H0's two odd plates
+* in 1B, one H1 odd plate in 2B and 1A, and in 2A only its wiring, two open
+* plate switches and the delay's own 2A load plate.
 * The loops pass no port, so they are not broken. Each loop is built twice:
 * one copy takes a test current into the OTA output (o), the other into the
 * OTA's inverting input (n), both inner nets of the block, and both nets are
@@ -207,41 +209,150 @@ xvd_switch2_delay_estimatec vd_delay_estimatec vd_plate2_delay_estimatec vdd 0 v
 xvd_cap2_delay_estimatec vd_top2_delay_estimatec vd_plate2_delay_estimatec unitcap
 xvd_top2_delay_estimatec vd_top2_delay_estimatec vcm_src_delay_estimatec vdd 0 vdd 0 tg
 
-* delay, branch p in estimate, branch q in hold, test current into q
-xbias_delay_holdb vdd 0 vcm_src_delay_holdb vdd vdd vdd vbn_src_delay_holdb bias
-vcm_source_delay_holdb vcm_supply_delay_holdb 0 0.9
-rcm_delay_holdb vcm_supply_delay_holdb vcm_src_delay_holdb 100
-rvcm_delay_holdb vcm_src_delay_holdb vcm_delay_holdb 1
-rbn_delay_holdb vbn_src_delay_holdb vbn_delay_holdb 1
-vin_source_delay_holdb vin_supply_delay_holdb 0 0.9
-rvin_delay_holdb vin_supply_delay_holdb vin_delay_holdb 200
-iinj_xq_delay_holdb 0 x_delay_holdb.xq.out dc 0 ac 1u
-ldc_p_delay_holdb x_delay_holdb.xp.out x_delay_holdb.xp.n 1e6
-ldc_q_delay_holdb x_delay_holdb.xq.out x_delay_holdb.xq.n 1e6
-x_delay_holdb vin_delay_holdb vcm_delay_holdb vd_delay_holdb vdd vdd 0 0 vdd 0 vdd vbn_delay_holdb vdd 0 delay
-xvd_switch1_delay_holdb vd_delay_holdb vd_plate1_delay_holdb vdd 0 vdd 0 tg
-xvd_cap1_delay_holdb vd_top1_delay_holdb vd_plate1_delay_holdb unitcap
-xvd_top1_delay_holdb vd_top1_delay_holdb vcm_src_delay_holdb vdd 0 vdd 0 tg
-xvd_switch2_delay_holdb vd_delay_holdb vd_plate2_delay_holdb vdd 0 vdd 0 tg
-xvd_cap2_delay_holdb vd_top2_delay_holdb vd_plate2_delay_holdb unitcap
-xvd_top2_delay_holdb vd_top2_delay_holdb vcm_src_delay_holdb vdd 0 vdd 0 tg
-xbias_delay_holdc vdd 0 vcm_src_delay_holdc vdd vdd vdd vbn_src_delay_holdc bias
-vcm_source_delay_holdc vcm_supply_delay_holdc 0 0.9
-rcm_delay_holdc vcm_supply_delay_holdc vcm_src_delay_holdc 100
-rvcm_delay_holdc vcm_src_delay_holdc vcm_delay_holdc 1
-rbn_delay_holdc vbn_src_delay_holdc vbn_delay_holdc 1
-vin_source_delay_holdc vin_supply_delay_holdc 0 0.9
-rvin_delay_holdc vin_supply_delay_holdc vin_delay_holdc 200
-iinj_xq_delay_holdc 0 x_delay_holdc.xq.n dc 0 ac 1u
-ldc_p_delay_holdc x_delay_holdc.xp.out x_delay_holdc.xp.n 1e6
-ldc_q_delay_holdc x_delay_holdc.xq.out x_delay_holdc.xq.n 1e6
-x_delay_holdc vin_delay_holdc vcm_delay_holdc vd_delay_holdc vdd vdd 0 0 vdd 0 vdd vbn_delay_holdc vdd 0 delay
-xvd_switch1_delay_holdc vd_delay_holdc vd_plate1_delay_holdc vdd 0 vdd 0 tg
-xvd_cap1_delay_holdc vd_top1_delay_holdc vd_plate1_delay_holdc unitcap
-xvd_top1_delay_holdc vd_top1_delay_holdc vcm_src_delay_holdc vdd 0 vdd 0 tg
-xvd_switch2_delay_holdc vd_delay_holdc vd_plate2_delay_holdc vdd 0 vdd 0 tg
-xvd_cap2_delay_holdc vd_top2_delay_holdc vd_plate2_delay_holdc unitcap
-xvd_top2_delay_holdc vd_top2_delay_holdc vcm_src_delay_holdc vdd 0 vdd 0 tg
+* delay, branch p idle, branch q in hold in 1B, VD on H0's two odd plates
+xbias_delay_hold_1bb vdd 0 vcm_src_delay_hold_1bb vdd vdd vdd vbn_src_delay_hold_1bb bias
+vcm_source_delay_hold_1bb vcm_supply_delay_hold_1bb 0 0.9
+rcm_delay_hold_1bb vcm_supply_delay_hold_1bb vcm_src_delay_hold_1bb 100
+rvcm_delay_hold_1bb vcm_src_delay_hold_1bb vcm_delay_hold_1bb 1
+rbn_delay_hold_1bb vbn_src_delay_hold_1bb vbn_delay_hold_1bb 1
+vin_source_delay_hold_1bb vin_supply_delay_hold_1bb 0 0.9
+rvin_delay_hold_1bb vin_supply_delay_hold_1bb vin_delay_hold_1bb 200
+iinj_xq_delay_hold_1bb 0 x_delay_hold_1bb.xq.out dc 0 ac 1u
+ldc_p_delay_hold_1bb x_delay_hold_1bb.xp.out x_delay_hold_1bb.xp.n 1e6
+ldc_q_delay_hold_1bb x_delay_hold_1bb.xq.out x_delay_hold_1bb.xq.n 1e6
+x_delay_hold_1bb vin_delay_hold_1bb vcm_delay_hold_1bb vd_delay_hold_1bb vdd vdd vdd vdd vdd 0 vdd vbn_delay_hold_1bb vdd 0 delay
+xvd_switch1_delay_hold_1bb vd_delay_hold_1bb vd_plate1_delay_hold_1bb vdd 0 vdd 0 tg
+xvd_cap1_delay_hold_1bb vd_top1_delay_hold_1bb vd_plate1_delay_hold_1bb unitcap
+xvd_top1_delay_hold_1bb vd_top1_delay_hold_1bb vcm_src_delay_hold_1bb vdd 0 vdd 0 tg
+xvd_switch2_delay_hold_1bb vd_delay_hold_1bb vd_plate2_delay_hold_1bb vdd 0 vdd 0 tg
+xvd_cap2_delay_hold_1bb vd_top2_delay_hold_1bb vd_plate2_delay_hold_1bb unitcap
+xvd_top2_delay_hold_1bb vd_top2_delay_hold_1bb vcm_src_delay_hold_1bb vdd 0 vdd 0 tg
+xbias_delay_hold_1bc vdd 0 vcm_src_delay_hold_1bc vdd vdd vdd vbn_src_delay_hold_1bc bias
+vcm_source_delay_hold_1bc vcm_supply_delay_hold_1bc 0 0.9
+rcm_delay_hold_1bc vcm_supply_delay_hold_1bc vcm_src_delay_hold_1bc 100
+rvcm_delay_hold_1bc vcm_src_delay_hold_1bc vcm_delay_hold_1bc 1
+rbn_delay_hold_1bc vbn_src_delay_hold_1bc vbn_delay_hold_1bc 1
+vin_source_delay_hold_1bc vin_supply_delay_hold_1bc 0 0.9
+rvin_delay_hold_1bc vin_supply_delay_hold_1bc vin_delay_hold_1bc 200
+iinj_xq_delay_hold_1bc 0 x_delay_hold_1bc.xq.n dc 0 ac 1u
+ldc_p_delay_hold_1bc x_delay_hold_1bc.xp.out x_delay_hold_1bc.xp.n 1e6
+ldc_q_delay_hold_1bc x_delay_hold_1bc.xq.out x_delay_hold_1bc.xq.n 1e6
+x_delay_hold_1bc vin_delay_hold_1bc vcm_delay_hold_1bc vd_delay_hold_1bc vdd vdd vdd vdd vdd 0 vdd vbn_delay_hold_1bc vdd 0 delay
+xvd_switch1_delay_hold_1bc vd_delay_hold_1bc vd_plate1_delay_hold_1bc vdd 0 vdd 0 tg
+xvd_cap1_delay_hold_1bc vd_top1_delay_hold_1bc vd_plate1_delay_hold_1bc unitcap
+xvd_top1_delay_hold_1bc vd_top1_delay_hold_1bc vcm_src_delay_hold_1bc vdd 0 vdd 0 tg
+xvd_switch2_delay_hold_1bc vd_delay_hold_1bc vd_plate2_delay_hold_1bc vdd 0 vdd 0 tg
+xvd_cap2_delay_hold_1bc vd_top2_delay_hold_1bc vd_plate2_delay_hold_1bc unitcap
+xvd_top2_delay_hold_1bc vd_top2_delay_hold_1bc vcm_src_delay_hold_1bc vdd 0 vdd 0 tg
+
+* delay, branch p in reset, branch q in hold in 2B, VD on one H1 odd plate
+xbias_delay_hold_2bb vdd 0 vcm_src_delay_hold_2bb vdd vdd vdd vbn_src_delay_hold_2bb bias
+vcm_source_delay_hold_2bb vcm_supply_delay_hold_2bb 0 0.9
+rcm_delay_hold_2bb vcm_supply_delay_hold_2bb vcm_src_delay_hold_2bb 100
+rvcm_delay_hold_2bb vcm_src_delay_hold_2bb vcm_delay_hold_2bb 1
+rbn_delay_hold_2bb vbn_src_delay_hold_2bb vbn_delay_hold_2bb 1
+vin_source_delay_hold_2bb vin_supply_delay_hold_2bb 0 0.9
+rvin_delay_hold_2bb vin_supply_delay_hold_2bb vin_delay_hold_2bb 200
+iinj_xq_delay_hold_2bb 0 x_delay_hold_2bb.xq.out dc 0 ac 1u
+ldc_p_delay_hold_2bb x_delay_hold_2bb.xp.out x_delay_hold_2bb.xp.n 1e6
+ldc_q_delay_hold_2bb x_delay_hold_2bb.xq.out x_delay_hold_2bb.xq.n 1e6
+x_delay_hold_2bb vin_delay_hold_2bb vcm_delay_hold_2bb vd_delay_hold_2bb vdd vdd vdd vdd 0 0 vdd vbn_delay_hold_2bb vdd 0 delay
+xvd_switch1_delay_hold_2bb vd_delay_hold_2bb vd_plate1_delay_hold_2bb vdd 0 vdd 0 tg
+xvd_cap1_delay_hold_2bb vd_top1_delay_hold_2bb vd_plate1_delay_hold_2bb unitcap
+xvd_top1_delay_hold_2bb vd_top1_delay_hold_2bb vcm_src_delay_hold_2bb vdd 0 vdd 0 tg
+xvd_switch2_delay_hold_2bb vd_delay_hold_2bb vd_plate2_delay_hold_2bb 0 vdd vdd 0 tg
+xvd_cap2_delay_hold_2bb vd_top2_delay_hold_2bb vd_plate2_delay_hold_2bb unitcap
+xvd_top2_delay_hold_2bb vd_top2_delay_hold_2bb vcm_src_delay_hold_2bb 0 vdd vdd 0 tg
+xbias_delay_hold_2bc vdd 0 vcm_src_delay_hold_2bc vdd vdd vdd vbn_src_delay_hold_2bc bias
+vcm_source_delay_hold_2bc vcm_supply_delay_hold_2bc 0 0.9
+rcm_delay_hold_2bc vcm_supply_delay_hold_2bc vcm_src_delay_hold_2bc 100
+rvcm_delay_hold_2bc vcm_src_delay_hold_2bc vcm_delay_hold_2bc 1
+rbn_delay_hold_2bc vbn_src_delay_hold_2bc vbn_delay_hold_2bc 1
+vin_source_delay_hold_2bc vin_supply_delay_hold_2bc 0 0.9
+rvin_delay_hold_2bc vin_supply_delay_hold_2bc vin_delay_hold_2bc 200
+iinj_xq_delay_hold_2bc 0 x_delay_hold_2bc.xq.n dc 0 ac 1u
+ldc_p_delay_hold_2bc x_delay_hold_2bc.xp.out x_delay_hold_2bc.xp.n 1e6
+ldc_q_delay_hold_2bc x_delay_hold_2bc.xq.out x_delay_hold_2bc.xq.n 1e6
+x_delay_hold_2bc vin_delay_hold_2bc vcm_delay_hold_2bc vd_delay_hold_2bc vdd vdd vdd vdd 0 0 vdd vbn_delay_hold_2bc vdd 0 delay
+xvd_switch1_delay_hold_2bc vd_delay_hold_2bc vd_plate1_delay_hold_2bc vdd 0 vdd 0 tg
+xvd_cap1_delay_hold_2bc vd_top1_delay_hold_2bc vd_plate1_delay_hold_2bc unitcap
+xvd_top1_delay_hold_2bc vd_top1_delay_hold_2bc vcm_src_delay_hold_2bc vdd 0 vdd 0 tg
+xvd_switch2_delay_hold_2bc vd_delay_hold_2bc vd_plate2_delay_hold_2bc 0 vdd vdd 0 tg
+xvd_cap2_delay_hold_2bc vd_top2_delay_hold_2bc vd_plate2_delay_hold_2bc unitcap
+xvd_top2_delay_hold_2bc vd_top2_delay_hold_2bc vcm_src_delay_hold_2bc 0 vdd vdd 0 tg
+
+* delay, branch p in track, branch q in hold in 1A, VD on one H1 odd plate
+xbias_delay_hold_1ab vdd 0 vcm_src_delay_hold_1ab vdd vdd vdd vbn_src_delay_hold_1ab bias
+vcm_source_delay_hold_1ab vcm_supply_delay_hold_1ab 0 0.9
+rcm_delay_hold_1ab vcm_supply_delay_hold_1ab vcm_src_delay_hold_1ab 100
+rvcm_delay_hold_1ab vcm_src_delay_hold_1ab vcm_delay_hold_1ab 1
+rbn_delay_hold_1ab vbn_src_delay_hold_1ab vbn_delay_hold_1ab 1
+vin_source_delay_hold_1ab vin_supply_delay_hold_1ab 0 0.9
+rvin_delay_hold_1ab vin_supply_delay_hold_1ab vin_delay_hold_1ab 200
+iinj_xq_delay_hold_1ab 0 x_delay_hold_1ab.xq.out dc 0 ac 1u
+ldc_p_delay_hold_1ab x_delay_hold_1ab.xp.out x_delay_hold_1ab.xp.n 1e6
+ldc_q_delay_hold_1ab x_delay_hold_1ab.xq.out x_delay_hold_1ab.xq.n 1e6
+x_delay_hold_1ab vin_delay_hold_1ab vcm_delay_hold_1ab vd_delay_hold_1ab 0 0 vdd vdd vdd 0 vdd vbn_delay_hold_1ab vdd 0 delay
+xvd_switch1_delay_hold_1ab vd_delay_hold_1ab vd_plate1_delay_hold_1ab vdd 0 vdd 0 tg
+xvd_cap1_delay_hold_1ab vd_top1_delay_hold_1ab vd_plate1_delay_hold_1ab unitcap
+xvd_top1_delay_hold_1ab vd_top1_delay_hold_1ab vcm_src_delay_hold_1ab vdd 0 vdd 0 tg
+xvd_switch2_delay_hold_1ab vd_delay_hold_1ab vd_plate2_delay_hold_1ab 0 vdd vdd 0 tg
+xvd_cap2_delay_hold_1ab vd_top2_delay_hold_1ab vd_plate2_delay_hold_1ab unitcap
+xvd_top2_delay_hold_1ab vd_top2_delay_hold_1ab vcm_src_delay_hold_1ab 0 vdd vdd 0 tg
+xbias_delay_hold_1ac vdd 0 vcm_src_delay_hold_1ac vdd vdd vdd vbn_src_delay_hold_1ac bias
+vcm_source_delay_hold_1ac vcm_supply_delay_hold_1ac 0 0.9
+rcm_delay_hold_1ac vcm_supply_delay_hold_1ac vcm_src_delay_hold_1ac 100
+rvcm_delay_hold_1ac vcm_src_delay_hold_1ac vcm_delay_hold_1ac 1
+rbn_delay_hold_1ac vbn_src_delay_hold_1ac vbn_delay_hold_1ac 1
+vin_source_delay_hold_1ac vin_supply_delay_hold_1ac 0 0.9
+rvin_delay_hold_1ac vin_supply_delay_hold_1ac vin_delay_hold_1ac 200
+iinj_xq_delay_hold_1ac 0 x_delay_hold_1ac.xq.n dc 0 ac 1u
+ldc_p_delay_hold_1ac x_delay_hold_1ac.xp.out x_delay_hold_1ac.xp.n 1e6
+ldc_q_delay_hold_1ac x_delay_hold_1ac.xq.out x_delay_hold_1ac.xq.n 1e6
+x_delay_hold_1ac vin_delay_hold_1ac vcm_delay_hold_1ac vd_delay_hold_1ac 0 0 vdd vdd vdd 0 vdd vbn_delay_hold_1ac vdd 0 delay
+xvd_switch1_delay_hold_1ac vd_delay_hold_1ac vd_plate1_delay_hold_1ac vdd 0 vdd 0 tg
+xvd_cap1_delay_hold_1ac vd_top1_delay_hold_1ac vd_plate1_delay_hold_1ac unitcap
+xvd_top1_delay_hold_1ac vd_top1_delay_hold_1ac vcm_src_delay_hold_1ac vdd 0 vdd 0 tg
+xvd_switch2_delay_hold_1ac vd_delay_hold_1ac vd_plate2_delay_hold_1ac 0 vdd vdd 0 tg
+xvd_cap2_delay_hold_1ac vd_top2_delay_hold_1ac vd_plate2_delay_hold_1ac unitcap
+xvd_top2_delay_hold_1ac vd_top2_delay_hold_1ac vcm_src_delay_hold_1ac 0 vdd vdd 0 tg
+
+* delay, branch p in estimate, branch q in hold in 2A, VD on its wiring, two open
+* plate switches and the 2A load plate
+xbias_delay_hold_2ab vdd 0 vcm_src_delay_hold_2ab vdd vdd vdd vbn_src_delay_hold_2ab bias
+vcm_source_delay_hold_2ab vcm_supply_delay_hold_2ab 0 0.9
+rcm_delay_hold_2ab vcm_supply_delay_hold_2ab vcm_src_delay_hold_2ab 100
+rvcm_delay_hold_2ab vcm_src_delay_hold_2ab vcm_delay_hold_2ab 1
+rbn_delay_hold_2ab vbn_src_delay_hold_2ab vbn_delay_hold_2ab 1
+vin_source_delay_hold_2ab vin_supply_delay_hold_2ab 0 0.9
+rvin_delay_hold_2ab vin_supply_delay_hold_2ab vin_delay_hold_2ab 200
+iinj_xq_delay_hold_2ab 0 x_delay_hold_2ab.xq.out dc 0 ac 1u
+ldc_p_delay_hold_2ab x_delay_hold_2ab.xp.out x_delay_hold_2ab.xp.n 1e6
+ldc_q_delay_hold_2ab x_delay_hold_2ab.xq.out x_delay_hold_2ab.xq.n 1e6
+x_delay_hold_2ab vin_delay_hold_2ab vcm_delay_hold_2ab vd_delay_hold_2ab vdd vdd 0 0 vdd 0 vdd vbn_delay_hold_2ab vdd 0 delay
+xvd_switch1_delay_hold_2ab vd_delay_hold_2ab vd_plate1_delay_hold_2ab 0 vdd vdd 0 tg
+xvd_cap1_delay_hold_2ab vd_top1_delay_hold_2ab vd_plate1_delay_hold_2ab unitcap
+xvd_top1_delay_hold_2ab vd_top1_delay_hold_2ab vcm_src_delay_hold_2ab 0 vdd vdd 0 tg
+xvd_switch2_delay_hold_2ab vd_delay_hold_2ab vd_plate2_delay_hold_2ab 0 vdd vdd 0 tg
+xvd_cap2_delay_hold_2ab vd_top2_delay_hold_2ab vd_plate2_delay_hold_2ab unitcap
+xvd_top2_delay_hold_2ab vd_top2_delay_hold_2ab vcm_src_delay_hold_2ab 0 vdd vdd 0 tg
+xbias_delay_hold_2ac vdd 0 vcm_src_delay_hold_2ac vdd vdd vdd vbn_src_delay_hold_2ac bias
+vcm_source_delay_hold_2ac vcm_supply_delay_hold_2ac 0 0.9
+rcm_delay_hold_2ac vcm_supply_delay_hold_2ac vcm_src_delay_hold_2ac 100
+rvcm_delay_hold_2ac vcm_src_delay_hold_2ac vcm_delay_hold_2ac 1
+rbn_delay_hold_2ac vbn_src_delay_hold_2ac vbn_delay_hold_2ac 1
+vin_source_delay_hold_2ac vin_supply_delay_hold_2ac 0 0.9
+rvin_delay_hold_2ac vin_supply_delay_hold_2ac vin_delay_hold_2ac 200
+iinj_xq_delay_hold_2ac 0 x_delay_hold_2ac.xq.n dc 0 ac 1u
+ldc_p_delay_hold_2ac x_delay_hold_2ac.xp.out x_delay_hold_2ac.xp.n 1e6
+ldc_q_delay_hold_2ac x_delay_hold_2ac.xq.out x_delay_hold_2ac.xq.n 1e6
+x_delay_hold_2ac vin_delay_hold_2ac vcm_delay_hold_2ac vd_delay_hold_2ac vdd vdd 0 0 vdd 0 vdd vbn_delay_hold_2ac vdd 0 delay
+xvd_switch1_delay_hold_2ac vd_delay_hold_2ac vd_plate1_delay_hold_2ac 0 vdd vdd 0 tg
+xvd_cap1_delay_hold_2ac vd_top1_delay_hold_2ac vd_plate1_delay_hold_2ac unitcap
+xvd_top1_delay_hold_2ac vd_top1_delay_hold_2ac vcm_src_delay_hold_2ac 0 vdd vdd 0 tg
+xvd_switch2_delay_hold_2ac vd_delay_hold_2ac vd_plate2_delay_hold_2ac 0 vdd vdd 0 tg
+xvd_cap2_delay_hold_2ac vd_top2_delay_hold_2ac vd_plate2_delay_hold_2ac unitcap
+xvd_top2_delay_hold_2ac vd_top2_delay_hold_2ac vcm_src_delay_hold_2ac 0 vdd vdd 0 tg
 
 * delay, branch p in reset, branch q in hold, test current into p
 xbias_delay_resetb vdd 0 vcm_src_delay_resetb vdd vdd vdd vbn_src_delay_resetb bias
@@ -429,11 +540,11 @@ echo "pm_deg = $&pm"
 if fc_mhz < $gbw_min
   set gbw_min = "$&fc_mhz"
 end
-* delay hold
-let n_b = v(x_delay_holdb.xq.n)
-let n_c = v(x_delay_holdc.xq.n)
-let o_b = v(x_delay_holdb.xq.out)
-let o_c = v(x_delay_holdc.xq.out)
+* delay hold 1b
+let n_b = v(x_delay_hold_1bb.xq.n)
+let n_c = v(x_delay_hold_1bc.xq.n)
+let o_b = v(x_delay_hold_1bb.xq.out)
+let o_c = v(x_delay_hold_1bc.xq.out)
 let t = n_b*(o_c - n_b)/(n_b*n_b - o_b*n_c)
 let beta = n_b/o_b
 let tdb = db(t)
@@ -445,20 +556,107 @@ let pm = 180 + phase_fc
 let fc_mhz = fc/1e6
 let t_low_db = tdb[0]
 let beta_low = mag(beta[0])
-let out_op_v = {$opplot}.v(x_delay_holdb.xq.out)
+let out_op_v = {$opplot}.v(x_delay_hold_1bb.xq.out)
 if fc < 0
-  echo "stability: delay hold loop gain never crosses 0 dB"
+  echo "stability: delay hold 1b loop gain never crosses 0 dB"
   let pm = 0
 end
 if out_op_v < 0.4 | out_op_v > 1.4
-  echo "stability: delay hold output operating point outside 0.4 V to 1.4 V"
+  echo "stability: delay hold 1b output operating point outside 0.4 V to 1.4 V"
   let pm = 0
 end
-echo "delay hold: crossover $&fc_mhz MHz, loop gain at 100 kHz $&t_low_db dB, beta $&beta_low, output $&out_op_v V"
+echo "delay hold 1b: crossover $&fc_mhz MHz, loop gain at 100 kHz $&t_low_db dB, beta $&beta_low, output $&out_op_v V"
 echo "pm_deg = $&pm"
 if fc_mhz < $gbw_min
   set gbw_min = "$&fc_mhz"
 end
+* delay hold 2b
+let n_b = v(x_delay_hold_2bb.xq.n)
+let n_c = v(x_delay_hold_2bc.xq.n)
+let o_b = v(x_delay_hold_2bb.xq.out)
+let o_c = v(x_delay_hold_2bc.xq.out)
+let t = n_b*(o_c - n_b)/(n_b*n_b - o_b*n_c)
+let beta = n_b/o_b
+let tdb = db(t)
+let phase = 180/pi*cph(t)
+let fc = -1
+meas ac fc when tdb=0 fall=1
+meas ac phase_fc find phase at=fc
+let pm = 180 + phase_fc
+let fc_mhz = fc/1e6
+let t_low_db = tdb[0]
+let beta_low = mag(beta[0])
+let out_op_v = {$opplot}.v(x_delay_hold_2bb.xq.out)
+if fc < 0
+  echo "stability: delay hold 2b loop gain never crosses 0 dB"
+  let pm = 0
+end
+if out_op_v < 0.4 | out_op_v > 1.4
+  echo "stability: delay hold 2b output operating point outside 0.4 V to 1.4 V"
+  let pm = 0
+end
+echo "delay hold 2b: crossover $&fc_mhz MHz, loop gain at 100 kHz $&t_low_db dB, beta $&beta_low, output $&out_op_v V"
+echo "pm_deg = $&pm"
+if fc_mhz < $gbw_min
+  set gbw_min = "$&fc_mhz"
+end
+* delay hold 1a
+let n_b = v(x_delay_hold_1ab.xq.n)
+let n_c = v(x_delay_hold_1ac.xq.n)
+let o_b = v(x_delay_hold_1ab.xq.out)
+let o_c = v(x_delay_hold_1ac.xq.out)
+let t = n_b*(o_c - n_b)/(n_b*n_b - o_b*n_c)
+let beta = n_b/o_b
+let tdb = db(t)
+let phase = 180/pi*cph(t)
+let fc = -1
+meas ac fc when tdb=0 fall=1
+meas ac phase_fc find phase at=fc
+let pm = 180 + phase_fc
+let fc_mhz = fc/1e6
+let t_low_db = tdb[0]
+let beta_low = mag(beta[0])
+let out_op_v = {$opplot}.v(x_delay_hold_1ab.xq.out)
+if fc < 0
+  echo "stability: delay hold 1a loop gain never crosses 0 dB"
+  let pm = 0
+end
+if out_op_v < 0.4 | out_op_v > 1.4
+  echo "stability: delay hold 1a output operating point outside 0.4 V to 1.4 V"
+  let pm = 0
+end
+echo "delay hold 1a: crossover $&fc_mhz MHz, loop gain at 100 kHz $&t_low_db dB, beta $&beta_low, output $&out_op_v V"
+echo "pm_deg = $&pm"
+if fc_mhz < $gbw_min
+  set gbw_min = "$&fc_mhz"
+end
+* delay hold 2a
+let n_b = v(x_delay_hold_2ab.xq.n)
+let n_c = v(x_delay_hold_2ac.xq.n)
+let o_b = v(x_delay_hold_2ab.xq.out)
+let o_c = v(x_delay_hold_2ac.xq.out)
+let t = n_b*(o_c - n_b)/(n_b*n_b - o_b*n_c)
+let beta = n_b/o_b
+let tdb = db(t)
+let phase = 180/pi*cph(t)
+let fc = -1
+meas ac fc when tdb=0 fall=1
+meas ac phase_fc find phase at=fc
+let pm = 180 + phase_fc
+let fc_mhz = fc/1e6
+let t_low_db = tdb[0]
+let beta_low = mag(beta[0])
+let out_op_v = {$opplot}.v(x_delay_hold_2ab.xq.out)
+if fc < 0
+  echo "stability: delay hold 2a loop gain never crosses 0 dB"
+  let pm = 0
+end
+if out_op_v < 0.4 | out_op_v > 1.4
+  echo "stability: delay hold 2a output operating point outside 0.4 V to 1.4 V"
+  let pm = 0
+end
+echo "delay hold 2a: crossover $&fc_mhz MHz, loop gain at 100 kHz $&t_low_db dB, beta $&beta_low, output $&out_op_v V"
+echo "pm_deg = $&pm"
 * delay reset
 let n_b = v(x_delay_resetb.xp.n)
 let n_c = v(x_delay_resetc.xp.n)

@@ -82,7 +82,7 @@ xp2be_n        P2_EARLY SELECT_2B VSS VSS VDD VDD P2BE_DRIVE_B sky130_fd_sc_hd__
 * the figure before the early and hold drivers were cut to fewer stages:
 *   line   true (N gates)         complement (P gates)      H0 wiring   MOSFETs
 *   1A     10 tg        105 fF    10 tg, 4 inputs     200 fF  104 / 111 fF  10
-*   2A     2 tgw, 2 tg   95 fF    2 tgw, 2 tg, 2 in   175 fF   90 /  93 fF  10
+*   2A     2 tgw, 2 tg   95 fF    2 tgw, 2 tg, 3 in   177 fF   90 /  93 fF  10
 *   1B     2 tgw, 14 tg 145 fF    2 tgw, 14 tg        230 fF  118 / 114 fF  10
 *   2B     8 tg, 2 P    115 fF    8 tg, 2 N, 2 inputs 185 fF  100 / 112 fF  10
 *   1BE    8 tg, 8 tgd  122 fF    8 tg, 8 tgd         153 fF   70 /  73 fF  10

@@ -159,17 +159,30 @@ cw_reset_b              reset_b              vss 3f
 xp VIN VCM VD P1A_B P1AE_B P2A_B P2AE_B P2B_B PHOLD   PHOLD_B VBN VDD VSS delay_branch
 xq VIN VCM VD P1A_B P1AE_B P2A_B P2AE_B P2B_B PHOLD_B PHOLD   VBN VDD VSS delay_branch
 
+* 2A load
+* In 2A, the last part of a branch's hold, nothing samples VD, and the
+* unloaded hold loop would cross far above the OTA's mirror pole. A unit
+* plate is switched onto VD for 2A in place of the sampling plates of 1B, 2B
+* and 1A. Its kick lands on a level that no section reads any more.
+xload_on     P2A_B   VSS VSS VDD VDD load_on  sky130_fd_sc_hd__inv_1
+xload_off    load_on VSS VSS VDD VDD load_off sky130_fd_sc_hd__inv_1
+xload_switch VD      load load_on load_off VDD VSS tg
+xc_load      load    VSS unitcap
+
 * wire load estimates
-cw_vin     VIN     VSS 10f
-cw_vcm     VCM     VSS 10f
-cw_vd      VD      VSS 20f
-cw_vbn     VBN     VSS 5f
-cw_p1a_b   P1A_B   VSS 6f
-cw_p1ae_b  P1AE_B  VSS 6f
-cw_p2a_b   P2A_B   VSS 6f
-cw_p2ae_b  P2AE_B  VSS 6f
-cw_p2b_b   P2B_B   VSS 6f
-cw_phold   PHOLD   VSS 10f
-cw_phold_b PHOLD_B VSS 10f
+cw_vin      VIN      VSS 10f
+cw_vcm      VCM      VSS 10f
+cw_vd       VD       VSS 20f
+cw_vbn      VBN      VSS 5f
+cw_p1a_b    P1A_B    VSS 6f
+cw_p1ae_b   P1AE_B   VSS 6f
+cw_p2a_b    P2A_B    VSS 6f
+cw_p2ae_b   P2AE_B   VSS 6f
+cw_p2b_b    P2B_B    VSS 6f
+cw_phold    PHOLD    VSS 10f
+cw_phold_b  PHOLD_B  VSS 10f
+cw_load_on  load_on  VSS 4f
+cw_load_off load_off VSS 4f
+cw_load     load     VSS 8f
 
 .ends delay

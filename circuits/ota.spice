@@ -37,8 +37,9 @@ xm2 out    inn tail vss sky130_fd_pr__nfet_01v8 w=54 l=0.5 nf=6
 *   ff_hot   gm/ID 9.8 to 8.2   vdsat 0.15 V to 0.20 V against 0.58 V of room
 * Mirror pole gm3 / (2 pi x 2 Cgg): 53 MHz to 75 MHz at ss_cold, unchanged by
 * the scaling, against an estimate-phase crossover of beta gm2 / (2 pi Ceff)
-* = 0.36 x gm2 / (2 pi x 1.5 pF) = 38 MHz to 65 MHz; the stability decks
-* give 68 degrees worst at ss_cold. An inversion coefficient of 1 to 2 at
+* = 0.36 x gm2 / (2 pi x 1.5 pF) = 38 MHz to 65 MHz. The delay's hold loop
+* with one H1 plate on VD crosses near 155 MHz at ss_cold and gives the
+* stability decks' worst margin, 61 degrees. An inversion coefficient of 1 to 2 at
 * code 7 needs W/L near 300 at L 1.5, which puts the pole near 30 MHz, so the
 * mirror stops at IC 3 to 5. A longer L buys gain only at the pole's cost.
 xm3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=1.5 nf=24

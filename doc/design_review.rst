@@ -274,7 +274,7 @@ CORNER --samples 0`` on the schematic with the taps decks at a 0.2 ns step.
      - ``stability_h0`` instantiates h0_section itself with its phases held
        by DC levels, so its margin comes from the extracted block once the
        layout key is set. H1 and the delay stay in ``stability``.
-     - ``stability_h0`` (row phase_margin_h0, own) and ``stability`` at every corner on the schematic: 72.3 degrees worst (ff_hot, delay estimate), crossovers 37.6 MHz to 55.8 MHz.
+     - ``stability_h0`` (row phase_margin_h0, own) on the extracted H0 and ``stability`` at every corner: 60.9 degrees worst, at ss_cold in the delay's hold loop with one H1 plate on VD (R37).
    * - R24
      - The plan's own input common mode VCMI was to draw only error charge.
        A summing-side plate precharged to VCMI while its other plate samples
@@ -433,6 +433,13 @@ name the work that they wait for and stand in ``signoff/pending``.
        0.076 points and 0.167 points on H0's tap 1, against 0.03, missed
        (failure notes). The taps bench prints fit_residual_mv at every
        corner.
+   * - R37
+     - In 2A nothing loads VD, and the delay's hold loop had 42.3 degrees
+       at ss_cold.
+     - blocks phase_margin
+     - A unit plate switched onto VD in 2A.
+     - ``stability`` in 1B, 2B, 1A and 2A at every corner, 60.9 degrees
+       worst (R23).
 
 Range crossings
 ---------------
@@ -440,7 +447,7 @@ Range crossings
 Each block's shortest decks were run once at the crossings of the supply,
 temperature and passive ranges with ``make crossings`` (configuration
 ``review/crossings.toml``, schematic H0 section), on the revision with the
-scaled OTA and the charge-sized dummies. The table below gives the figures
+delay's 2A load plate. The table below gives the figures
 that the project's rows judge at the three named corners.
 
 .. list-table::
@@ -464,25 +471,25 @@ that the project's rows judge at the three named corners.
      - 62 mV
      - 129 mV
    * - Worst phase margin (``stability``, ``stability_h0``)
-     - 77.9 deg
-     - 64.6 deg
-     - 73.8 deg
+     - 77.6 deg
+     - 57.8 deg
+     - 73.5 deg
    * - Worst edge and skew at the switch gates (``clockgen_loads``)
-     - 0.28 ns, 0.08 ns
-     - 0.37 ns, 0.12 ns
-     - 0.23 ns, 0.06 ns
+     - 0.47 ns, 0.15 ns
+     - 0.59 ns, 0.12 ns
+     - 0.36 ns, 0.10 ns
    * - Non-overlap, shortest (``clockgen_loads``)
-     - 2.29 ns
+     - 2.30 ns
      - 2.47 ns
      - 1.62 ns
    * - Delay gain error and held offset (``delay_hold``)
-     - -0.19 %, 2.5 mV
-     - 0.01 %, -2.6 mV
-     - -0.08 %, 1.2 mV
+     - -0.22 %, 9.8 mV
+     - 0.01 %, -0.9 mV
+     - -0.09 %, 6.7 mV
    * - Odd tap, H0 and H1 (``sections_vd``)
-     - 0.5017, -0.5009
-     - 0.5018, -0.5009
-     - 0.5017, -0.5004
+     - 0.5018, -0.5005
+     - 0.5016, -0.5009
+     - 0.5012, -0.5007
 
 Every block started and ran at every crossing. The OTA gain misses its own
 limit of 40 V/V at all three, worst at fast process with the low supply,

@@ -638,3 +638,60 @@ Fix
    The budget is still missed: 584 CPU minutes in the CI run of commit
    0a6acd4, whose taps deck is twice as long as before (18 frames a branch).
    The README gives its CPU table, and the row stands in the pending list.
+
+Delay hold loop with VD unloaded
+--------------------------------
+
+Symptom
+   The branch that holds VD keeps its loop closed from 1B to the next 2A,
+   and in 2A nothing samples VD. With the two VD plate switches of the
+   stability deck's hold copies opened, the hold loop read 42.3 degrees at
+   ss_cold (crossover 175 MHz), 63.2 degrees at tt and 69.3 degrees at
+   ff_hot, against 55. The deck had measured the hold loop only with H0's
+   two odd plates on VD, the load of 1B, and read 73.4 degrees.
+
+Cause
+   With only its wiring on VD the hold loop, whose feedback factor is
+   0.73, crosses far above the OTA's mirror pole, which takes most of the
+   margin at ss_cold.
+
+Fix
+   ``benches/stability.sp`` measures the hold loop in 1B, 2B, 1A and 2A
+   with the load that VD carries in each. A unit plate is switched onto VD
+   for 2A alone (``delay.spice``, 2A load), so VD carries only the open
+   switch more in 1B, 2B and 1A. Fixed plates on VD were tried first in a
+   scratch copy of the deck (not kept): 0.25 pF, 0.5 pF and 1 pF gave
+   48.6, 55.8 and 67.5 degrees in 2A at ss_cold, but every plate also
+   slows the 1B sampling of VD onto H0's odd plates (crossover 138 MHz to
+   87 MHz with 1 pF). The 2A plate through a tg gives 73.6 degrees in 2A
+   at ss_cold, 77.0 at tt and 73.2 at ff_hot. The worst hold phase is now
+   2B and 1A with one H1 plate, 60.9 degrees at ss_cold (``stability``).
+
+Model against the transistors at ff_hot
+---------------------------------------
+
+Symptom
+   model_agreement read 0.0999 points at ff_hot before the delay's 2A load
+   plate and 0.109 points with it (``model``, 0.2 ns step), both on H0's
+   older tap: the model gives 0.49915, the transistors 0.49865 and 0.49860.
+
+Cause
+   The transistors' figure moves by up to 0.03 points with the time steps
+   alone. A pulse source tied to nothing else, added to a scratch copy of
+   the taps deck, read H0's older tap at 0.49850 at ff_hot. At half the step
+   (0.1 ns, scratch copies, decks not kept) the revision before the plate
+   read 0.49862, a gap of 0.105 points, and the revision with it 0.49861,
+   so the plate moves the tap by about 0.002 points and the row had been
+   met by the step's own error. Scratch block decks (not kept) place about
+   0.07 points of the gap inside the drawn H0 when it runs on the taps
+   stimulus with VD from a source, and about 0.04 points in the whole
+   macro only. The settling of H0's odd plates in 1B, VD's level from 1BE
+   to the next 1A, VD's source impedance (200 ohm against 780 ohm) and the
+   OTA's gain at the window ends (the gap stays at half swing) were each
+   ruled out in the same runs.
+
+Fix
+   Not fixed. The row stands in the pending list. Two leads are untested:
+   the charge of H0's odd input and top-plate switches measured in place,
+   and the 0.73 ns between the 1BE and 1B edges in the macro against
+   1.17 ns in the block deck at ff_hot.

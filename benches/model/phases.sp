@@ -20,7 +20,7 @@ cframe  frame   0  20f
 cp1a    p1a     0 313f
 cp1a_b  p1a_b   0 422f
 cp2a    p2a     0 275f
-cp2a_b  p2a_b   0 361f
+cp2a_b  p2a_b   0 363f
 cp1b    p1b     0 381f
 cp1b_b  p1b_b   0 458f
 cp2b    p2b     0 315f

@@ -38,6 +38,8 @@ TRIM[2:0]  --> bias: self-biased core, start-up, trimmed OTA tail bias VBN
 ```
 
 The delay holds the odd sample x[2m-1] on VD through 1B, 2B and the next 1A.
+Its loop stays closed through the following 2A, when no section samples VD,
+and a unit plate is switched onto VD then to keep the loop's phase margin.
 Each section samples x[2m] from VIN in 1B, forms an estimate in 2B and
 delivers its output in the following 1A. H1 takes VD delay-free and
 inverting, so a swapped stored plate never carries its parasitic charge into
