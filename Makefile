@@ -23,13 +23,21 @@ stimulus-check:
 cells-check:
 	$(PYTHON) -m krihad.cells --check
 
-# every configuration, whole; the pending list is printed even when one fails.
+# every configuration, whole, side by side, each into its own log, printed
+# in turn as it ends; the pending list is printed even when one fails.
 # signoff exits 0 on PASS and OPEN, 1 on FAIL and 2 on ERROR.
 signoff:
-	@status=0; \
+	@mkdir -p build/logs; status=0; pids=""; \
 	for config in $(CONFIGS); do \
-	  echo "=== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/logs/signoff-$$name.log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; \
+	set -- $$pids; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  wait $$1 || status=1; shift; \
+	  echo "=== signoff run $$config"; cat build/logs/signoff-$$name.log; \
 	done; \
 	echo "=== signoff/pending"; cat signoff/pending; \
 	exit $$status

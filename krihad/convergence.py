@@ -23,7 +23,9 @@ PERIOD = 100e-9
 REPEATS = 2
 TAP_TOLERANCE_PP = 0.02
 OFFSET_TOLERANCE_MV = 0.1
-TRAN = re.compile(r"^tran\s+(\S+)\s+(\S+)\s*$", re.M)
+# the corner runs' transient line, in the else branch of the deck's choice
+# between the corner and the mismatch samples' length
+TRAN = re.compile(r"^else\s*\n\s*tran\s+(\S+)\s+(\S+)\s*$", re.M)
 STIMULUS = re.compile(r"^\.include\s+benches/stimulus/taps_10msps\.spice\s*$", re.M)
 UNITS = {"n": 1e-9, "p": 1e-12, "u": 1e-6}
 
@@ -38,7 +40,7 @@ def seconds(text):
 def long_deck(step, stimulus_path):
     """The taps deck with the given maximum step over the long stimulus."""
     text = DECK.read_text()
-    text, found = TRAN.subn(f"tran {step * 1e9:g}n {stimulus.stop_time(PERIOD, REPEATS) * 1e9:g}n", text)
+    text, found = TRAN.subn(f"else\n  tran {step * 1e9:g}n {stimulus.stop_time(PERIOD, REPEATS) * 1e9:g}n", text)
     text, included = STIMULUS.subn(f".include {stimulus_path}", text)
     if found != 1 or included != 1:
         raise SimulationError("taps deck: expected one tran line and one stimulus include")
@@ -64,7 +66,7 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
     folder = Path(env["SIGNOFF_DIR"])
     source = folder / "taps_long.spice"
-    source.write_text(stimulus.source_text(stimulus.SEED, PERIOD, REPEATS))
+    source.write_text(stimulus.source_text(stimulus.SEED, PERIOD, REPEATS, node=stimulus.CORNER_NODE))
     step = deck_step()
     steps = {"coarse": step, "fine": step / 2}
 

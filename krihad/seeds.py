@@ -50,7 +50,7 @@ def main():
 
     def simulate(seed):
         source = folder / f"taps_seed{seed}.spice"
-        source.write_text(stimulus.source_text(seed, PERIOD))
+        source.write_text(stimulus.source_text(seed, PERIOD, node=stimulus.CORNER_NODE))
         run_folder = folder / f"seed{seed}"
         run_deck(seeded_deck(source), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], run_folder, "taps")
         return seed, taps.report(run_folder / "taps.txt", vdd)

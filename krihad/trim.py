@@ -3,10 +3,13 @@
 # ------------------------------------------------------------------------------
 """Trim search of the sign-off trim bench.
 
-Runs the taps deck at trim codes from 0 upward and stops at the first code
-whose worst tap meets the corner's own limit, which is the lowest passing
-code whether or not the tap error falls monotonically with the code. Prints
-the code, its tap error and supply current and the codes that were run.
+Runs the taps deck at trim codes from 0 upward, SCAN_WORKERS codes at a time in
+code order, until the lowest passing code is known: a code whose worst tap
+meets the corner's own limit, with every lower code run and failing. That is
+the lowest passing code whether or not the tap error falls monotonically with
+the code. A code above it that had already started is run to its end and
+listed. Prints the code, its tap error and supply current and the codes that
+were run.
 
 With --full it runs every code instead and writes the whole code table to
 trim_table.csv in the run folder, for the datasheet's record.
@@ -16,7 +19,7 @@ import argparse
 import csv
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 from krihad import taps
@@ -27,6 +30,7 @@ CODES = range(8)
 LIMIT_PCT = {"tt": 0.3}
 DEFAULT_LIMIT_PCT = 0.5
 WORKERS = 2
+SCAN_WORKERS = 3
 DECK = ROOT / "benches" / "taps.sp"
 
 
@@ -36,15 +40,39 @@ def lowest_passing(table, limit):
     return passing[0] if passing else None
 
 
-def scan(evaluate, limit, codes=CODES):
-    """Codes from the lowest up, stopping at the first that meets limit.
-    Returns the table of the codes run and that code, or None."""
+def scan(evaluate, limit, codes=CODES, workers=1):
+    """Codes from the lowest up, at most workers at once, started in code
+    order, until the lowest passing code is known. Returns the table of the
+    codes run and that code, or None."""
+    codes = list(codes)
     table = {}
-    for code in codes:
-        table[code] = evaluate(code)
-        if table[code][0] <= limit:
-            return table, code
-    return table, None
+
+    def decided():
+        for code in codes:
+            if code not in table:
+                return False, None
+            if table[code][0] <= limit:
+                return True, code
+        return True, None
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        waiting = iter(codes)
+        running = {}
+        while True:
+            done, code = decided()
+            if done:
+                for future, started in running.items():
+                    table[started] = future.result()
+                return table, code
+            passed = any(error <= limit for error, _ in table.values())
+            while len(running) < workers and not passed:
+                following = next(waiting, None)
+                if following is None:
+                    break
+                running[pool.submit(evaluate, following)] = following
+            finished, _ = wait(running, return_when=FIRST_COMPLETED)
+            for future in finished:
+                table[running.pop(future)] = future.result()
 
 
 def table_text(corner, table):
@@ -91,7 +119,7 @@ def main(argv=None):
             code = lowest_passing(table, limit)
             write_table(folder / "trim_table.csv", corner, table)
         else:
-            table, code = scan(evaluate, limit)
+            table, code = scan(evaluate, limit, workers=SCAN_WORKERS)
     except (SimulationError, WaveformError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

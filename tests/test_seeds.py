@@ -52,3 +52,22 @@ def test_a_second_seed_moves_only_the_inner_levels():
             for level in (even, odd):
                 assert abs(level) <= 0.5
                 assert abs(level) == 0.5 or abs(abs(level) - 0.5 / 3) <= stimulus.JITTER or level == 0.0
+
+
+def test_sample_stimulus_is_balanced_and_uncorrelated():
+    measured = stimulus.frame_pairs(stimulus.SEED, short=True)[stimulus.START_FRAMES:-1]
+    assert len(measured) == stimulus.SAMPLE_MEASURED_FRAMES
+    for parity in (0, 1):
+        branch = measured[parity::2]
+        assert len(branch) == stimulus.SAMPLE_FRAMES_PER_BRANCH
+        assert sum(1 for pair in branch if pair == (0.0, 0.0)) == stimulus.AT_VCM_FRAMES
+        assert abs(sum(even for even, _ in branch)) < 1e-12
+        assert abs(sum(odd for _, odd in branch)) < 1e-12
+        # jitter moves the inner levels only, so the cross sum stays small
+        assert abs(sum(even * odd for even, odd in branch)) < 0.05
+        assert max(abs(even) for even, _ in branch) == stimulus.SWING
+        assert max(abs(odd) for _, odd in branch) == stimulus.SWING
+
+
+def test_sample_deck_is_shorter():
+    assert stimulus.stop_time(100e-9, short=True) < 0.4 * stimulus.stop_time(100e-9)

@@ -54,14 +54,14 @@ def test_taps_deck_has_one_code_parameter():
     assert text.count("code=5") == 1
 
 
-def scanned(errors, limit):
+def scanned(errors, limit, workers=1):
     runs = []
 
     def evaluate(code):
         runs.append(code)
         return errors[code], 0.4 + 0.02 * code
 
-    table, code = scan(evaluate, limit)
+    table, code = scan(evaluate, limit, workers=workers)
     return runs, table, code
 
 
@@ -82,3 +82,37 @@ def test_scan_takes_the_lowest_pass_of_a_non_monotonic_curve(errors, expected):
 def test_scan_with_no_passing_code_runs_every_code():
     runs, _, code = scanned([1.0] * 8, 0.5)
     assert code is None and runs == list(range(8))
+
+
+@pytest.mark.parametrize("workers", [2, 3])
+@pytest.mark.parametrize("errors, expected", [
+    ([31.0, 2.0, 0.6, 0.45, 0.3, 0.2, 0.2, 0.1], 3),
+    ([2.0, 0.4, 0.9, 0.3, 0.8, 0.2, 0.6, 0.1], 1),
+    ([0.2, 0.9, 0.4, 3.0, 0.8, 0.2, 0.6, 0.1], 0),
+    ([1.0] * 8, None),
+])
+def test_scan_side_by_side_finds_the_same_code(errors, expected, workers):
+    runs, table, code = scanned(errors, 0.5, workers)
+    assert code == expected
+    last = 7 if expected is None else expected
+    assert set(range(last + 1)) <= set(runs)
+    assert len(runs) <= min(8, last + workers) and sorted(table) == sorted(runs)
+
+
+def test_scan_waits_for_a_lower_code_that_ends_later():
+    import threading
+    release = threading.Event()
+    runs = []
+
+    def evaluate(code):
+        runs.append(code)
+        if code == 0:
+            release.wait(5)
+            return 0.9, 0.4
+        if code == 1:
+            release.set()
+            return 0.2, 0.42
+        return 0.1, 0.44
+
+    table, code = scan(evaluate, 0.5, workers=2)
+    assert code == 1 and sorted(table) == [0, 1] and sorted(runs) == [0, 1]
