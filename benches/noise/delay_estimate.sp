@@ -14,6 +14,9 @@ krihad noise that the delay stores in its estimate phase
 efold_x fold_x 0      xdelay.xp.x vcm 1
 efold_n fold   fold_x xdelay.xp.n vcm {-gain}
 
+* Sparse 1.3: ngspice's KLU has no .noise
+.options sparse
+
 .control
 op
 echo "estimate_v = $&v(xdelay.xp.out)"

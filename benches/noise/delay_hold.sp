@@ -9,6 +9,9 @@ krihad noise of the delay's held output
 * test current into branch P's OTA output, for the hold feedback factor
 iinj 0 xdelay.xp.out dc 0 ac 1u
 
+* Sparse 1.3: ngspice's KLU has no .noise
+.options sparse
+
 .control
 op
 echo "vd_v = $&v(vd)"

@@ -19,6 +19,9 @@ efold1_fb  fold1_fb  0        xh1.fb_out vcm 1
 efold1_x   fold1_x   fold1_fb xh1.x      vcm 1
 efold1_sum fold1     fold1_x  xh1.sum    vcm {-gain1}
 
+* Sparse 1.3: ngspice's KLU has no .noise
+.options sparse
+
 .control
 op
 echo "amp0_v = $&v(xh0.amp)"

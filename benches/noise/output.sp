@@ -17,6 +17,9 @@ xunit_probe unit_probe 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 vload_probe load_probe 0 dc 0 ac 1
 xload_probe load_probe 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
+* Sparse 1.3: ngspice's KLU has no .noise
+.options sparse
+
 .control
 op
 echo "amp0_v = $&v(xh0.amp)"
