@@ -274,7 +274,7 @@ CORNER --samples 0`` on the schematic with the taps decks at a 0.2 ns step.
      - ``stability_h0`` instantiates h0_section itself with its phases held
        by DC levels, so its margin comes from the extracted block once the
        layout key is set. H1 and the delay stay in ``stability``.
-     - ``stability_h0`` (row phase_margin_h0, own) on the extracted H0 and ``stability`` at every corner: 60.9 degrees worst, at ss_cold in the delay's hold loop with one H1 plate on VD (R37).
+     - ``stability_h0`` (row phase_margin_h0, own) on the extracted H0 and ``stability`` at every corner: 60.8 degrees worst (CI run of commit b474508), at ss_cold in the delay's hold loop with one H1 plate on VD (R37).
    * - R24
      - The plan's own input common mode VCMI was to draw only error charge.
        A summing-side plate precharged to VCMI while its other plate samples
@@ -322,8 +322,9 @@ name the work that they wait for and stand in ``signoff/pending``.
      - ``h0_block`` at ss_cold: tap 0 0.50004 and tap 1 0.49926,
        0.16 points apart, 0.15 with an ideal VD, against 0.05, missed.
        ``model``: settle_tail_mv 1.65 mV at ss_cold, missed;
-       model_agreement 0.041, 0.056 and 0.0999 points at tt, ss_cold and
-       ff_hot, met.
+       model_agreement 0.035, 0.0065 and 0.109 points at tt, ss_cold and
+       ff_hot (CI run of commit b474508), missed at ff_hot (failure notes,
+       Model against the transistors at ff_hot).
    * - R26
      - The H0 offset at ff, 1.62 V, 85 C with the extracted H0 is 5.70 mV
        against the plan's 4 mV, and no project deck prints an offset at that
@@ -358,16 +359,18 @@ name the work that they wait for and stand in ``signoff/pending``.
        each and took 100 minutes on 8 cores, about five hours on 2.
      - blocks landing on a small machine
      - The kit cells are simulated with their parallel fingers merged, so
-       clockgen is 298 MOSFET instances as simulated; the trim scan stops
-       at the first passing code and the whole table is ``make
-       trim-table``; ``make test`` writes a CPU table by bench.
+       clockgen is 298 MOSFET instances as simulated; the trim scan runs
+       three codes at a time to the lowest passing code and the whole table
+       is ``make trim-table``; ``make test`` writes a CPU table by bench and
+       runs the two configurations side by side.
      - Profile of one taps run at ss_cold at 0.2 ns (scratch copy with
        ``.options acct``): 46,975 timepoints, 2,825 rejected, 167,061
        Newton iterations, 4,114 equations; 484 CPU seconds, of which device
        evaluation and load 323 s (67 %), factoring 82 s and solving 35 s.
-       The CI run of commit 0a6acd4 took 584 CPU minutes and 105 minutes
-       on 8 cores against 200 CPU minutes, missed; its CPU table is in the
-       README.
+       The CI run of commit b474508 took 588 CPU minutes and 82 minutes on
+       8 cores, on a machine that ran the same taps deck at ss_cold in 16.5
+       CPU minutes alone; against 200 CPU minutes, missed; its CPU table is
+       in the README.
    * - R30
      - The drawn H0's dummy plates were shorted together and tied to
        nothing, so four decks reached their operating point only through
@@ -418,6 +421,9 @@ name the work that they wait for and stand in ``signoff/pending``.
        (127 to 64 CPU seconds at tt). Clockgen cut from 310 to 298
        instances. A looser error control (1 ns, trtol=1) took longer, and a
        tighter charge floor (chgtol=1e-16) took about 2.4 times the CPU time.
+       KLU took about a quarter off every run but the ``.noise`` decks. The
+       40 mismatch samples, read for offsets and the 1 % yield, fit six
+       frames a branch over 3.06 us; the tap rows keep 18 over 7.86 us.
      - ``make convergence`` at tt, ss_cold and ff_hot, and the CPU table of
        the last CI run (README); the budget is missed and stands in the
        pending list with the three attempts.
@@ -438,7 +444,7 @@ name the work that they wait for and stand in ``signoff/pending``.
        at ss_cold.
      - blocks phase_margin
      - A unit plate switched onto VD in 2A.
-     - ``stability`` in 1B, 2B, 1A and 2A at every corner, 60.9 degrees
+     - ``stability`` in 1B, 2B, 1A and 2A at every corner, 60.8 degrees
        worst (R23).
 
 Range crossings

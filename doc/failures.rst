@@ -635,9 +635,9 @@ Fix
    3. Clockgen cut to 298 instances: 452 CPU seconds against 501 (runs
       under different machine load, not a controlled comparison).
 
-   The budget is still missed: 584 CPU minutes in the CI run of commit
+   The budget was still missed: 584 CPU minutes in the CI run of commit
    0a6acd4, whose taps deck is twice as long as before (18 frames a branch).
-   The README gives its CPU table, and the row stands in the pending list.
+   Later attempts are in the entry "Sign-off over CI's 120 minutes".
 
 Delay hold loop with VD unloaded
 --------------------------------
@@ -665,7 +665,8 @@ Fix
    slows the 1B sampling of VD onto H0's odd plates (crossover 138 MHz to
    87 MHz with 1 pF). The 2A plate through a tg gives 73.6 degrees in 2A
    at ss_cold, 77.0 at tt and 73.2 at ff_hot. The worst hold phase is now
-   2B and 1A with one H1 plate, 60.9 degrees at ss_cold (``stability``).
+   2B and 1A with one H1 plate, 60.8 degrees at ss_cold (``stability``,
+   CI run of commit b474508).
 
 Model against the transistors at ff_hot
 ---------------------------------------
@@ -695,3 +696,52 @@ Fix
    the charge of H0's odd input and top-plate switches measured in place,
    and the 0.73 ns between the 1BE and 1B edges in the macro against
    1.17 ns in the block deck at ff_hot.
+
+Sign-off over CI's 120 minutes
+------------------------------
+
+Symptom
+   The CI run of the revision with the delay's 2A load plate did not end
+   within CI's 120 minutes. In a clean-clone run of the same commit here,
+   eight taps runs side by side took 24 to 29 minutes each, and the trim
+   bench had not started after 30 minutes.
+
+Cause
+   This machine ran the same decks about twice as slowly as the runs of the
+   design review's profile (R29): a taps run at ss_cold took 16.5 CPU
+   minutes alone, and 15.9 on the revision before the plate, against 8.1.
+   The plate itself costs little. The sign-off queues its runs in the order
+   of the specification's rows, so the 43 taps runs came first and the trim
+   bench's scan, five whole-macro runs one after another at ss_cold, came
+   last.
+
+Fix
+   Four changes, each measured with ``signoff sim`` on one bench at one
+   corner (runs not kept):
+
+   1. KLU, ngspice's sparse direct solver, for every simulation: the taps
+      run at tt reads the same taps and offsets as Sparse 1.3 to six digits,
+      and the ss_cold run moves the worst tap by 0.00006 points, in about a
+      quarter less CPU time (a 1.5 us cut of the ss_cold deck: 141 against
+      192 CPU seconds, side by side). KLU has no noise analysis: the first
+      CI run with it (commit 2dc13a9) stopped the model bench at its first
+      ``.noise`` deck, so model_agreement and the SNR estimate went
+      unmeasured, and the noise decks now set Sparse 1.3.
+   2. The 40 mismatch samples run a stimulus of their own, six frames a
+      branch over 3.06 us against 18 over 7.86 us, chosen in the deck by the
+      kit's mismatch switch. Samples 1 and 2 at ss_cold read each offset
+      within 0.17 mV of the long deck's (the CI run before these changes),
+      and their worst tap 0.11 and 0.13 points higher (0.288 % and 0.256 %
+      against 0.176 % and 0.125 %), well inside the 1 % that the yield row
+      reads. The corner, trim and model runs keep the long deck for the tap
+      rows.
+   3. The trim scan runs three codes at once, in code order, and still
+      stops at the lowest passing code; the codes above it that had started
+      are run out and listed.
+   4. ``make test`` runs the two configurations side by side.
+
+   The CI run of commit b474508 took 82 minutes on 8 cores and 588 CPU
+   minutes. The CPU budget of 200 minutes is still missed, and on 2 cores
+   the run would not fit in 120 minutes; the README gives the CI run's
+   table and the row stands in the pending list.
+

@@ -108,7 +108,7 @@ tt). The macro's output is read 0.5 ns before that edge in every bench. The
 plot below shows OUT0 and OUT1 in the 1A with the largest step at tt, as the
 distance from their value at the read edge (taps, extracted H0, in the
 sign-off run of CI before the delay's output switch and hold driver
-changed; the CI run of commit 0a6acd4 reads a tail of 0.29 mV at tt). After a full-scale step of OUT0, both outputs are
+changed; the CI run of commit b474508 reads a tail of 0.29 mV at tt). After a full-scale step of OUT0, both outputs are
 within 0.5 mV from 41.3 ns after the CLK rise and move by less than 0.3 mV
 over the last 5 ns.
 
@@ -126,36 +126,39 @@ acts on nothing inside the macro.
 
 The table below gives every row of the specification, with the H0 section
 simulated from its extracted layout where the run says so. Every figure
-comes from the sign-off run of the CI run of commit 0a6acd4 on a clean clone
-with an empty HOME (`make test`, 105 minutes on 8 cores, README Section
-4.1), and the H0 section's own row from the same run's H0 sign-off.
+comes from the sign-off run of the CI run of commit b474508 on a clean clone
+with an empty HOME (`make test`, 82 minutes on 8 cores, README Section
+4.1), and the H0 section's own row from the same run's H0 sign-off. The 40
+mismatch samples run the taps deck on its own shorter stimulus, six frames
+a branch (README Section 4), and the tap rows at the corners on the whole
+grid of 18.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| Worst tap error | at most 0.5 % | 0.29 % | 0.15 % | 0.27 % | taps, extracted H0 |
-| Worst tap error, typical | at most 0.3 % | 0.29 % | | | taps, extracted H0 |
+| Worst tap error | at most 0.5 % | 0.28 % | 0.15 % | 0.28 % | taps, extracted H0 |
+| Worst tap error, typical | at most 0.3 % | 0.28 % | | | taps, extracted H0 |
 | Taps within 1 %, 40 mismatch samples | at least 95 % | | 40 of 40 | | taps, extracted H0 |
-| H0 offset, 40 samples, mean +- 3 sigma | within 4 mV | | -2.3 mV to 1.1 mV | | taps, extracted H0 |
-| H1 offset, 40 samples, mean +- 3 sigma | within 4 mV | | 0.9 mV to 3.5 mV | | taps, extracted H0 |
-| H0 systematic offset | within 4 mV | 0.43 mV | -0.71 mV | 3.03 mV | taps, extracted H0 |
-| H1 systematic offset | within 4 mV | -1.02 mV | 2.20 mV | -1.41 mV | taps, extracted H0 |
-| Phase margin, every loop phase | at least 55 deg | | | 73.2 deg (worst corner) | stability and stability_h0, extracted H0 |
+| H0 offset, 40 samples, mean +- 3 sigma | within 4 mV | | -2.2 mV to 0.6 mV | | taps, extracted H0 |
+| H1 offset, 40 samples, mean +- 3 sigma | within 4 mV | | 0.7 mV to 3.6 mV | | taps, extracted H0 |
+| H0 systematic offset | within 4 mV | 0.44 mV | -0.73 mV | 2.90 mV | taps, extracted H0 |
+| H1 systematic offset | within 4 mV | -1.01 mV | 2.23 mV | -1.39 mV | taps, extracted H0 |
+| Phase margin, every loop phase | at least 55 deg | 77.0 deg | 60.8 deg | 73.2 deg | stability and stability_h0, extracted H0 |
 | Reference current after start-up | at least 2 uA | 9.96 uA | 8.40 uA | 11.87 uA | startup |
-| Supply power, code 7 | at most 3.0 mW | 1.64 mW | | | taps, extracted H0 |
-| Worst tap at the trimmed code | at most 0.5 % | 0.29 % (code 2) | 0.39 % (code 3) | 0.28 % (code 0) | trim, extracted H0 |
+| Supply power, code 7 | at most 3.0 mW | 1.65 mW | | | taps, extracted H0 |
+| Worst tap at the trimmed code | at most 0.5 % | 0.29 % (code 2) | 0.40 % (code 3) | 0.29 % (code 0) | trim, extracted H0 |
 | Trimmed supply over tt (goal) | 0.8 to 1.2 | | 0.92 | 0.97 | trim, extracted H0 |
 | H0 section alone, worst tap | at most 0.5 % | 0.21 % | 0.15 % | 0.14 % | h0_block, extracted |
 | OTA gain at both window ends | at least 40 V/V | 29.8 V/V | 29.7 V/V | 15.6 V/V | headroom, schematic OTA |
 | OTA tail margin | at least 50 mV | 94.6 mV | 80.0 mV | 103.5 mV | headroom, schematic OTA |
 | Phase edge at the switch gates | under 1 ns | 0.59 ns | 0.92 ns | 0.51 ns | clockgen_loads, extracted H0 |
-| True to complement skew | within 0.2 ns | 0.08 ns | 0.14 ns | 0.09 ns | clockgen_loads, extracted H0 |
-| Model against transistors, worst tap | at most 0.1 points | 0.041 | 0.056 | 0.0999 | model, extracted H0 |
+| True to complement skew | within 0.2 ns | 0.08 ns | 0.14 ns | 0.10 ns | clockgen_loads, extracted H0 |
+| Model against transistors, worst tap | at most 0.1 points | 0.035 | 0.0065 | 0.109 | model, extracted H0 |
 | Logic bench failures | 0 | 0 of 17064 checks | | | logic |
 | Unknown outputs after reset | 0 | 0 | | | logic |
 | Routed setup slack, slow and fast Liberty | at least 0 ns | 9.388 ns | | | flow |
 | Routed hold slack, slow and fast Liberty | at least 0 ns | 0.171 ns | | | flow |
 | Routing and antenna violations | 0 | 0 | | | flow |
-| Worst tap error at 20 MS/s (stretch) | at most 0.5 % | 0.75 % | 9.94 % | 0.74 % | taps20, extracted H0 |
+| Worst tap error at 20 MS/s (stretch) | at most 0.5 % | 0.74 % | 9.96 % | 0.74 % | taps20, extracted H0 |
 | SNR estimate, full-scale sine (stretch) | at least 60 dB | 59.9 dB | no estimate | 58.4 dB | model, extracted H0 |
 
 The logic, flow and trim-ratio rows have no transistor corner of their own.
@@ -166,17 +169,20 @@ by the RST_N input bound, the CLK paths having about 42 ns.
 ## 6 Trim
 
 TRIM[2:0] sets the OTA tail current in eight steps. The trim bench of the
-sign-off run scans the codes up from 0 at each corner and stops at the
-first that meets the corner's tap limit (0.3 % at tt, 0.5 % elsewhere). The
-table below gives what the scan ran in the CI run of commit 0a6acd4 (trim,
-extracted H0), with the picked code in bold.
+sign-off run scans the codes up from 0 at each corner, three at a time in
+code order, and picks the lowest that meets the corner's tap limit (0.3 %
+at tt, 0.5 % elsewhere); codes above it that had already started are run
+out and listed. The table below gives what the scan ran in the CI run of
+commit 2dc13a9 (trim, extracted H0), with the picked code in bold.
 
 | Code | tt error | tt supply | ss_cold error | ss_cold supply | ff_hot error | ff_hot supply |
 |---|---|---|---|---|---|---|
-| 0 | 0.33 % | 0.499 mA | 1.09 % | 0.419 mA | **0.28 %** | **0.598 mA** |
-| 1 | 0.32 % | 0.559 mA | 0.75 % | 0.469 mA | | |
-| 2 | **0.29 %** | **0.618 mA** | 0.53 % | 0.520 mA | | |
-| 3 | | | **0.39 %** | **0.569 mA** | | |
+| 0 | 0.34 % | 0.499 mA | 1.10 % | 0.420 mA | **0.29 %** | **0.599 mA** |
+| 1 | 0.31 % | 0.559 mA | 0.76 % | 0.470 mA | 0.29 % | 0.671 mA |
+| 2 | **0.29 %** | **0.619 mA** | 0.54 % | 0.520 mA | 0.29 % | 0.743 mA |
+| 3 | | | **0.40 %** | **0.569 mA** | | |
+| 4 | | | 0.29 % | 0.620 mA | | |
+| 5 | | | 0.22 % | 0.669 mA | | |
 
 The supply current at the picked code is 0.92 times the typical one at
 ss_cold and 0.97 times at ff_hot, within the goal of 0.8 to 1.2. The whole
@@ -189,7 +195,7 @@ bench, which ran every code.
 
 ## 7 Power
 
-At tt, 1.80 V and the default code 7 the macro draws 1.64 mW (taps), clock
+At tt, 1.80 V and the default code 7 the macro draws 1.65 mW (taps), clock
 generator included. At the trimmed codes the supply current is given in
 Section 6.
 
@@ -207,20 +213,21 @@ plate through its two switches where charge is transferred, the RC of VD
 onto H0's odd plates in 1B, and the RC of each output through the pin onto
 the next stage's plate in 1A. The model bench runs the taps deck itself and
 compares the two tap by tap. The table below gives both at each corner
-(model bench, extracted H0, CI run of commit 0a6acd4).
+(model bench, extracted H0, CI run of commit b474508).
 
 | Tap | Model tt | Transistors tt | Model ss_cold | Transistors ss_cold | Model ff_hot | Transistors ff_hot |
 |---|---|---|---|---|---|---|
-| H0 tap 0 | 0.50140 | 0.50145 | 0.50076 | 0.50075 | 0.50067 | 0.50063 |
-| H0 tap 1 | 0.50049 | 0.50029 | 0.49940 | 0.49942 | 0.49915 | 0.49865 |
-| H1 tap 0 | 0.50089 | 0.50087 | 0.50011 | 0.49983 | 0.50012 | 0.49996 |
-| H1 tap 1 | -0.50099 | -0.50101 | -0.50016 | -0.50019 | -0.49975 | -0.49983 |
-| H0 offset (mV) | -4.26 | 0.43 | 1.68 | -0.71 | -12.61 | 3.03 |
-| H1 offset (mV) | -2.91 | -1.02 | 2.06 | 2.20 | -10.11 | -1.41 |
+| H0 tap 0 | 0.50140 | 0.50142 | 0.50076 | 0.50073 | 0.50068 | 0.50066 |
+| H0 tap 1 | 0.50049 | 0.50032 | 0.49940 | 0.49940 | 0.49915 | 0.49860 |
+| H1 tap 0 | 0.50089 | 0.50093 | 0.50011 | 0.50014 | 0.50012 | 0.49993 |
+| H1 tap 1 | -0.50099 | -0.50101 | -0.50016 | -0.50018 | -0.49975 | -0.49977 |
+| H0 offset (mV) | -4.26 | 0.44 | 1.68 | -0.73 | -12.61 | 2.90 |
+| H1 offset (mV) | -2.91 | -1.01 | 2.06 | 2.23 | -10.11 | -1.39 |
 
-The largest gap between a model tap and the transistors' tap is 0.041
-points at tt, 0.056 at ss_cold and 0.0999 at ff_hot
-(model bench, extracted H0), against 0.1. The offsets are not yet
+The largest gap between a model tap and the transistors' tap is 0.035
+points at tt, 0.0065 at ss_cold and 0.109 at ff_hot, on H0's older tap
+(model bench, extracted H0), against 0.1, so the row is missed at ff_hot
+(Section 10). The offsets are not yet
 predicted: the model takes the switch charge from isolated switches onto
 1 pF and has no phase-line coupling of the drawn H0.
 
@@ -249,7 +256,7 @@ has no periodic noise analysis, so these figures are estimates.
 
 | Corner | OUT0 noise | OUT1 noise | SNR, full-scale sine |
 |---|---|---|---|
-| tt | 331 uV rms | 356 uV rms | 59.9 dB |
+| tt | 332 uV rms | 356 uV rms | 59.9 dB |
 | ss_cold | no estimate | no estimate | no estimate |
 | ff_hot | 394 uV rms | 426 uV rms | 58.4 dB |
 
@@ -286,12 +293,13 @@ judged by it.
 
 | Row | Best figure | Reason |
 |---|---|---|
+| Model against transistors, worst tap | 0.109 points at ff_hot on H0's older tap (model 0.49915, transistors 0.49860), 0.035 at tt, 0.0065 at ss_cold, against 0.1 | About 0.07 points of the ff_hot gap lie in the drawn H0 on the taps stimulus and 0.04 in the whole macro only; the time steps alone move that tap by up to 0.03 points. |
 | OTA gain at both window ends | 29.8 V/V at tt, 29.7 V/V at ss_cold, 15.6 V/V at ff_hot, against 40 V/V | The pair runs out of drain-source room at a 0.4 V output at ff_hot and the lvt mirror out of headroom at 1.4 V at ss_cold. The compensation keeps every tap within its limit at this gain. |
 | SNR estimate (stretch) | 59.9 dB at tt, 58.4 dB at ff_hot, none at ss_cold | The OTA noise frozen on Ca in 2B is the largest term. The ss_cold estimate does not converge within its sweep. |
-| Worst tap at 20 MS/s (stretch) | 0.75 % at tt, 9.94 % at ss_cold, 0.74 % at ff_hot, against 0.5 % | At 20 MHz each phase lasts under 25 ns, and the outputs are still moving over the last 5 ns before the read. The macro is designed for 10 MS/s. |
+| Worst tap at 20 MS/s (stretch) | 0.74 % at tt, 9.96 % at ss_cold, 0.74 % at ff_hot, against 0.5 % | At 20 MHz each phase lasts under 25 ns, and the outputs are still moving over the last 5 ns before the read. The macro is designed for 10 MS/s. |
 | VD sampling and output tail (design review) | H0 tap 1 0.16 points under tap 0 on the block alone at ss_cold, against 0.05, and an output tail of 1.65 mV at ss_cold, against 0.5 mV | With an ideal VD the block keeps a 0.15-point gap, which lies in the drawn H0's odd path. The tail is the sections' own settling in 1A. |
 | Taps against a second stimulus seed (design review) | 0.076 points at tt and 0.167 points at ss_cold on H0 tap 1, against 0.03 | The fit of 18 frames a branch does not hold the outputs' history, whose weight is about 0.001. |
 | Taps deck step (design review) | 0.72 mV at tt and 0.67 mV at ff_hot on the H0 offset between the 0.2 ns and 0.1 ns steps, against 0.1 mV; the taps agree within 0.02 points | A tighter charge tolerance took about 2.4 times the CPU time. |
 | Switch charge balance (design review) | 1.1 fC in the N channel against 10 fC in the P at 0.9 V | A balancing N would be 43 um wide. The dummies are sized to the charge that each gate leaves. |
 | Standard-cell junctions | not simulated | The kit's standard-cell netlists carry no junction areas, so clockgen runs without them. |
-| CI time | 584 CPU minutes and 105 minutes on 8 cores (CI run of commit 0a6acd4), against 200 CPU minutes | 57 whole-macro taps runs of 7.5 to 10 CPU minutes each (README, Section 4.1). |
+| CI time | 588 CPU minutes and 82 minutes on 8 cores (CI run of commit b474508), against 200 CPU minutes | 43 taps runs (40 of them on the mismatch samples' shorter stimulus), 12 trim runs and 25 model runs; on 2 cores this would not fit in 120 minutes (README, Section 4.1). |
