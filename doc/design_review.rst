@@ -421,7 +421,8 @@ name the work that they wait for and stand in ``signoff/pending``.
        (127 to 64 CPU seconds at tt). Clockgen cut from 310 to 298
        instances. A looser error control (1 ns, trtol=1) took longer, and a
        tighter charge floor (chgtol=1e-16) took about 2.4 times the CPU time.
-       KLU took about a quarter off every run but the ``.noise`` decks. The
+       KLU took about a quarter off a taps run (one cut deck and one run at
+       ss_cold) and runs every deck but the ``.noise`` ones. The
        40 mismatch samples, read for offsets and the 1 % yield, fit six
        frames a branch over 3.06 us; the tap rows keep 18 over 7.86 us.
      - ``make convergence`` at tt, ss_cold and ff_hot, and the CPU table of

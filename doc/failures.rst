@@ -716,8 +716,8 @@ Cause
    last.
 
 Fix
-   Four changes, each measured with ``signoff sim`` on one bench at one
-   corner (runs not kept):
+   Four changes; the first two measured with ``signoff sim`` on one bench
+   at one corner (runs not kept), the last two only by the CI runs:
 
    1. KLU, ngspice's sparse direct solver, for every simulation: the taps
       run at tt reads the same taps and offsets as Sparse 1.3 to six digits,

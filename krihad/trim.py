@@ -20,6 +20,7 @@ import csv
 import os
 import sys
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
+from itertools import takewhile
 from pathlib import Path
 
 from krihad import taps
@@ -48,12 +49,9 @@ def scan(evaluate, limit, codes=CODES, workers=1):
     table = {}
 
     def decided():
-        for code in codes:
-            if code not in table:
-                return False, None
-            if table[code][0] <= limit:
-                return True, code
-        return True, None
+        known = list(takewhile(lambda code: code in table, codes))
+        code = lowest_passing({each: table[each] for each in known}, limit)
+        return code is not None or len(known) == len(codes), code
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         waiting = iter(codes)

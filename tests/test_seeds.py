@@ -71,3 +71,12 @@ def test_sample_stimulus_is_balanced_and_uncorrelated():
 
 def test_sample_deck_is_shorter():
     assert stimulus.stop_time(100e-9, short=True) < 0.4 * stimulus.stop_time(100e-9)
+
+
+def test_taps_deck_runs_each_stimulus_to_its_stop_time():
+    import re
+    from krihad.simulate import ROOT
+    text = (ROOT / "benches" / "taps.sp").read_text()
+    stops = re.findall(r"^\s*tran\s+\S+\s+([0-9.]+)u\s*$", text, re.M)
+    assert [float(stop) * 1e-6 for stop in stops] == pytest.approx(
+        [stimulus.stop_time(100e-9, short=True), stimulus.stop_time(100e-9)])
