@@ -83,7 +83,7 @@ trim-table:
 # each block's shortest decks at the crossings of the specification's ranges
 CROSSING_BENCHES := startup headroom stability stability_h0 clockgen_loads delay_hold sections_vd
 crossings:
-	@for corner in ff_low_supply ss_cold_passives_low ff_hot_passives_high; do \
+	@for corner in ff_low_supply ss_cold_passives_low ff_cold_passives_low ff_hot_passives_high; do \
 	  signoff sim review/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
 	    --out build/crossings/$$corner | grep -v '^Not a sign-off'; \
 	done

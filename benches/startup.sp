@@ -14,11 +14,12 @@ vcm_r  vcm_src_ramp 0 0.9
 rcm_r  vcm_src_ramp vcm_ramp 100
 xramp  vdd_ramp 0 vcm_ramp vdd_ramp vdd_ramp vdd_ramp vbn_ramp bias
 
-* one OTA tail finger at its working drain voltage, the other 39 as gate load
-xtail_r tail_ramp vbn_ramp 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5
-+ ad=2.32 as=2.32 pd=16.6 ps=16.6
+* two OTA tail fingers, the bias block's reference unit, at their working
+* drain voltage; the other 118 fingers of the four tails as gate load, 35 fF each
+xtail_r tail_ramp vbn_ramp 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2
++ ad=2.32 as=4.64 pd=8.58 ps=17.16
 vtail_r tail_ramp 0 0.2
-cgate_r vbn_ramp  0 1.37p
+cgate_r vbn_ramp  0 4.14p
 
 * ------------------------------------------------------------------ dead case
 * supply at vdd from t = 0, core gate lines held at the zero-current state
@@ -28,10 +29,10 @@ vcm_d  vcm_src_dead 0 0.9
 rcm_d  vcm_src_dead vcm_dead 100
 xdead  vdd_dead 0 vcm_dead vdd_dead vdd_dead vdd_dead vbn_dead bias
 
-xtail_d tail_dead vbn_dead 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5
-+ ad=2.32 as=2.32 pd=16.6 ps=16.6
+xtail_d tail_dead vbn_dead 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2
++ ad=2.32 as=4.64 pd=8.58 ps=17.16
 vtail_d tail_dead 0 0.2
-cgate_d vbn_dead  0 1.37p
+cgate_d vbn_dead  0 4.14p
 
 .ic v(xdead.pbias)={vdd} v(xdead.nbias)=0 v(vdd_dead)={vdd}
 

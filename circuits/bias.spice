@@ -67,8 +67,8 @@ xk4 unit4 TRIM2 VBN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 
 * ------------------------------------------------------------------ tail reference
 * exactly the OTA tail finger, so every tail copies I_T
-xtail VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5
-+ ad=2.32 as=2.32 pd=16.6 ps=16.6
+xtail VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2
++ ad=2.32 as=4.64 pd=8.58 ps=17.16
 
 * ------------------------------------------------------------------ decoupling
 * 2 pF on VBN cuts the kick from the tails' drain steps by more than half

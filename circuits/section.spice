@@ -24,7 +24,7 @@
 xota vcm sum amp mirror tail vbn vdd vss ota
 
 * ------------------------------------------------------------------ capacitors
-* Cu = 1 pF: pair Cgg is 85 fF, under Cu/10
+* Cu = 1 pF, over ten times the pair's whole gate capacitance (headroom)
 xc_even_est even_est_top even_est unitcap
 xc_even_out even_out_top even_out unitcap
 xc_odd_est  odd_est_top  odd_est  unitcap
@@ -100,22 +100,22 @@ xs_output       amp          out  p1a  p1a_b  vdd vss tg
 + sum x amp mirror tail fb_est fb_est_top fb_out
 + even_est even_out even_est_top even_out_top odd_est_top odd_out_top
 cw_vin          vin          vss  32f
-cw_vcm          vcm          vss 238f
-cw_out          out          vss 126f
-cw_odd_est      odd_est      vss 108f
-cw_odd_out      odd_out      vss 110f
-cw_sum          sum          vss 124f
-cw_x            x            vss 139f
-cw_amp          amp          vss 206f
-cw_mirror       mirror       vss 297f
-cw_tail         tail         vss  86f
-cw_fb_est       fb_est       vss 147f
-cw_fb_est_top   fb_est_top   vss  66f
-cw_fb_out       fb_out       vss 146f
-cw_even_est     even_est     vss  96f
-cw_even_out     even_out     vss  98f
-cw_even_est_top even_est_top vss  93f
-cw_even_out_top even_out_top vss 119f
-cw_odd_est_top  odd_est_top  vss  94f
-cw_odd_out_top  odd_out_top  vss 113f
+cw_vcm          vcm          vss 237f
+cw_out          out          vss 128f
+cw_odd_est      odd_est      vss 109f
+cw_odd_out      odd_out      vss 111f
+cw_sum          sum          vss 123f
+cw_x            x            vss 140f
+cw_amp          amp          vss 204f
+cw_mirror       mirror       vss 295f
+cw_tail         tail         vss  95f
+cw_fb_est       fb_est       vss 149f
+cw_fb_est_top   fb_est_top   vss  67f
+cw_fb_out       fb_out       vss 148f
+cw_even_est     even_est     vss  97f
+cw_even_out     even_out     vss  99f
+cw_even_est_top even_est_top vss  94f
+cw_even_out_top even_out_top vss 120f
+cw_odd_est_top  odd_est_top  vss  95f
+cw_odd_out_top  odd_out_top  vss 114f
 .ends section_wires

@@ -38,14 +38,16 @@ xp a onb b vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26
 * tgd keeps half of the tg's channel area but moves charge from P to N. A
 * half-size copy (0.53 fC N, 5.1 fC P) leaves each section about 5.5 mV high
 * at tt and 15 mV high at ff_hot.
-*   N 1.3/0.5   Vt 0.66 V  0.24 V overdrive   1.3 fC
+*   N 1.3/0.53  Vt 0.66 V  0.24 V overdrive   1.4 fC
 *   P 3.5/0.35  Vt 0.48 V  0.42 V overdrive   4.3 fC
-* Its area, 1.88 um2 against half of the tg's 3.83 um2, makes the dummy's
+* Its area, 1.91 um2 against half of the tg's 3.83 um2, makes the dummy's
 * charge follow the summing-node level as the tg's half does, so the taps
-* do not move. The long N adds channel charge with little overlap.
+* do not move. The long N adds channel charge with little overlap; its
+* length sets the sections' systematic offsets, each 10 nm moving them by
+* 0.2 mV at ss_cold to 0.7 mV at ff_hot (taps).
 .subckt tgd a on onb vdd vss
 * gates swapped against tg, so the dummy channel forms as the main one collapses
-xn a onb a vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.5  ad=0.38 as=0.38 pd=3.18 ps=3.18
+xn a onb a vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.53 ad=0.38 as=0.38 pd=3.18 ps=3.18
 xp a on  a vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=1.02 as=1.02 pd=7.58 ps=7.58
 .ends tgd
 

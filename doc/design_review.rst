@@ -205,8 +205,8 @@ CORNER --samples 0`` on the schematic with the taps decks at a 0.2 ns step.
        11 leaves 16 V/V at a 1.4 V output at ss_cold, and with VCM at the
        gate the pair leaves 14 V/V at a 0.4 V output at ff_hot.
      - blocks
-     - Pair 36/0.5 and lvt mirror 160/1.5, sized on paper beside the devices; the own input common mode VCMI was tried and dropped (R24). The whole OTA was then scaled by 1.5 at constant current density (54/0.5, 240/1.5, tail 120/0.5) for the drawn H0 section's wiring (failure notes, H0 section layout settling).
-     - ``headroom`` (row ota_gain, own): 29.8 V/V at tt, 29.7 V/V at ss_cold and 15.6 V/V at ff_hot against 40, missed, unchanged by the scaling; tail margin 94.6 mV at tt and 80.0 mV at ss_cold, met. ``stability`` and ``stability_h0`` after the scaling: 67.9 degrees worst (ss_cold), crossovers 38.7 MHz to 56.2 MHz.
+     - Pair 27/0.5, lvt mirror 240/1.5 and tail 240/0.5, sized on paper beside the devices (failure notes, H0 section layout settling, and Unit capacitor against the OTA input gate capacitance); the own input common mode VCMI was tried and dropped (R24).
+     - ``headroom`` (row ota_gain, own): 30.2 V/V at tt, 26.4 V/V at ss_cold and 17.5 V/V at ff_hot against 40, missed; tail margin 71.9 mV at tt and 57.3 mV at ss_cold, met. ``stability`` and ``stability_h0``: 67.5 degrees worst (ss_cold), lowest estimate-phase crossover 30.2 MHz (tt). Runs of this revision with ``signoff sim`` at each corner.
    * - R17
      - One small gate drives each phase line, so complements lead their true
        phases by 1 ns to 1.7 ns with 2 ns to 4 ns edges, and the dummies do
@@ -447,60 +447,85 @@ name the work that they wait for and stand in ``signoff/pending``.
      - A unit plate switched onto VD in 2A.
      - ``stability`` in 1B, 2B, 1A and 2A at every corner, 60.8 degrees
        worst (R23).
+   * - R38
+     - The unit capacitor was 5.4 to 7.3 times the OTA input device's whole
+       gate capacitance, against ten.
+     - blocks
+     - Pair 27/0.5, tail 240/0.5, dummy N 1.3/0.53.
+     - ``headroom`` (row unit_cap_ratio, own): 11.9, 13.4 and 10.4 at tt,
+       ss_cold and ff_hot.
 
 Range crossings
 ---------------
 
 Each block's shortest decks were run once at the crossings of the supply,
 temperature and passive ranges with ``make crossings`` (configuration
-``review/crossings.toml``, schematic H0 section), on the revision with the
-delay's 2A load plate. The table below gives the figures
-that the project's rows judge at the three named corners.
+``review/crossings.toml``, schematic H0 section). The table below gives the
+figures that the project's rows judge at the three named corners, from the
+revision with the 27/0.5 pair, except the two ``clockgen_loads`` rows, which
+are from the revision with the delay's 2A load plate and were not run again
+(the crossing ff, 1.98 V, -20 C has none).
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 26 26 26
+   :widths: 20 20 20 20 20
 
    * - Figure
      - ff, 1.62 V, 85 C
      - ss, 1.62 V, -20 C, passives low
+     - ff, 1.98 V, -20 C, passives low
      - ff, 1.98 V, 85 C, passives high
    * - IREF after start-up (``startup``)
-     - 11.5 uA
-     - 10.9 uA
-     - 8.9 uA
+     - 11.6 uA
+     - 11.2 uA
+     - 12.3 uA
+     - 9.0 uA
    * - Lowest OTA gain, both window ends (``headroom``)
-     - 11.6 V/V
-     - 25.8 V/V
-     - 14.1 V/V
+     - 9.6 V/V
+     - 22.0 V/V
+     - 33.3 V/V
+     - 17.1 V/V
    * - OTA tail margin (``headroom``)
-     - 101 mV
-     - 62 mV
-     - 129 mV
+     - 79 mV
+     - 38 mV
+     - 67 mV
+     - 107 mV
+   * - Unit capacitor over the OTA input gate capacitance (``headroom``)
+     - 10.5
+     - 10.4
+     - 10.2
+     - 13.5
    * - Worst phase margin (``stability``, ``stability_h0``)
-     - 77.6 deg
-     - 57.8 deg
-     - 73.5 deg
+     - 80.4 deg
+     - 64.9 deg
+     - 74.2 deg
+     - 74.9 deg
    * - Worst edge and skew at the switch gates (``clockgen_loads``)
      - 0.47 ns, 0.15 ns
      - 0.59 ns, 0.12 ns
+     - not run
      - 0.36 ns, 0.10 ns
    * - Non-overlap, shortest (``clockgen_loads``)
      - 2.30 ns
      - 2.47 ns
+     - not run
      - 1.62 ns
    * - Delay gain error and held offset (``delay_hold``)
-     - -0.22 %, 9.8 mV
-     - 0.01 %, -0.9 mV
-     - -0.09 %, 6.7 mV
+     - -0.19 %, 10.8 mV
+     - 0.03 %, -0.8 mV
+     - -0.02 %, 5.1 mV
+     - -0.05 %, 7.3 mV
    * - Odd tap, H0 and H1 (``sections_vd``)
-     - 0.5018, -0.5005
-     - 0.5016, -0.5009
-     - 0.5012, -0.5007
+     - 0.5011, -0.5003
+     - 0.5011, -0.5005
+     - 0.5001, -0.5016
+     - 0.5009, -0.5007
 
 Every block started and ran at every crossing. The OTA gain misses its own
-limit of 40 V/V at all three, worst at fast process with the low supply,
+limit of 40 V/V at all four, worst at fast process with the low supply,
 where the pair's drain-source room at a 0.4 V output is smallest; this is
 the same case as the ota_gain row and is listed with it as pending. The
-odd taps read high on the schematic H0 section because its Cf_e is sized on
-the extraction.
+tail margin misses its 50 mV at ss with passives low, where the low
+resistor raises the tail current; it stands in the pending list. The odd
+taps read high on the schematic H0 section because its Cf_e is sized on the
+extraction.

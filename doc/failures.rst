@@ -745,3 +745,60 @@ Fix
    the run would not fit in 120 minutes; the README gives the CI run's
    table and the row stands in the pending list.
 
+
+Unit capacitor against the OTA input gate capacitance
+-----------------------------------------------------
+
+Symptom
+   The unit capacitor (0.88 pF with capacitors low to 1.12 pF with them
+   high) was only 5.4 to 7.3 times the whole gate capacitance of the OTA's
+   inverting-input device, 150 fF to 164 fF at its operating point, against
+   the specification's ten times (``headroom``, the replica added for the
+   ratio, at the three corners; 6.2 at tt).
+
+Cause
+   The OTA was scaled by 1.5 at constant current density for the drawn H0
+   section's settling (H0 section layout settling), which took the pair from
+   36/0.5 to 54/0.5 while the unit capacitor stayed at 1 pF. No row held the
+   ratio, and the comments beside the unit capacitor and the section still
+   quoted the earlier pair's 85 fF. BSIM4's cgg operating-point value leaves
+   out the gate overlap, about 27 fF of the 155 fF at tt.
+
+Fix
+   Three attempts, each with ``headroom`` at the three corners and the ratio
+   held by the new row unit_cap_ratio (runs not kept unless named):
+
+   1. The pair alone narrowed to 30, 27 and 24 um at L 0.5: the ratio is
+      9.5, 10.4 and 11.7 at ff_hot, but the tail margin at ss_cold falls to
+      49.5 mV, 43.2 mV and 35.9 mV against 50 mV, because the pair's
+      gate-source voltage rises with its current density. A larger unit
+      capacitor does not help alone: the pair would have to follow it to
+      keep settling, and the ratio with it.
+   2. Pair 27/0.5 in six 4.5 um fingers, with the tail doubled to thirty
+      8/0.5 fingers at the same current (the bias block's reference is two
+      fingers): ratio 10.4 at ff_hot and 10.2 at ff, 1.98 V, -20 C with
+      capacitors low, tail margin 57.3 mV at ss_cold. The whole macro
+      (``taps``) then read H0's systematic offset at 5.05 mV at ff_hot,
+      against 4 mV. The same runs with the old pair and the wide tail read
+      2.89 mV, so the pair's smaller gate capacitance moves the charge that
+      the switches leave on the summing node: each section's own offset
+      rose by about 1.5 mV at ff_hot, and the delay's held VD by 1.4 mV
+      (``delay_hold``).
+   3. As 2, with the N channel of every dummy at 1.3/0.53 in place of
+      1.3/0.5. At 1.3/0.65 the systematic offsets fell by 2.0 mV to 2.5 mV
+      at ss_cold, 4.7 mV to 5.8 mV at tt and 8.3 mV to 9.9 mV at ff_hot, so
+      10 nm of L moves them by 0.2 mV to 0.7 mV. With 1.3/0.53 the
+      whole macro (``taps``) reads the worst tap at 0.25 %, 0.37 % and
+      0.33 %, H0's systematic offset at 0.51 mV, -1.07 mV and 3.23 mV and
+      H1's at -1.88 mV, 2.00 mV and -2.25 mV at tt, ss_cold and ff_hot;
+      kept. The trim then needs code 6 at ss_cold (code 5 reads 0.53 %)
+      and code 2 at tt (code 1 reads 0.301 % against 0.3 %).
+
+   The model bench stopped at ff_hot on this revision: its solver returned
+   "not making good progress" for a phase whose residual was already
+   1e-28, and the model took any such status as a failure. It now judges a
+   phase by its residual alone (at most 1e-9).
+
+   The start-up deck's replica of the tail was one 8/0.5 finger with the
+   gate load of 39 more; it now copies the bias block's two-finger reference
+   and carries the 118 other fingers of the four tails as gate load.

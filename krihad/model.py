@@ -318,8 +318,10 @@ class Network:
         if active and ota_rows:
             for row in ota_rows:
                 start[row] = VCM
+            # judged by the residual: fsolve also stops short of xtol with
+            # "not making good progress" when its residual is already zero
             solution, info, status, message = fsolve(residual, start, full_output=True, xtol=1e-13)
-            if status != 1 or np.max(np.abs(residual(solution))) > 1e-9:
+            if np.max(np.abs(residual(solution))) > 1e-9:
                 raise ModelError(f"phase did not solve: {message}")
         else:
             solution = np.linalg.solve(matrix, rhs) if len(free) else start

@@ -7,13 +7,13 @@
 
 set tg_n   {w 4.5   l 0.15 nf 1}
 set tg_p   {w 9     l 0.35 nf 1}
-set tgd_n  {w 1.3   l 0.5  nf 1}
+set tgd_n  {w 1.3   l 0.53 nf 1}
 set tgd_p  {w 3.5   l 0.35 nf 1}
 set tgw_n  {w 13.5  l 0.15 nf 3}
 set tgw_p  {w 27    l 0.35 nf 3}
-set pair   {w 54    l 0.5  nf 6}
+set pair   {w 27    l 0.5  nf 6}
 set mirror {w 240   l 1.5  nf 24}
-set tail   {w 120   l 0.5  nf 15}
+set tail   {w 240   l 0.5  nf 30}
 set cu_w   22.2
 set cfe2_w 20.0
 

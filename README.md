@@ -35,7 +35,7 @@ and `krihad.spice` is the top level.
 | Block | File | Contents |
 |---|---|---|
 | delay | delay.spice | two compensated flip-around sample-and-holds, P in even frames and Q in odd ones, one output VD, a unit load plate switched onto VD in 2A |
-| h0_section | h0_section.spice | compensated sum section, 1 pF unit capacitors, Cf_o = 2 Cu; drawn by `layout/h0_section.tcl` (693.0 um x 200.8 um) |
+| h0_section | h0_section.spice | compensated sum section, 1 pF unit capacitors, Cf_o = 2 Cu; drawn by `layout/h0_section.tcl` (705.1 um x 200.8 um) |
 | h1_section | h1_section.spice | as h0_section, odd sample taken delay-free and inverting from VD; its wire loads are the H0 extraction's per-net totals |
 | bias | bias.spice | beta-multiplier loop on res_high_po with an lvt and a regular-threshold device, start-up, 3-bit tail trim, 2 pF VBN and 4 pF VCM decoupling |
 | clockgen | clockgen.spice | sky130_fd_sc_hd cells only, 298 MOSFET instances as simulated with parallel fingers merged (720 in the kit's netlists), a tapered driver chain per phase line |

@@ -270,7 +270,7 @@ between 2B and 1A cancels most of it, so the estimate errs high.
 
 ## 9 Layout
 
-The H0 section is drawn (`layout/h0_section.tcl`, 693.0 um x 200.8 um) and
+The H0 section is drawn (`layout/h0_section.tcl`, 705.1 um x 200.8 um) and
 passes DRC and LVS in its own sign-off, `signoff/h0_section.toml`. The macro
 benches simulate it from its extraction. H1, the delay, bias and clockgen
 are simulated from their schematics, with H1's wire loads taken from the H0
