@@ -274,7 +274,7 @@ CORNER --samples 0`` on the schematic with the taps decks at a 0.2 ns step.
      - ``stability_h0`` instantiates h0_section itself with its phases held
        by DC levels, so its margin comes from the extracted block once the
        layout key is set. H1 and the delay stay in ``stability``.
-     - ``stability_h0`` (row phase_margin_h0, own) on the extracted H0 and ``stability`` at every corner: 60.8 degrees worst (CI run of commit b474508), at ss_cold in the delay's hold loop with one H1 plate on VD (R37).
+     - ``stability_h0`` (row phase_margin_h0, own) on the extracted H0 and ``stability`` at every corner: 67.5 degrees worst (CI run of commit 17c3563), at ss_cold in the delay's hold loop with one H1 plate on VD (R37).
    * - R24
      - The plan's own input common mode VCMI was to draw only error charge.
        A summing-side plate precharged to VCMI while its other plate samples
@@ -319,12 +319,12 @@ name the work that they wait for and stand in ``signoff/pending``.
        from a clock generator run at each corner. The gap that is left lies
        in the drawn H0's odd path, and the 1A tail is the sections' own
        output settling (failure notes).
-     - ``h0_block`` at ss_cold: tap 0 0.50004 and tap 1 0.49926,
-       0.16 points apart, 0.15 with an ideal VD, against 0.05, missed.
-       ``model``: settle_tail_mv 1.65 mV at ss_cold, missed;
-       model_agreement 0.035, 0.0065 and 0.109 points at tt, ss_cold and
-       ff_hot (CI run of commit b474508), missed at ff_hot (failure notes,
-       Model against the transistors at ff_hot).
+     - ``h0_block`` at ss_cold: tap 0 0.49884 and tap 1 0.49808,
+       0.076 points apart, against 0.05, missed (with the 54/0.5 pair
+       0.16 points, 0.15 with an ideal VD). ``taps``: settle_tail_mv
+       2.80 mV at ss_cold, missed; ``model``: model_agreement 0.040, 0.060
+       and 0.096 points at tt, ss_cold and ff_hot, met (both in the CI run
+       of commit 17c3563).
    * - R26
      - The H0 offset at ff, 1.62 V, 85 C with the extracted H0 is 5.70 mV
        against the plan's 4 mV, and no project deck prints an offset at that
@@ -367,7 +367,7 @@ name the work that they wait for and stand in ``signoff/pending``.
        ``.options acct``): 46,975 timepoints, 2,825 rejected, 167,061
        Newton iterations, 4,114 equations; 484 CPU seconds, of which device
        evaluation and load 323 s (67 %), factoring 82 s and solving 35 s.
-       The CI run of commit b474508 took 588 CPU minutes and 82 minutes on
+       The CI run of commit 17c3563 took 617 CPU minutes and 92 minutes on
        8 cores, on a machine that ran the same taps deck at ss_cold in 16.5
        CPU minutes alone; against 200 CPU minutes, missed; its CPU table is
        in the README.
@@ -445,7 +445,7 @@ name the work that they wait for and stand in ``signoff/pending``.
        at ss_cold.
      - blocks phase_margin
      - A unit plate switched onto VD in 2A.
-     - ``stability`` in 1B, 2B, 1A and 2A at every corner, 60.8 degrees
+     - ``stability`` in 1B, 2B, 1A and 2A at every corner, 67.5 degrees
        worst (R23).
    * - R38
      - The unit capacitor was 5.4 to 7.3 times the OTA input device's whole

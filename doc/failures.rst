@@ -788,11 +788,15 @@ Fix
       1.3/0.5. At 1.3/0.65 the systematic offsets fell by 2.0 mV to 2.5 mV
       at ss_cold, 4.7 mV to 5.8 mV at tt and 8.3 mV to 9.9 mV at ff_hot, so
       10 nm of L moves them by 0.2 mV to 0.7 mV. With 1.3/0.53 the
-      whole macro (``taps``) reads the worst tap at 0.25 %, 0.37 % and
-      0.33 %, H0's systematic offset at 0.51 mV, -1.07 mV and 3.23 mV and
-      H1's at -1.88 mV, 2.00 mV and -2.25 mV at tt, ss_cold and ff_hot;
-      kept. The trim then needs code 6 at ss_cold (code 5 reads 0.53 %)
-      and code 2 at tt (code 1 reads 0.301 % against 0.3 %).
+      whole macro (``taps``, CI run of commit 17c3563) reads the worst tap
+      at 0.25 %, 0.37 % and 0.34 %, H0's systematic offset at 0.50 mV,
+      -1.07 mV and 3.24 mV and H1's at -1.82 mV, 2.01 mV and -2.20 mV at
+      tt, ss_cold and ff_hot; kept. The trim in the same run needs code 6
+      at ss_cold (code 5 reads 0.53 %) and code 2 at tt (code 1 reads
+      0.302 % against 0.3 %). The pair's gm at the same current is about a
+      fifth lower, so the worst tap at ss_cold rises from 0.15 % to
+      0.37 %, the 1A output tail there from 1.65 mV to 2.80 mV and the
+      worst tap at 20 MS/s (stretch) at tt from 0.75 % to 2.41 %.
 
    The model bench stopped at ff_hot on this revision: its solver returned
    "not making good progress" for a phase whose residual was already

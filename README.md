@@ -145,37 +145,38 @@ The whole sign-off aims at 200 CPU minutes (user and system time of every
 process of `make test`), which would land within CI's 120 minutes on a
 machine of 2 cores. It does not meet that yet, and the row stands in
 `signoff/pending` as ci_time. The table below is `build/cpu_table.md` of
-the last whole CI run (clean clone of commit b474508, empty HOME, 8 cores),
+the last whole CI run (clean clone of commit 17c3563, empty HOME, 8 cores),
 which booked every ngspice process to its bench by its run folder. Rows
 without a configuration name are the planted-fault runs on patched copies.
 A taps run at a corner is 7.86 us of simulated time at a 0.2 ns maximum
 step, a mismatch sample's 3.06 us; the trim bench runs three codes at a
-time and ran 12 codes in all.
+time and ran 15 codes in all.
 
 | Bench | Runs | CPU min a run | CPU min |
 |---|---:|---:|---:|
-| krihad/taps | 43 | 5.97 | 256.6 |
-| krihad/trim | 12 | 14.42 | 173.1 |
-| krihad/model | 25 | 2.24 | 56.0 |
-| krihad/taps20 | 3 | 13.90 | 41.7 |
-| h0_section/h0_block | 3 | 9.35 | 28.1 |
-| krihad/clockgen_loads | 3 | 4.72 | 14.1 |
-| krihad/stability | 3 | 1.53 | 4.6 |
-| krihad/logic | 1 | 3.64 | 3.6 |
-| logic | 1 | 2.29 | 2.3 |
-| krihad/stability_h0 | 3 | 0.43 | 1.3 |
-| krihad/headroom | 3 | 0.22 | 0.7 |
-| headroom | 3 | 0.16 | 0.5 |
+| krihad/taps | 43 | 6.29 | 270.4 |
+| krihad/trim | 15 | 13.11 | 196.7 |
+| krihad/model | 27 | 1.94 | 52.4 |
+| krihad/taps20 | 3 | 13.24 | 39.7 |
+| h0_section/h0_block | 3 | 10.24 | 30.7 |
+| krihad/clockgen_loads | 3 | 3.98 | 11.9 |
+| krihad/logic | 1 | 3.48 | 3.5 |
+| krihad/stability | 3 | 0.87 | 2.6 |
+| logic | 1 | 1.99 | 2.0 |
+| krihad/headroom | 3 | 0.24 | 0.7 |
+| headroom | 3 | 0.20 | 0.6 |
+| krihad/stability_h0 | 3 | 0.13 | 0.4 |
 | krihad/startup | 3 | 0.01 | 0.0 |
 | startup | 3 | 0.01 | 0.0 |
 | remainder (tools, Python, runs under 0.2 s) | | | 5.3 |
-| total | 109 | | 587.9 |
+| total | 114 | | 617.0 |
 
-The run took 588 CPU minutes against the 200 aimed at, and 82 minutes of
+The run took 617 CPU minutes against the 200 aimed at, and 92 minutes of
 wall time on 8 cores, with both configurations side by side. The machine
 ran the same decks about twice as slowly as in the runs of the design
 review's profile (a taps run at ss_cold alone took 16.5 CPU minutes against
 8.1), so the CPU minutes of the earlier tables (584 minutes for commit
-0a6acd4) are not comparable run for run. The run of commit 2dc13a9 before
-it, with the noise decks failing under KLU, took 716 CPU minutes and 95
-minutes of wall time on 8 cores; the trim bench ran 14 codes there.
+0a6acd4) are not comparable run for run. The run of commit b474508 before
+it, with the 54/0.5 OTA pair, took 588 CPU minutes and 82 minutes of wall
+time; its trim bench ran 12 codes, and this revision's needs code 6 at
+ss_cold, three rounds of the scan.

@@ -10,7 +10,7 @@ decimated to 5 MS/s:
 
 Tap 0 weights the newer sample x[2m] of frame m and tap 1 the older sample
 x[2m-1]. The four OTAs are plain five-transistor amplifiers with a gain of
-only 15 V/V to 70 V/V (headroom at the window ends, and the model bench's
+only 17 V/V to 64 V/V (headroom at the window ends, and the model bench's
 open-loop sweep at tt). Every sampled charge exists twice, and an auxiliary
 capacitor Ca stores the OTA input error while the estimate copy settles,
 then sits in series with the OTA input while the output copy settles, so the
@@ -108,7 +108,7 @@ tt). The macro's output is read 0.5 ns before that edge in every bench. The
 plot below shows OUT0 and OUT1 in the 1A with the largest step at tt, as the
 distance from their value at the read edge (taps, extracted H0, in the
 sign-off run of CI before the delay's output switch and hold driver
-changed; the CI run of commit b474508 reads a tail of 0.29 mV at tt). After a full-scale step of OUT0, both outputs are
+changed; the CI run of commit 17c3563 reads a tail of 0.30 mV at tt). After a full-scale step of OUT0, both outputs are
 within 0.5 mV from 41.3 ns after the CLK rise and move by less than 0.3 mV
 over the last 5 ns.
 
@@ -126,8 +126,8 @@ acts on nothing inside the macro.
 
 The table below gives every row of the specification, with the H0 section
 simulated from its extracted layout where the run says so. Every figure
-comes from the sign-off run of the CI run of commit b474508 on a clean clone
-with an empty HOME (`make test`, 82 minutes on 8 cores, README Section
+comes from the sign-off run of the CI run of commit 17c3563 on a clean clone
+with an empty HOME (`make test`, 92 minutes on 8 cores, README Section
 4.1), and the H0 section's own row from the same run's H0 sign-off. The 40
 mismatch samples run the taps deck on its own shorter stimulus, six frames
 a branch (README Section 4), and the tap rows at the corners on the whole
@@ -135,31 +135,32 @@ grid of 18.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| Worst tap error | at most 0.5 % | 0.28 % | 0.15 % | 0.28 % | taps, extracted H0 |
-| Worst tap error, typical | at most 0.3 % | 0.28 % | | | taps, extracted H0 |
+| Worst tap error | at most 0.5 % | 0.25 % | 0.37 % | 0.34 % | taps, extracted H0 |
+| Worst tap error, typical | at most 0.3 % | 0.25 % | | | taps, extracted H0 |
 | Taps within 1 %, 40 mismatch samples | at least 95 % | | 40 of 40 | | taps, extracted H0 |
-| H0 offset, 40 samples, mean +- 3 sigma | within 4 mV | | -2.2 mV to 0.6 mV | | taps, extracted H0 |
-| H1 offset, 40 samples, mean +- 3 sigma | within 4 mV | | 0.7 mV to 3.6 mV | | taps, extracted H0 |
-| H0 systematic offset | within 4 mV | 0.44 mV | -0.73 mV | 2.90 mV | taps, extracted H0 |
-| H1 systematic offset | within 4 mV | -1.01 mV | 2.23 mV | -1.39 mV | taps, extracted H0 |
-| Phase margin, every loop phase | at least 55 deg | 77.0 deg | 60.8 deg | 73.2 deg | stability and stability_h0, extracted H0 |
-| Reference current after start-up | at least 2 uA | 9.96 uA | 8.40 uA | 11.87 uA | startup |
-| Supply power, code 7 | at most 3.0 mW | 1.65 mW | | | taps, extracted H0 |
-| Worst tap at the trimmed code | at most 0.5 % | 0.29 % (code 2) | 0.40 % (code 3) | 0.29 % (code 0) | trim, extracted H0 |
-| Trimmed supply over tt (goal) | 0.8 to 1.2 | | 0.92 | 0.97 | trim, extracted H0 |
-| H0 section alone, worst tap | at most 0.5 % | 0.21 % | 0.15 % | 0.14 % | h0_block, extracted |
-| OTA gain at both window ends | at least 40 V/V | 29.8 V/V | 29.7 V/V | 15.6 V/V | headroom, schematic OTA |
-| OTA tail margin | at least 50 mV | 94.6 mV | 80.0 mV | 103.5 mV | headroom, schematic OTA |
-| Phase edge at the switch gates | under 1 ns | 0.59 ns | 0.92 ns | 0.51 ns | clockgen_loads, extracted H0 |
+| H0 offset, 40 samples, mean +- 3 sigma | within 4 mV | | -2.4 mV to 0.2 mV | | taps, extracted H0 |
+| H1 offset, 40 samples, mean +- 3 sigma | within 4 mV | | 0.3 mV to 3.4 mV | | taps, extracted H0 |
+| H0 systematic offset | within 4 mV | 0.50 mV | -1.07 mV | 3.24 mV | taps, extracted H0 |
+| H1 systematic offset | within 4 mV | -1.82 mV | 2.01 mV | -2.20 mV | taps, extracted H0 |
+| Phase margin, every loop phase | at least 55 deg | 78.9 deg | 67.5 deg | 75.0 deg | stability and stability_h0, extracted H0 |
+| Reference current after start-up | at least 2 uA | 9.99 uA | 8.40 uA | 11.97 uA | startup |
+| Supply power, code 7 | at most 3.0 mW | 1.62 mW | | | taps, extracted H0 |
+| Worst tap at the trimmed code | at most 0.5 % | 0.29 % (code 2) | 0.44 % (code 6) | 0.24 % (code 0) | trim, extracted H0 |
+| Trimmed supply over tt (goal) | 0.8 to 1.2 | | 1.14 | 0.98 | trim, extracted H0 |
+| H0 section alone, worst tap | at most 0.5 % | 0.16 % | 0.38 % | 0.36 % | h0_block, extracted |
+| OTA gain at both window ends | at least 40 V/V | 30.2 V/V | 26.4 V/V | 17.5 V/V | headroom, schematic OTA |
+| OTA tail margin | at least 50 mV | 71.9 mV | 57.3 mV | 81.4 mV | headroom, schematic OTA |
+| Unit capacitor over the OTA input gate capacitance | at least 10 | 11.9 | 13.4 | 10.4 | headroom, schematic OTA |
+| Phase edge at the switch gates | under 1 ns | 0.60 ns | 0.93 ns | 0.51 ns | clockgen_loads, extracted H0 |
 | True to complement skew | within 0.2 ns | 0.08 ns | 0.14 ns | 0.10 ns | clockgen_loads, extracted H0 |
-| Model against transistors, worst tap | at most 0.1 points | 0.035 | 0.0065 | 0.109 | model, extracted H0 |
+| Model against transistors, worst tap | at most 0.1 points | 0.040 | 0.060 | 0.096 | model, extracted H0 |
 | Logic bench failures | 0 | 0 of 17064 checks | | | logic |
 | Unknown outputs after reset | 0 | 0 | | | logic |
 | Routed setup slack, slow and fast Liberty | at least 0 ns | 9.388 ns | | | flow |
 | Routed hold slack, slow and fast Liberty | at least 0 ns | 0.171 ns | | | flow |
 | Routing and antenna violations | 0 | 0 | | | flow |
-| Worst tap error at 20 MS/s (stretch) | at most 0.5 % | 0.74 % | 9.96 % | 0.74 % | taps20, extracted H0 |
-| SNR estimate, full-scale sine (stretch) | at least 60 dB | 59.9 dB | no estimate | 58.4 dB | model, extracted H0 |
+| Worst tap error at 20 MS/s (stretch) | at most 0.5 % | 2.41 % | 12.54 % | 0.61 % | taps20, extracted H0 |
+| SNR estimate, full-scale sine (stretch) | at least 60 dB | 59.0 dB | 60.4 dB | 57.6 dB | model, extracted H0 |
 
 The logic, flow and trim-ratio rows have no transistor corner of their own.
 The flow times the routed sequencer at the kit's ss_n40C_1v60 and
@@ -173,29 +174,32 @@ sign-off run scans the codes up from 0 at each corner, three at a time in
 code order, and picks the lowest that meets the corner's tap limit (0.3 %
 at tt, 0.5 % elsewhere); codes above it that had already started are run
 out and listed. The table below gives what the scan ran in the CI run of
-commit 2dc13a9 (trim, extracted H0), with the picked code in bold.
+commit 17c3563 (trim, extracted H0), with the picked code in bold.
 
 | Code | tt error | tt supply | ss_cold error | ss_cold supply | ff_hot error | ff_hot supply |
 |---|---|---|---|---|---|---|
-| 0 | 0.34 % | 0.499 mA | 1.10 % | 0.420 mA | **0.29 %** | **0.599 mA** |
-| 1 | 0.31 % | 0.559 mA | 0.76 % | 0.470 mA | 0.29 % | 0.671 mA |
-| 2 | **0.29 %** | **0.619 mA** | 0.54 % | 0.520 mA | 0.29 % | 0.743 mA |
-| 3 | | | **0.40 %** | **0.569 mA** | | |
-| 4 | | | 0.29 % | 0.620 mA | | |
-| 5 | | | 0.22 % | 0.669 mA | | |
+| 0 | 0.30 % | 0.493 mA | 1.81 % | 0.410 mA | **0.24 %** | **0.597 mA** |
+| 1 | 0.30 % | 0.552 mA | 1.32 % | 0.459 mA | 0.26 % | 0.669 mA |
+| 2 | **0.29 %** | **0.611 mA** | 1.01 % | 0.507 mA | 0.29 % | 0.739 mA |
+| 3 | 0.27 % | 0.669 mA | 0.80 % | 0.555 mA | | |
+| 4 | | | 0.64 % | 0.604 mA | | |
+| 5 | | | 0.53 % | 0.651 mA | | |
+| 6 | | | **0.44 %** | **0.698 mA** | | |
+| 7 | | | 0.37 % | 0.744 mA | | |
 
-The supply current at the picked code is 0.92 times the typical one at
-ss_cold and 0.97 times at ff_hot, within the goal of 0.8 to 1.2. The whole
+At tt, codes 0 and 1 read 0.304 % and 0.302 %, just over the typical
+limit. The supply current at the picked code is 1.14 times the typical one
+at ss_cold and 0.98 times at ff_hot, within the goal of 0.8 to 1.2. The whole
 corner by code table is `make trim-table`, recorded in `doc/trim/` and read
 by `make datasheet`. It has not been run on this revision, so no table is
-recorded yet, and the plot below is that of the earlier revision's trim
-bench, which ran every code.
+recorded yet, and the plot below is that of an earlier revision's trim
+bench, which ran every code; it predates this revision's OTA pair.
 
 ![Tap error and supply current against trim code](tap_error_by_code.png)
 
 ## 7 Power
 
-At tt, 1.80 V and the default code 7 the macro draws 1.65 mW (taps), clock
+At tt, 1.80 V and the default code 7 the macro draws 1.62 mW (taps), clock
 generator included. At the trimmed codes the supply current is given in
 Section 6.
 
@@ -213,21 +217,21 @@ plate through its two switches where charge is transferred, the RC of VD
 onto H0's odd plates in 1B, and the RC of each output through the pin onto
 the next stage's plate in 1A. The model bench runs the taps deck itself and
 compares the two tap by tap. The table below gives both at each corner
-(model bench, extracted H0, CI run of commit b474508).
+(model bench, extracted H0, CI run of commit 17c3563).
 
 | Tap | Model tt | Transistors tt | Model ss_cold | Transistors ss_cold | Model ff_hot | Transistors ff_hot |
 |---|---|---|---|---|---|---|
-| H0 tap 0 | 0.50140 | 0.50142 | 0.50076 | 0.50073 | 0.50068 | 0.50066 |
-| H0 tap 1 | 0.50049 | 0.50032 | 0.49940 | 0.49940 | 0.49915 | 0.49860 |
-| H1 tap 0 | 0.50089 | 0.50093 | 0.50011 | 0.50014 | 0.50012 | 0.49993 |
-| H1 tap 1 | -0.50099 | -0.50101 | -0.50016 | -0.50018 | -0.49975 | -0.49977 |
-| H0 offset (mV) | -4.26 | 0.44 | 1.68 | -0.73 | -12.61 | 2.90 |
-| H1 offset (mV) | -2.91 | -1.01 | 2.06 | 2.23 | -10.11 | -1.39 |
+| H0 tap 0 | 0.50107 | 0.50127 | 0.49986 | 0.49964 | 0.50023 | 0.50019 |
+| H0 tap 1 | 0.50021 | 0.50006 | 0.49843 | 0.49813 | 0.49880 | 0.49832 |
+| H1 tap 0 | 0.50067 | 0.50069 | 0.49884 | 0.49869 | 0.49979 | 0.49961 |
+| H1 tap 1 | -0.50084 | -0.50091 | -0.49902 | -0.49885 | -0.49957 | -0.49968 |
+| H0 offset (mV) | -5.42 | 0.50 | 1.36 | -1.07 | -14.62 | 3.24 |
+| H1 offset (mV) | -3.92 | -1.82 | 1.81 | 2.01 | -11.92 | -2.20 |
 
-The largest gap between a model tap and the transistors' tap is 0.035
-points at tt, 0.0065 at ss_cold and 0.109 at ff_hot, on H0's older tap
-(model bench, extracted H0), against 0.1, so the row is missed at ff_hot
-(Section 10). The offsets are not yet
+The model bench's gap, the difference between the model's and the
+transistors' worst tap error, is 0.040 points at tt, 0.060 at ss_cold and
+0.096 at ff_hot (model bench, extracted H0), against 0.1; the widest single
+tap is H0's older tap at ff_hot, 0.00048 apart. The offsets are not yet
 predicted: the model takes the switch charge from isolated switches onto
 1 pF and has no phase-line coupling of the drawn H0.
 
@@ -237,18 +241,17 @@ read at each corner.
 | Corner | Phase start after CLK | 1B sampling RC | 1A output-pin RC (H0) |
 |---|---|---|---|
 | tt | 4.04 ns | 0.90 ns | 0.58 ns |
-| ss_cold | 4.99 ns | 4.53 ns | 2.91 ns |
+| ss_cold | 4.99 ns | 4.53 ns | 2.92 ns |
 | ff_hot | 3.05 ns | 0.45 ns | 0.29 ns |
 
 A planted fault shows that the model follows the circuit. With the OTA's
 input pair entered at a tenth of its width (the patch
 `tests/faults/ota_pair_width_slip.patch`, applied to a copy), the model
-bench at tt predicts H1's tap 0 at 0.48620 against 0.50089 without the
-fault and H0's tap 0 at 0.49198 against 0.50140, and the transistors of the
-same copy read 0.48125 and 0.50213 (model bench on the patched copy, once,
-against the model run of the CI run named above). The model's tap error
-moves from 0.28 % to 2.76 %, and its gap to the transistors widens to
-2.17 points.
+bench at tt predicts H1's tap 0 at 0.44264 against 0.50067 without the
+fault and H0's tap 0 at 0.45980 against 0.50107, and the transistors of the
+same copy read 0.43213 and 0.50370 (model bench on a patched copy of
+commit 17c3563, once, against the model run of the CI run named above). The model's tap error moves from 0.21 % to
+11.5 %, and its gap to the transistors widens to 8.78 points.
 
 The noise estimate adds the kT/C of every sampling event and the OTA noise
 from .noise runs of the sections and the delay held in each phase. ngspice
@@ -256,15 +259,13 @@ has no periodic noise analysis, so these figures are estimates.
 
 | Corner | OUT0 noise | OUT1 noise | SNR, full-scale sine |
 |---|---|---|---|
-| tt | 332 uV rms | 356 uV rms | 59.9 dB |
-| ss_cold | no estimate | no estimate | no estimate |
-| ff_hot | 394 uV rms | 426 uV rms | 58.4 dB |
+| tt | 371 uV rms | 395 uV rms | 59.0 dB |
+| ss_cold | 316 uV rms | 337 uV rms | 60.4 dB |
+| ff_hot | 432 uV rms | 464 uV rms | 57.6 dB |
 
-At ss_cold the estimate does not converge: 5.7 % of one phase's noise power
-lies above the 100 GHz top of its sweep, so no figure is given. The largest
-terms at tt, for OUT0 and OUT1, are the noise frozen on Ca and Cf_o at the
-end of the estimate phase 2B (250 uV and 275 uV) and the noise of the output
-phase 1A at the next stage's capacitor (187 uV and 197 uV). The OTA's
+The largest terms at tt, for OUT0 and OUT1, are the noise frozen on Ca and
+Cf_o at the end of the estimate phase 2B (275 uV and 299 uV) and the noise
+of the output phase 1A at the next stage's capacitor (219 uV and 230 uV). The OTA's
 flicker noise is counted in both, although correlated double sampling
 between 2B and 1A cancels most of it, so the estimate errs high.
 
@@ -282,24 +283,22 @@ extraction. The sequencer krihad_seq is placed and routed on sky130hd in a
 ## 10 Unmet rows
 
 The rows below are not met. Each stays on the pending list that CI prints.
-The release run (`signoff run signoff/krihad.toml --release` on commit
-0a6acd4, started while the CI run of the same commit was still running)
-gave SIGNOFF FAIL. It names one row, ota_gain (15.6 V/V at ff_hot, against
-40 V/V), and passed the other 21 rows of its spec check (the
-specification's and the project's own), the four goals and the three
-planted faults; the stretch rows (20 MS/s taps, SNR
-estimate) are printed as notes, and the project's own rows below are not
-judged by it.
+The sign-off run of the CI run of commit 17c3563 gave SIGNOFF OPEN: of its
+23 spec items it missed one, ota_gain (17.5 V/V at ff_hot, against
+40 V/V), which is pending, and it passed the four goals and the three
+planted faults; the stretch rows (20 MS/s taps, SNR estimate) are printed
+as notes, and the project's own rows below that carry no sign-off key are
+not judged by it.
 
 | Row | Best figure | Reason |
 |---|---|---|
-| Model against transistors, worst tap | 0.109 points at ff_hot on H0's older tap (model 0.49915, transistors 0.49860), 0.035 at tt, 0.0065 at ss_cold, against 0.1 | About 0.07 points of the ff_hot gap lie in the drawn H0 on the taps stimulus and 0.04 in the whole macro only; the time steps alone move that tap by up to 0.03 points. |
-| OTA gain at both window ends | 29.8 V/V at tt, 29.7 V/V at ss_cold, 15.6 V/V at ff_hot, against 40 V/V | The pair runs out of drain-source room at a 0.4 V output at ff_hot and the lvt mirror out of headroom at 1.4 V at ss_cold. The compensation keeps every tap within its limit at this gain. |
-| SNR estimate (stretch) | 59.9 dB at tt, 58.4 dB at ff_hot, none at ss_cold | The OTA noise frozen on Ca in 2B is the largest term. The ss_cold estimate does not converge within its sweep. |
-| Worst tap at 20 MS/s (stretch) | 0.74 % at tt, 9.96 % at ss_cold, 0.74 % at ff_hot, against 0.5 % | At 20 MHz each phase lasts under 25 ns, and the outputs are still moving over the last 5 ns before the read. The macro is designed for 10 MS/s. |
-| VD sampling and output tail (design review) | H0 tap 1 0.16 points under tap 0 on the block alone at ss_cold, against 0.05, and an output tail of 1.65 mV at ss_cold, against 0.5 mV | With an ideal VD the block keeps a 0.15-point gap, which lies in the drawn H0's odd path. The tail is the sections' own settling in 1A. |
+| OTA gain at both window ends | 30.2 V/V at tt, 26.4 V/V at ss_cold, 17.5 V/V at ff_hot, against 40 V/V | The pair runs out of drain-source room at a 0.4 V output at ff_hot and the lvt mirror out of headroom at 1.4 V at ss_cold. The compensation keeps every tap within its limit at this gain. |
+| OTA tail margin at the range crossings (design review) | 37.6 mV at ss, 1.62 V, -20 C, passives low, against 50 mV; 57.3 mV at ss_cold | The pair, narrowed for the unit capacitor's ten times, needs more gate-source voltage, and the low resistor raises the tail current. |
+| SNR estimate (stretch) | 59.0 dB at tt, 60.4 dB at ss_cold, 57.6 dB at ff_hot | The OTA noise frozen on Ca in 2B is the largest term. |
+| Worst tap at 20 MS/s (stretch) | 2.41 % at tt, 12.54 % at ss_cold, 0.61 % at ff_hot, against 0.5 % | At 20 MHz each phase lasts under 25 ns, and the outputs are still moving over the last 5 ns before the read. The macro is designed for 10 MS/s. |
+| VD sampling and output tail (design review) | H0 tap 1 0.076 points under tap 0 on the block alone at ss_cold, against 0.05, and an output tail of 2.80 mV at ss_cold, against 0.5 mV | The gap lies in the drawn H0's odd path. The tail is the sections' own settling in 1A. |
 | Taps against a second stimulus seed (design review) | 0.076 points at tt and 0.167 points at ss_cold on H0 tap 1, against 0.03 | The fit of 18 frames a branch does not hold the outputs' history, whose weight is about 0.001. |
 | Taps deck step (design review) | 0.72 mV at tt and 0.67 mV at ff_hot on the H0 offset between the 0.2 ns and 0.1 ns steps, against 0.1 mV; the taps agree within 0.02 points | A tighter charge tolerance took about 2.4 times the CPU time. |
 | Switch charge balance (design review) | 1.1 fC in the N channel against 10 fC in the P at 0.9 V | A balancing N would be 43 um wide. The dummies are sized to the charge that each gate leaves. |
 | Standard-cell junctions | not simulated | The kit's standard-cell netlists carry no junction areas, so clockgen runs without them. |
-| CI time | 588 CPU minutes and 82 minutes on 8 cores (CI run of commit b474508), against 200 CPU minutes | 43 taps runs (40 of them on the mismatch samples' shorter stimulus), 12 trim runs and 25 model runs; on 2 cores this would not fit in 120 minutes (README, Section 4.1). |
+| CI time | 617 CPU minutes and 92 minutes on 8 cores (CI run of commit 17c3563), against 200 CPU minutes | 43 taps runs (40 of them on the mismatch samples' shorter stimulus), 15 trim runs and 27 model runs; on 2 cores this would not fit in 120 minutes (README, Section 4.1). |
