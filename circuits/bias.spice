@@ -66,7 +66,7 @@ xk4 unit4 TRIM2 VBN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------ tail reference
-* exactly the OTA tail finger, so every tail copies I_T
+* two OTA tail fingers, so each thirty-finger tail carries 15 I_T
 xtail VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2
 + ad=2.32 as=4.64 pd=8.58 ps=17.16
 

@@ -111,7 +111,7 @@ cw_left_p         left_p  vss 2f
 cw_right_p        right_p vss 2f
 
 * amplifier
-* fifteen tail fingers, as in the sections, so VD slews onto h0's 2 pF in 1B
+* the sections' OTA and tail current (15 I_T), so VD slews onto h0's 2 pF in 1B
 xamp vcm n out amp_mirror amp_tail vbn vdd vss ota
 
 * wire load estimates
