@@ -297,8 +297,8 @@ not judged by it.
 | SNR estimate (stretch) | 59.0 dB at tt, 60.4 dB at ss_cold, 57.6 dB at ff_hot | The OTA noise frozen on Ca in 2B is the largest term. |
 | Worst tap at 20 MS/s (stretch) | 2.41 % at tt, 12.54 % at ss_cold, 0.61 % at ff_hot, against 0.5 % | At 20 MHz each phase lasts under 25 ns, and the outputs are still moving over the last 5 ns before the read. The macro is designed for 10 MS/s. |
 | VD sampling and output tail (design review) | H0 tap 1 0.076 points under tap 0 on the block alone at ss_cold, against 0.05, and an output tail of 2.80 mV at ss_cold, against 0.5 mV | The gap lies in the drawn H0's odd path. The tail is the sections' own settling in 1A. |
-| Taps against a second stimulus seed (design review) | 0.076 points at tt and 0.167 points at ss_cold on H0 tap 1, against 0.03 | The fit of 18 frames a branch does not hold the outputs' history, whose weight is about 0.001. |
-| Taps deck step (design review) | 0.72 mV at tt and 0.67 mV at ff_hot on the H0 offset between the 0.2 ns and 0.1 ns steps, against 0.1 mV; the taps agree within 0.02 points | A tighter charge tolerance took about 2.4 times the CPU time. |
+| Taps against a second stimulus seed (design review) | 0.076 points at tt and 0.167 points at ss_cold on H0 tap 1, against 0.03 (make seeds on the revision with the 54/0.5 pair, not run on this one) | The fit of 18 frames a branch does not hold the outputs' history, whose weight is about 0.001. |
+| Taps deck step (design review) | 0.72 mV at tt and 0.67 mV at ff_hot on the H0 offset between the 0.2 ns and 0.1 ns steps, against 0.1 mV; the taps agree within 0.02 points (make convergence on the revision with the 54/0.5 pair, not run on this one) | A tighter charge tolerance took about 2.4 times the CPU time. |
 | Switch charge balance (design review) | 1.1 fC in the N channel against 10 fC in the P at 0.9 V | A balancing N would be 43 um wide. The dummies are sized to the charge that each gate leaves. |
 | Standard-cell junctions | not simulated | The kit's standard-cell netlists carry no junction areas, so clockgen runs without them. |
 | CI time | 617 CPU minutes and 92 minutes on 8 cores (CI run of commit 17c3563), against 200 CPU minutes | 43 taps runs (40 of them on the mismatch samples' shorter stimulus), 15 trim runs and 27 model runs; on 2 cores this would not fit in 120 minutes (README, Section 4.1). |
