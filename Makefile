@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test checks unit stimulus-check cells-check signoff sim review convergence seeds trim-table crossings clean
+.PHONY: test checks unit stimulus-check cells-check signoff sim review convergence seeds trim-table crossings taps-crossings clean
 
 # every check, with its CPU time by bench in build/cpu_table.md
 test:
@@ -86,6 +86,18 @@ crossings:
 	@for corner in ff_low_supply ss_cold_passives_low ff_cold_passives_low ff_hot_passives_high; do \
 	  signoff sim review/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
 	    --out build/crossings/$$corner | grep -v '^Not a sign-off'; \
+	done
+
+# the taps deck with the extracted H0 at the low supply crossings, side by
+# side, each printed as it is read
+TAPS_CROSSINGS := tt_low_supply_cold ff_low_supply ss_low_supply_hot ss_cold_passives_low
+taps-crossings: layout
+	@for corner in $(TAPS_CROSSINGS); do \
+	  signoff sim review/taps_crossings.toml taps --corner $$corner --samples 0 \
+	    --out build/taps_crossings/$$corner > build/taps_crossings-$$corner.log 2>&1 & \
+	done; wait; \
+	for corner in $(TAPS_CROSSINGS); do \
+	  echo "=== $$corner"; grep -E 'tap|offset' build/taps_crossings-$$corner.log; \
 	done
 
 clean:

@@ -15,13 +15,11 @@ xcore vin vcm out odd_est odd_out
 + sum x amp mirror tail fb_est fb_est_top fb_out
 + even_est even_out even_est_top even_out_top odd_est_top odd_out_top section
 
-* Cf_e's second plate, 20 um, puts Cf_e about 10 % under 2 Cu. It was
-* sized on the extraction, whose wiring on the summing, x and output nets
-* left every tap 0.5 % to 0.8 % low with a 20.9 um plate (h0_block). Once
-* the output track no longer ran beside 2BE's complement, 19.9 um left the
-* even tap 0.3 % high at tt (taps), and 0.1 um more takes back about 0.06
-* points. Its ratio never reaches the taps, so it need not match the unit
-* array.
+* Cf_e's second plate, 20 um, puts Cf_e about 10 % under 2 Cu. The
+* compensation passes its error to both H0 taps about ninefold reduced
+* (0.05 points for 0.1 um), so it need not match the unit array. Its size,
+* set on the extraction, splits the even tap's high error at tt from the odd
+* tap's low error at ss_cold and ff_hot.
 xc_fb_est2 fb_est_top fb_est sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * odd-sample input switches

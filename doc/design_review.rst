@@ -454,6 +454,13 @@ name the work that they wait for and stand in ``signoff/pending``.
      - Pair 27/0.5, tail 240/0.5, dummy N 1.3/0.53.
      - ``headroom`` (row unit_cap_ratio, own): 11.9, 13.4 and 10.4 at tt,
        ss_cold and ff_hot.
+   * - R39
+     - H0's even tap at tt sits 0.03 points under 0.3 % on a second
+       stimulus.
+     - costs margin
+     - Row tap_error_second_stimulus. Larger Cf_e plates drop tt's trim code
+       to 0, missing the supply goals.
+     - ``taps_seed11``: 0.273 % at tt. Pending.
 
 Range crossings
 ---------------
@@ -529,3 +536,40 @@ tail margin misses its 50 mV at ss with passives low, where the low
 resistor raises the tail current; it stands in the pending list. The odd
 taps read high on the schematic H0 section because its Cf_e is sized on the
 extraction.
+
+The taps deck with the extracted H0 section was run once at four low-supply
+crossings with ``make taps-crossings`` (configuration
+``review/taps_crossings.toml``, circuit of commit 17c3563). The table below
+gives H0's two taps and the worst tap error.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Crossing
+     - H0 tap 0
+     - H0 tap 1
+     - Worst tap error
+     - Worst tap
+   * - tt, 1.62 V, -20 C
+     - 0.50156
+     - 0.50047
+     - 0.31 %
+     - H0 tap 0
+   * - ff, 1.62 V, 85 C, passives low
+     - 0.50051
+     - 0.49827
+     - 0.35 %
+     - H0 tap 1
+   * - ss, 1.62 V, 85 C, passives high
+     - 0.50074
+     - 0.49919
+     - 0.26 %
+     - H1 tap 1
+   * - ss, 1.62 V, -20 C, passives low
+     - 0.50113
+     - 0.49974
+     - 0.23 %
+     - H0 tap 0
+
+Every crossing keeps the 0.5 % limit of the corners.

@@ -806,3 +806,49 @@ Fix
    The start-up deck's replica of the tail was one 8/0.5 finger with the
    gate load of 39 more; it now copies the bias block's two-finger reference
    and carries the 118 other fingers of the four tails as gate load.
+
+Even tap at the typical corner on a second stimulus
+---------------------------------------------------
+
+Symptom
+   H0's even tap (tap 0) read 0.254 % high at tt on the taps stimulus (CI
+   run of commit 17c3563) and 0.273 % on the second seed of the same kind
+   with 36 frames a branch (``taps_seed11``, circuit of that commit),
+   0.03 points under the 0.3 % typical limit.
+
+Cause
+   Cf_e's second plate, 20 um, was sized on the extraction with the even
+   tap near its typical limit, and the fitted tap moves with the stimulus
+   (0.02 points from seed 7 to seed 11), because the transfer keeps about
+   0.001 of the previous output. The plate moves both H0 taps alike, while
+   the even tap sits 0.22 to 0.45 points above the odd one at every corner
+   (``taps``, the three corners and the four crossings of ``make
+   taps-crossings``), so the plate can only share the even tap's high error
+   at tt against the odd tap's low error at ss_cold and ff_hot.
+
+Fix
+   Not fixed. Three plate sizes, each run in a copy of the project with its
+   layout redrawn (runs not kept; decks ``taps``, ``taps_seed11``,
+   ``trim`` and ``review/taps_crossings.toml``):
+
+   1. 20.3 um: tt reads 0.18 % on both stimuli, but both H0 taps fall by
+      0.15 to 0.17 points, and ss_cold reads 0.52 % and ff_hot 0.49 %
+      against 0.5 %. Left out.
+   2. 20.1 um: tt reads 0.20 % and 0.23 % on the two stimuli, ss_cold
+      0.42 %, ff_hot 0.39 %, and the worst of the four crossings 0.42 % (ff,
+      1.62 V, 85 C). The trim at tt then picks code 0 (0.254 %, 0.493 mA),
+      and the trimmed supply goals read 0.597 mA / 0.493 mA = 1.21 at
+      ff_hot (code 0) and 0.698 mA / 0.493 mA = 1.41 at ss_cold (code 6,
+      supplies from the CI run of commit 17c3563), against 1.2. Left out.
+   3. 20.05 um: tt reads 0.25 % on the second stimulus, and the trim
+      at tt again picks code 0 (0.279 %), with the same two goals missed.
+      Left out.
+
+   At tt the worst tap changes by only 0.05 points from code 0 to code 7
+   (0.304 % to 0.254 %), because its error is static rather than settling.
+   Any plate that leaves more than 0.03 points of margin on the second
+   stimulus lets code 0 pass at tt, where ff_hot draws 1.21 times tt's
+   supply at equal code and ss_cold needs code 6. The trimmed supply goals
+   are met only because the even tap holds tt at code 2. The plate stays at
+   20 um, the row tap_error_second_stimulus holds the second stimulus at tt,
+   and the margin stands in the pending list.

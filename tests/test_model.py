@@ -584,3 +584,20 @@ def test_switch_run_missing_its_start_fails(tmp_path):
     folder = folder_with(tmp_path, switch_charge="model_switch_late_start.txt")
     with pytest.raises(SimulationError):
         modelbench.switch_parameters(folder)
+
+
+def test_model_caps_deck_carries_the_sections_second_cf_e_plates():
+    import re
+    root = Path(__file__).parent.parent
+    caps = (root / "benches" / "model" / "caps.sp").read_text()
+
+    def plate(text, name):
+        match = re.search(rf"^{name}\s.*\bw=([0-9.]+)\s+l=([0-9.]+)", text, re.M)
+        assert match, name
+        return match.groups()
+
+    for index, section in enumerate(("h0_section", "h1_section")):
+        netlist = (root / "circuits" / f"{section}.spice").read_text()
+        assert plate(caps, f"xfbe{index}") == plate(netlist, "xc_fb_est2")
+    drawn = re.search(r"^set cfe2_w\s+([0-9.]+)", (root / "layout" / "h0_section.tcl").read_text(), re.M)
+    assert float(drawn.group(1)) == float(plate(caps, "xfbe0")[0])

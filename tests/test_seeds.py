@@ -80,3 +80,17 @@ def test_taps_deck_runs_each_stimulus_to_its_stop_time():
     stops = re.findall(r"^\s*tran\s+\S+\s+([0-9.]+)u\s*$", text, re.M)
     assert [float(stop) * 1e-6 for stop in stops] == pytest.approx(
         [stimulus.stop_time(100e-9, short=True), stimulus.stop_time(100e-9)])
+
+
+def test_second_stimulus_deck_has_twice_the_frames_and_its_stop_time():
+    import re
+    from krihad.simulate import ROOT
+    pairs = stimulus.frame_pairs(stimulus.OTHER_SEED, repeats=stimulus.OTHER_REPEATS)
+    measured = pairs[stimulus.START_FRAMES:-1]
+    for parity in (0, 1):
+        assert len(measured[parity::2]) == 2 * stimulus.FRAMES_PER_BRANCH == 36
+    text = (ROOT / "benches" / "taps_seed11.sp").read_text()
+    assert ".include benches/stimulus/taps_10msps_seed11.spice" in text
+    stops = re.findall(r"^\s*tran\s+\S+\s+([0-9.]+)u\s*$", text, re.M)
+    assert [float(stop) * 1e-6 for stop in stops] == pytest.approx(
+        [stimulus.stop_time(100e-9, repeats=stimulus.OTHER_REPEATS)])

@@ -115,6 +115,8 @@ that failed is on the pending list.
 - `make crossings` runs each block's decks at the crossings of the
   specification's supply, temperature and passive ranges
   (`review/crossings.toml`), and `make review` the design-review decks.
+- `make taps-crossings` runs the taps deck with the extracted H0 section at
+  four low-supply crossings, side by side (`review/taps_crossings.toml`).
 
 Three benches of the sign-off run are commands rather than decks. The
 `model` bench (`python3 -m krihad.modelbench`) runs short block decks at the
@@ -135,7 +137,8 @@ taps deck picks its stimulus by the kit's mismatch switch: the corner runs,
 and the trim and model runs on the same deck, fit 18 frames a branch over
 the whole level grid (7.86 us); the 40 mismatch samples, read for the
 offsets at VCM and for every tap within 1 %, fit six frames a branch
-(3.06 us). Every simulation uses ngspice's KLU solver (`[spice]` options of
+(3.06 us). The `taps_seed11` deck runs the same kind of stimulus on its
+second seed with 36 frames a branch (15.06 us), at tt only. Every simulation uses ngspice's KLU solver (`[spice]` options of
 both configurations) except the model bench's `.noise` decks, which set
 Sparse 1.3 because KLU has no noise analysis.
 

@@ -131,12 +131,15 @@ with an empty HOME (`make test`, 92 minutes on 8 cores, README Section
 4.1), and the H0 section's own row from the same run's H0 sign-off. The 40
 mismatch samples run the taps deck on its own shorter stimulus, six frames
 a branch (README Section 4), and the tap rows at the corners on the whole
-grid of 18.
+grid of 18. The second-stimulus row runs the same kind of stimulus on its
+second seed with 36 frames a branch, at tt; its figure is from `signoff
+sim` of that bench at tt on the circuits of commit 17c3563.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
 | Worst tap error | at most 0.5 % | 0.25 % | 0.37 % | 0.34 % | taps, extracted H0 |
 | Worst tap error, typical | at most 0.3 % | 0.25 % | | | taps, extracted H0 |
+| Worst tap error, typical, second stimulus | at most 0.3 % | 0.27 % | | | taps_seed11, extracted H0 |
 | Taps within 1 %, 40 mismatch samples | at least 95 % | | 40 of 40 | | taps, extracted H0 |
 | H0 offset, 40 samples, mean +- 3 sigma | within 4 mV | | -2.4 mV to 0.2 mV | | taps, extracted H0 |
 | H1 offset, 40 samples, mean +- 3 sigma | within 4 mV | | 0.3 mV to 3.4 mV | | taps, extracted H0 |
@@ -188,7 +191,11 @@ commit 17c3563 (trim, extracted H0), with the picked code in bold.
 | 7 | | | 0.37 % | 0.744 mA | | |
 
 At tt, codes 0 and 1 read 0.304 % and 0.302 %, just over the typical
-limit. The supply current at the picked code is 1.14 times the typical one
+limit. The worst tap there is H0's even tap at every code, a static error
+that falls by only 0.05 points from code 0 to code 7, so that tap sets the
+typical code and the supply that the goals compare against. At equal code
+ff_hot draws 1.21 times the typical supply, so the ff_hot goal holds only
+while tt needs a code above 0. The supply current at the picked code is 1.14 times the typical one
 at ss_cold and 0.98 times at ff_hot, within the goal of 0.8 to 1.2. The whole
 corner by code table is `make trim-table`, recorded in `doc/trim/` and read
 by `make datasheet`. It has not been run on this revision, so no table is
@@ -301,4 +308,5 @@ not judged by it.
 | Taps deck step (design review) | 0.72 mV at tt and 0.67 mV at ff_hot on the H0 offset between the 0.2 ns and 0.1 ns steps, against 0.1 mV; the taps agree within 0.02 points (make convergence on the revision with the 54/0.5 pair, not run on this one) | A tighter charge tolerance took about 2.4 times the CPU time. |
 | Switch charge balance (design review) | 1.1 fC in the N channel against 10 fC in the P at 0.9 V | A balancing N would be 43 um wide. The dummies are sized to the charge that each gate leaves. |
 | Standard-cell junctions | not simulated | The kit's standard-cell netlists carry no junction areas, so clockgen runs without them. |
+| Typical tap margin (design review) | 0.254 % on the taps stimulus and 0.273 % on its second seed at tt, against 0.3 % | A larger Cf_e plate lowers both H0 taps, and the trim at tt then picks code 0, where the trimmed supply goals read 1.21 and 1.41 against 1.2. |
 | CI time | 617 CPU minutes and 92 minutes on 8 cores (CI run of commit 17c3563), against 200 CPU minutes | 43 taps runs (40 of them on the mismatch samples' shorter stimulus), 15 trim runs and 27 model runs; on 2 cores this would not fit in 120 minutes (README, Section 4.1). |
