@@ -367,7 +367,7 @@ name the work that they wait for and stand in ``signoff/pending``.
        ``.options acct``): 46,975 timepoints, 2,825 rejected, 167,061
        Newton iterations, 4,114 equations; 484 CPU seconds, of which device
        evaluation and load 323 s (67 %), factoring 82 s and solving 35 s.
-       The CI run of commit 17c3563 took 617 CPU minutes and 92 minutes on
+       The CI run of commit daa10a6 took 575 CPU minutes and 82 minutes on
        8 cores, on a machine that ran the same taps deck at ss_cold in 16.5
        CPU minutes alone; against 200 CPU minutes, missed; its CPU table is
        in the README.
@@ -460,7 +460,7 @@ name the work that they wait for and stand in ``signoff/pending``.
      - costs margin
      - Row tap_error_second_stimulus. Larger Cf_e plates drop tt's trim code
        to 0, missing the supply goals.
-     - ``taps_seed11``: 0.273 % at tt. Pending.
+     - ``taps_seed11``: 0.273 % at tt (CI, daa10a6). Pending.
 
 Range crossings
 ---------------

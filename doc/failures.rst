@@ -813,7 +813,7 @@ Even tap at the typical corner on a second stimulus
 Symptom
    H0's even tap (tap 0) read 0.254 % high at tt on the taps stimulus (CI
    run of commit 17c3563) and 0.273 % on the second seed of the same kind
-   with 36 frames a branch (``taps_seed11``, circuit of that commit),
+   with 36 frames a branch (``taps_seed11``, CI run of commit daa10a6),
    0.03 points under the 0.3 % typical limit.
 
 Cause

@@ -132,8 +132,8 @@ with an empty HOME (`make test`, 92 minutes on 8 cores, README Section
 mismatch samples run the taps deck on its own shorter stimulus, six frames
 a branch (README Section 4), and the tap rows at the corners on the whole
 grid of 18. The second-stimulus row runs the same kind of stimulus on its
-second seed with 36 frames a branch, at tt; its figure is from `signoff
-sim` of that bench at tt on the circuits of commit 17c3563.
+second seed with 36 frames a branch, at tt; its figure is from the CI run
+of commit daa10a6, which reads every other figure of the table as above.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
@@ -290,8 +290,8 @@ extraction. The sequencer krihad_seq is placed and routed on sky130hd in a
 ## 10 Unmet rows
 
 The rows below are not met. Each stays on the pending list that CI prints.
-The sign-off run of the CI run of commit 17c3563 gave SIGNOFF OPEN: of its
-23 spec items it missed one, ota_gain (17.5 V/V at ff_hot, against
+The sign-off run of the CI run of commit daa10a6 gave SIGNOFF OPEN: of its
+24 spec items it missed one, ota_gain (17.5 V/V at ff_hot, against
 40 V/V), which is pending, and it passed the four goals and the three
 planted faults; the stretch rows (20 MS/s taps, SNR estimate) are printed
 as notes, and the project's own rows below that carry no sign-off key are
@@ -308,5 +308,5 @@ not judged by it.
 | Taps deck step (design review) | 0.72 mV at tt and 0.67 mV at ff_hot on the H0 offset between the 0.2 ns and 0.1 ns steps, against 0.1 mV; the taps agree within 0.02 points (make convergence on the revision with the 54/0.5 pair, not run on this one) | A tighter charge tolerance took about 2.4 times the CPU time. |
 | Switch charge balance (design review) | 1.1 fC in the N channel against 10 fC in the P at 0.9 V | A balancing N would be 43 um wide. The dummies are sized to the charge that each gate leaves. |
 | Standard-cell junctions | not simulated | The kit's standard-cell netlists carry no junction areas, so clockgen runs without them. |
-| Typical tap margin (design review) | 0.254 % on the taps stimulus and 0.273 % on its second seed at tt, against 0.3 % | A larger Cf_e plate lowers both H0 taps, and the trim at tt then picks code 0, where the trimmed supply goals read 1.21 and 1.41 against 1.2. |
-| CI time | 617 CPU minutes and 92 minutes on 8 cores (CI run of commit 17c3563), against 200 CPU minutes | 43 taps runs (40 of them on the mismatch samples' shorter stimulus), 15 trim runs and 27 model runs; on 2 cores this would not fit in 120 minutes (README, Section 4.1). |
+| Typical tap margin (design review) | 0.254 % on the taps stimulus and 0.273 % on its second seed at tt (CI run of commit daa10a6), against 0.3 % | A larger Cf_e plate lowers both H0 taps, and the trim at tt then picks code 0, where the trimmed supply goals read 1.21 and 1.41 against 1.2. |
+| CI time | 575 CPU minutes and 82 minutes on 8 cores (CI run of commit daa10a6), against 200 CPU minutes | 43 taps runs (40 of them on the mismatch samples' shorter stimulus), one taps_seed11 run of twice a corner run's length, 15 trim runs and 27 model runs; on 2 cores this would not fit in 120 minutes (README, Section 4.1). |
