@@ -832,8 +832,8 @@ Fix
    ``trim`` and ``review/taps_crossings.toml``):
 
    1. 20.3 um: tt reads 0.18 % on both stimuli, but both H0 taps fall by
-      0.15 to 0.17 points, and ss_cold reads 0.52 % and ff_hot 0.49 %
-      against 0.5 %. Left out.
+      0.15 to 0.17 points, and ss_cold reads 0.52 % against 0.5 % (ff_hot
+      0.49 %). Left out.
    2. 20.1 um: tt reads 0.20 % and 0.23 % on the two stimuli, ss_cold
       0.42 %, ff_hot 0.39 %, and the worst of the four crossings 0.42 % (ff,
       1.62 V, 85 C). The trim at tt then picks code 0 (0.254 %, 0.493 mA),
