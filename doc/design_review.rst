@@ -538,8 +538,8 @@ taps read high on the schematic H0 section because its Cf_e is sized on the
 extraction.
 
 The taps deck with the extracted H0 section was run once at four low-supply
-crossings with ``make taps-crossings`` (configuration
-``review/taps_crossings.toml``, circuit of commit 17c3563). The table below
+crossings with ``make taps-crossings`` on commit ba11d0d (configuration
+``review/taps_crossings.toml``, the circuits of commit 17c3563). The table below
 gives H0's two taps and the worst tap error.
 
 .. list-table::
