@@ -116,7 +116,7 @@ The table lists what was run and what was not.
        whole frames after each release, and the first four releases again at
        a 0.5 ns step with the same sequence; shortest non-overlap 2.07 ns,
        2.77 ns and 1.54 ns, FRAME margin 2.15 ns, 2.83 ns and 1.63 ns, first
-       1A at most 99.9 ns after release. Met. krihad_seq keeps no frame
+       1A at the first CLK rise after each release. Met. krihad_seq keeps no frame
        divider of its own: it counts frames from FRAME, and the ``logic``
        bench checks it on CLK and FRAME of a transistor-level clockgen run
        (17 frames, SAMPLE in every A period and READY at the start of frame
@@ -461,6 +461,11 @@ name the work that they wait for and stand in ``signoff/pending``.
      - Row tap_error_second_stimulus. Larger Cf_e plates drop tt's trim code
        to 0, missing the supply goals.
      - ``taps_seed11``: 0.273 % at tt (CI, daa10a6). Pending.
+   * - R40
+     - VIN stepping 10 ns after each CLK rise, which the datasheet left open.
+     - blocks tap_error_typical
+     - Datasheet: VIN changes only while CLK is low.
+     - ``taps`` in a copy, not kept: 0.39 % at tt; 0.45 % at tt, 1.62 V, -20 C.
 
 Range crossings
 ---------------

@@ -53,7 +53,7 @@ The macro has the pins below.
 |---|---|---|
 | VDD, VSS | supply | 1.62 V to 1.98 V, 0 V |
 | VCM | input | 0.9 V analog ground from the system, the output reference |
-| VIN | input | 0.4 V to 1.4 V for full scale |
+| VIN | input | 0.4 V to 1.4 V for full scale; held while CLK is high, changes only while CLK is low |
 | CLK | input | 10 MHz, 50 % duty |
 | RST_N | input | active low, asynchronous assertion, synchronised in clockgen |
 | TRIM[2:0] | input | static; OTA tail current = Iunit x (7 + code), default code 7 |
@@ -86,8 +86,16 @@ CLK high is phase 1 and CLK low is phase 2. clockgen makes the four phase
 lines non-overlapping (shortest gaps 2.06 ns, 2.72 ns and 1.56 ns at tt,
 ss_cold and ff_hot, clockgen_reset with `signoff sim` at each corner) and toggles FRAME once per CLK period, so a 200 ns frame
 holds 1A, 2A, 1B and 2B. FRAME changes at the start of phase 2, while CLK is
-low. The first frame after RST_N is released starts with 1A, at most 99.9 ns
-after the release (clockgen_reset).
+low. The first frame after RST_N is released starts with 1A at the first CLK
+rise after the release (clockgen_reset, releases from 45 ns before to 45 ns
+after a rise; none nearer a rise than 5 ns was run).
+
+VIN is sampled at the end of each CLK-high half, so it must hold its level
+through that half and change only while CLK is low. The taps of Section 5
+are measured with VIN changing in the middle of the CLK-low half. An input
+that changes while CLK is high fails the typical tap limit: with VIN
+stepping 10 ns after each CLK rise, the worst tap reads 0.39 % at tt
+against 0.3 % (Design review findings, R40).
 
 ```
                  |<------ A period ------->|<------ B period ------->|
@@ -177,7 +185,9 @@ sign-off run scans the codes up from 0 at each corner, three at a time in
 code order, and picks the lowest that meets the corner's tap limit (0.3 %
 at tt, 0.5 % elsewhere); codes above it that had already started are run
 out and listed. The table below gives what the scan ran in the CI run of
-commit 17c3563 (trim, extracted H0), with the picked code in bold.
+commit 17c3563 (trim, extracted H0), with the picked code in bold. A picked
+code holds only at the supply and temperature where it was picked;
+elsewhere the macro runs at the default code 7, whose taps Section 5 gives.
 
 | Code | tt error | tt supply | ss_cold error | ss_cold supply | ff_hot error | ff_hot supply |
 |---|---|---|---|---|---|---|
