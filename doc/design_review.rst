@@ -116,8 +116,8 @@ The table lists what was run and what was not.
        whole frames after each release, and the first four releases again at
        a 0.5 ns step with the same sequence; shortest non-overlap 2.07 ns,
        2.77 ns and 1.54 ns, FRAME margin 2.15 ns, 2.83 ns and 1.63 ns, first
-       1A at the first CLK rise after each release. Met. krihad_seq keeps no frame
-       divider of its own: it counts frames from FRAME, and the ``logic``
+       1A at the first CLK rise after each release. Met. krihad_seq keeps no
+       frame divider of its own: it counts frames from FRAME, and the ``logic``
        bench checks it on CLK and FRAME of a transistor-level clockgen run
        (17 frames, SAMPLE in every A period and READY at the start of frame
        15 counted from frame 0) and against a model of the output timing
@@ -367,7 +367,7 @@ name the work that they wait for and stand in ``signoff/pending``.
        ``.options acct``): 46,975 timepoints, 2,825 rejected, 167,061
        Newton iterations, 4,114 equations; 484 CPU seconds, of which device
        evaluation and load 323 s (67 %), factoring 82 s and solving 35 s.
-       The CI run of commit daa10a6 took 575 CPU minutes and 82 minutes on
+       The CI run of commit 8fa9b0b took 617 CPU minutes and 87 minutes on
        8 cores, on a machine that ran the same taps deck at ss_cold in 16.5
        CPU minutes alone; against 200 CPU minutes, missed; its CPU table is
        in the README.

@@ -148,39 +148,39 @@ The whole sign-off aims at 200 CPU minutes (user and system time of every
 process of `make test`), which would land within CI's 120 minutes on a
 machine of 2 cores. It does not meet that yet, and the row stands in
 `signoff/pending` as ci_time. The table below is `build/cpu_table.md` of
-the last whole CI run (clean clone of commit daa10a6, empty HOME, 8 cores),
+the last whole CI run (clean clone of commit 8fa9b0b, empty HOME, 8 cores),
 which booked every ngspice process to its bench by its run folder. Rows
 without a configuration name are the planted-fault runs on patched copies.
 A taps run at a corner is 7.86 us of simulated time at a 0.2 ns maximum
 step, a mismatch sample's 3.06 us and the taps_seed11 run's 15.06 us; the
-trim bench runs three codes at a time and ran 15 codes in all.
+trim bench runs three codes at a time and ran 16 codes in all.
 
 | Bench | Runs | CPU min a run | CPU min |
 |---|---:|---:|---:|
 | krihad/taps | 43 | 5.52 | 237.4 |
-| krihad/trim | 15 | 12.13 | 181.9 |
-| krihad/model | 27 | 1.77 | 47.7 |
-| krihad/taps20 | 3 | 12.09 | 36.3 |
-| h0_section/h0_block | 3 | 8.94 | 26.8 |
-| krihad/taps_seed11 | 1 | 20.09 | 20.1 |
-| krihad/clockgen_loads | 3 | 3.73 | 11.2 |
-| krihad/logic | 1 | 3.23 | 3.2 |
+| krihad/trim | 16 | 13.26 | 212.1 |
+| krihad/model | 27 | 1.90 | 51.3 |
+| krihad/taps20 | 3 | 13.46 | 40.4 |
+| h0_section/h0_block | 3 | 8.87 | 26.6 |
+| krihad/taps_seed11 | 1 | 22.56 | 22.6 |
+| krihad/clockgen_loads | 3 | 4.05 | 12.1 |
+| krihad/logic | 1 | 3.51 | 3.5 |
 | krihad/stability | 3 | 0.79 | 2.4 |
-| logic | 1 | 1.79 | 1.8 |
-| krihad/headroom | 3 | 0.22 | 0.6 |
-| headroom | 3 | 0.20 | 0.6 |
+| logic | 1 | 1.90 | 1.9 |
+| krihad/headroom | 3 | 0.26 | 0.8 |
+| headroom | 3 | 0.22 | 0.6 |
 | krihad/stability_h0 | 3 | 0.11 | 0.3 |
 | startup | 3 | 0.01 | 0.0 |
 | krihad/startup | 3 | 0.01 | 0.0 |
-| remainder (tools, Python, runs under 0.2 s) | | | 4.7 |
-| total | 115 | | 575.0 |
+| remainder (tools, Python, runs under 0.2 s) | | | 4.8 |
+| total | 116 | | 616.9 |
 
-The run took 575 CPU minutes against the 200 aimed at, and 82 minutes of
+The run took 617 CPU minutes against the 200 aimed at, and 87 minutes of
 wall time on 8 cores, with both configurations side by side. The machine
 ran the same decks about twice as slowly as in the runs of the design
 review's profile (a taps run at ss_cold alone took 16.5 CPU minutes against
 8.1), so the CPU minutes of the earlier tables (584 minutes for commit
-0a6acd4) are not comparable run for run. The CI run of commit 17c3563, on
-the same circuits without the taps_seed11 bench, took 617 CPU minutes and
-92 minutes of wall time, its taps runs 6.29 CPU minutes each against 5.52
-in this run.
+0a6acd4) are not comparable run for run. The CI run of commit daa10a6, on
+the same circuits and benches, took 575 CPU minutes and 82 minutes of wall
+time: its trim bench ran 15 codes at 12.13 CPU minutes each against 16 at
+13.26 here, and its taps_seed11 run took 20.1 CPU minutes against 22.6.

@@ -319,4 +319,4 @@ not judged by it.
 | Switch charge balance (design review) | 1.1 fC in the N channel against 10 fC in the P at 0.9 V | A balancing N would be 43 um wide. The dummies are sized to the charge that each gate leaves. |
 | Standard-cell junctions | not simulated | The kit's standard-cell netlists carry no junction areas, so clockgen runs without them. |
 | Typical tap margin (design review) | 0.254 % on the taps stimulus and 0.273 % on its second seed at tt (CI run of commit daa10a6), against 0.3 % | A larger Cf_e plate lowers both H0 taps, and the trim at tt then picks code 0, where the trimmed supply goals read 1.21 and 1.41 against 1.2. |
-| CI time | 575 CPU minutes and 82 minutes on 8 cores (CI run of commit daa10a6), against 200 CPU minutes | 43 taps runs (40 of them on the mismatch samples' shorter stimulus), one taps_seed11 run of twice a corner run's length, 15 trim runs and 27 model runs; on 2 cores this would not fit in 120 minutes (README, Section 4.1). |
+| CI time | 617 CPU minutes and 87 minutes on 8 cores (CI run of commit 8fa9b0b), against 200 CPU minutes | 43 taps runs (40 of them on the mismatch samples' shorter stimulus), one taps_seed11 run of twice a corner run's length, 16 trim runs and 27 model runs; on 2 cores this would not fit in 120 minutes (README, Section 4.1). |
