@@ -30,10 +30,16 @@ xdut vin vcm clk rst_n trim0 trim1 trim2 out0 out1 frame vdd 0 krihad
 
 * ------------------------------------------------------------------ next stage
 * each output samples onto 0.5 pF through a switch closed in 1A, made from
-* CLK and FRAME as the following stage does
-xclk_b   clk          0 0 vdd vdd clk_b    sky130_fd_sc_hd__inv_1
-xsample  clk_b frame  0 0 vdd vdd sample   sky130_fd_sc_hd__nor2_1
-xsample_b sample      0 0 vdd vdd sample_b sky130_fd_sc_hd__inv_1
+* CLK and FRAME as the following stage does. The gates sit in a subcircuit
+* so that sign-off lists the macro's blocks first: ngspice keeps a cell's
+* first definition, and the blocks bring the extracted cell view
+* (circuits/sc_hd_cells.spice) ahead of the kit's netlist of these cells.
+.subckt next_stage_switch clk frame sample sample_b vdd vss
+xclk_b   clk          vss vss vdd vdd clk_b    sky130_fd_sc_hd__inv_1
+xsample  clk_b frame  vss vss vdd vdd sample   sky130_fd_sc_hd__nor2_1
+xsample_b sample      vss vss vdd vdd sample_b sky130_fd_sc_hd__inv_1
+.ends next_stage_switch
+xnext clk frame sample sample_b vdd 0 next_stage_switch
 xload0_switch out0 load0 sample sample_b vdd 0 tg
 xload1_switch out1 load1 sample sample_b vdd 0 tg
 xload0 load0 vcm sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8

@@ -16,32 +16,26 @@ xrun           CLK VDD RST_N VSS VSS VDD VDD RUN sky130_fd_sc_hd__dfrtp_1
 * ------------------------------------------------------------------ phase 1 loop
 * A phase starts only when both driven complements of the other phase are
 * high, so the switch-gate lines themselves set the non-overlap. The request
-* then waits a further 0.65 ns (tt) in the rising direction only, because the
-* sharp drivers leave about 1.45 ns of non-overlap and the early lead must not
-* grow with it. The early copies take CLK directly and fall one delay chain
-* ahead of the main phases.
+* then waits one dlygate4sd3 in the rising direction only, which holds the
+* non-overlap over 1.5 ns at ff_hot, and the grant feeds one more straight,
+* which sets the early lead. Of the kit's delay cells the dlygate4sd3 moves
+* least from ff_hot to ss_cold, so the phases lose least time at ss_cold,
+* where the OTAs settle slowest. The early copies take CLK directly and fall
+* one delay chain ahead of the main phases.
 xclock_b       CLK VSS VSS VDD VDD CLK_B sky130_fd_sc_hd__inv_1
 xp1_request    CLK P2A_B P2B_B VSS VSS VDD VDD P1_REQUEST_B sky130_fd_sc_hd__nand3_1
 xp1_request_i  P1_REQUEST_B VSS VSS VDD VDD P1_REQUEST sky130_fd_sc_hd__inv_1
-xp1_hold_a     P1_REQUEST VSS VSS VDD VDD P1_REQUEST_DELAYED_1 sky130_fd_sc_hd__dlygate4sd3_1
-xp1_hold_b     P1_REQUEST_DELAYED_1 VSS VSS VDD VDD P1_REQUEST_DELAYED sky130_fd_sc_hd__dlygate4sd1_1
+xp1_hold       P1_REQUEST VSS VSS VDD VDD P1_REQUEST_DELAYED sky130_fd_sc_hd__dlygate4sd3_1
 xp1_grant      P1_REQUEST P1_REQUEST_DELAYED VSS VSS VDD VDD P1_GRANT sky130_fd_sc_hd__and2_1
-xp1_stage_a    P1_GRANT VSS VSS VDD VDD P1_STAGE_B sky130_fd_sc_hd__inv_1
-xp1_stage_b    P1_STAGE_B VSS VSS VDD VDD P1_STAGE sky130_fd_sc_hd__inv_1
-xp1_delay_a    P1_STAGE VSS VSS VDD VDD P1_DELAYED sky130_fd_sc_hd__dlygate4sd3_1
-xp1_delay_b    P1_DELAYED VSS VSS VDD VDD P1_MAIN sky130_fd_sc_hd__dlygate4sd3_1
+xp1_delay      P1_GRANT VSS VSS VDD VDD P1_MAIN sky130_fd_sc_hd__dlygate4sd3_1
 xp1_early      CLK P1_MAIN VSS VSS VDD VDD P1_EARLY sky130_fd_sc_hd__and2_1
 
 * ------------------------------------------------------------------ phase 2 loop
 xp2_request    CLK_B P1A_B P1B_B VSS VSS VDD VDD P2_REQUEST_B sky130_fd_sc_hd__nand3_1
 xp2_request_i  P2_REQUEST_B VSS VSS VDD VDD P2_REQUEST sky130_fd_sc_hd__inv_1
-xp2_hold_a     P2_REQUEST VSS VSS VDD VDD P2_REQUEST_DELAYED_1 sky130_fd_sc_hd__dlygate4sd3_1
-xp2_hold_b     P2_REQUEST_DELAYED_1 VSS VSS VDD VDD P2_REQUEST_DELAYED sky130_fd_sc_hd__dlygate4sd1_1
+xp2_hold       P2_REQUEST VSS VSS VDD VDD P2_REQUEST_DELAYED sky130_fd_sc_hd__dlygate4sd3_1
 xp2_grant      P2_REQUEST P2_REQUEST_DELAYED VSS VSS VDD VDD P2_GRANT sky130_fd_sc_hd__and2_1
-xp2_stage_a    P2_GRANT VSS VSS VDD VDD P2_STAGE_B sky130_fd_sc_hd__inv_1
-xp2_stage_b    P2_STAGE_B VSS VSS VDD VDD P2_STAGE sky130_fd_sc_hd__inv_1
-xp2_delay_a    P2_STAGE VSS VSS VDD VDD P2_DELAYED sky130_fd_sc_hd__dlygate4sd3_1
-xp2_delay_b    P2_DELAYED VSS VSS VDD VDD P2_MAIN sky130_fd_sc_hd__dlygate4sd3_1
+xp2_delay      P2_GRANT VSS VSS VDD VDD P2_MAIN sky130_fd_sc_hd__dlygate4sd3_1
 xp2_early      CLK_B P2_MAIN VSS VSS VDD VDD P2_EARLY sky130_fd_sc_hd__and2_1
 
 * ------------------------------------------------------------------ frame state
@@ -161,22 +155,14 @@ cw_run           RUN           VSS  5f
 cw_clk_b         CLK_B         VSS  4f
 cw_p1_request_b  P1_REQUEST_B  VSS  2f
 cw_p1_request    P1_REQUEST    VSS  2f
-cw_p1_delayed_1  P1_REQUEST_DELAYED_1 VSS 2f
 cw_p1_request_d  P1_REQUEST_DELAYED   VSS 2f
 cw_p1_grant      P1_GRANT      VSS  2f
-cw_p1_stage_b    P1_STAGE_B    VSS  2f
-cw_p1_stage      P1_STAGE      VSS  2f
-cw_p1_delayed    P1_DELAYED    VSS  2f
 cw_p1_main       P1_MAIN       VSS  8f
 cw_p1_early      P1_EARLY      VSS  5f
 cw_p2_request_b  P2_REQUEST_B  VSS  2f
 cw_p2_request    P2_REQUEST    VSS  2f
-cw_p2_delayed_1  P2_REQUEST_DELAYED_1 VSS 2f
 cw_p2_request_d  P2_REQUEST_DELAYED   VSS 2f
 cw_p2_grant      P2_GRANT      VSS  2f
-cw_p2_stage_b    P2_STAGE_B    VSS  2f
-cw_p2_stage      P2_STAGE      VSS  2f
-cw_p2_delayed    P2_DELAYED    VSS  2f
 cw_p2_main       P2_MAIN       VSS  8f
 cw_p2_early      P2_EARLY      VSS  5f
 cw_select_2a     SELECT_2A     VSS  5f
