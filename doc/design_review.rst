@@ -168,9 +168,10 @@ The table lists what was run and what was not.
      - ``clockgen_reset`` checks FRAME in every 1A and 1B. Met for clockgen.
        The ``logic`` bench runs krihad_seq under d_cosim on the
        transistor-level clockgen at tt: SAMPLE is high only in the CLK-high
-       half of A periods with FRAME low, and falls 1.56 ns before the 1A
+       half of A periods with FRAME low, and falls 1.42 ns before the 1A
        line. SAMPLE rises with CLK, while the previous 2B line still falls
-       through its drivers, 1.58 ns of overlap; this is accepted because
+       through its drivers, 1.49 ns of overlap (CI run of commit 0d20c83);
+       this is accepted because
        OUT is not driven then and holds on its pin, and the bench fails on
        more than 4 ns, the top of the non-overlap budget. Met.
    * - R15
@@ -359,7 +360,7 @@ name the work that they wait for and stand in ``signoff/pending``.
        each and took 100 minutes on 8 cores, about five hours on 2.
      - blocks landing on a small machine
      - The kit cells are simulated with their parallel fingers merged, so
-       clockgen is 298 MOSFET instances as simulated; the trim scan runs
+       clockgen is 258 MOSFET instances as simulated; the trim scan runs
        three codes at a time to the lowest passing code and the whole table
        is ``make trim-table``; ``make test`` writes a CPU table by bench and
        runs the two configurations side by side.
@@ -367,10 +368,10 @@ name the work that they wait for and stand in ``signoff/pending``.
        ``.options acct``): 46,975 timepoints, 2,825 rejected, 167,061
        Newton iterations, 4,114 equations; 484 CPU seconds, of which device
        evaluation and load 323 s (67 %), factoring 82 s and solving 35 s.
-       The CI run of commit 8fa9b0b took 617 CPU minutes and 87 minutes on
-       8 cores, on a machine that ran the same taps deck at ss_cold in 16.5
-       CPU minutes alone; against 200 CPU minutes, missed; its CPU table is
-       in the README.
+       The CI run of commit 0d20c83 took 262 CPU minutes and 39 minutes on
+       8 cores, on a machine about twice as fast as that of the CI run of
+       commit 8fa9b0b (617 CPU minutes); against 200 CPU minutes, missed;
+       its CPU table is in the README.
    * - R30
      - The drawn H0's dummy plates were shorted together and tied to
        nothing, so four decks reached their operating point only through
@@ -396,7 +397,7 @@ name the work that they wait for and stand in ``signoff/pending``.
      - Not built here. krihad_seq is to hold SAMPLE low in power-down.
      - None in this revision.
    * - R33
-     - The ff_hot supply is 1.20 times tt's at every code, so the ff_hot
+     - The ff_hot supply is 1.21 times tt's at every code, so the ff_hot
        ratio goal holds only while tt fails at code 0.
      - blocks two goals
      - Not closed here. The full trim table is a make target read by the
@@ -458,14 +459,20 @@ name the work that they wait for and stand in ``signoff/pending``.
      - H0's even tap at tt sits 0.03 points under 0.3 % on a second
        stimulus.
      - costs margin
-     - Row tap_error_second_stimulus. Larger Cf_e plates drop tt's trim code
-       to 0, missing the supply goals.
-     - ``taps_seed11``: 0.273 % at tt (CI, daa10a6). Pending.
+     - Row tap_error_second_stimulus. Larger Cf_e plates lower both H0
+       taps and take ss_cold to its limit.
+     - ``taps_seed11``: 0.274 % at tt (CI, 0d20c83). Pending.
    * - R40
      - VIN stepping 10 ns after each CLK rise, which the datasheet left open.
      - blocks tap_error_typical
      - Datasheet: VIN changes only while CLK is low.
      - ``taps`` in a copy, not kept: 0.39 % at tt; 0.45 % at tt, 1.62 V, -20 C.
+   * - R41
+     - Without junction areas the kit cells ran fast; extracted, clockgen lost
+       time at ss_cold, and tt trims to code 0.
+     - blocks two goals
+     - Extracted cell view; one dlygate4sd3 per delay chain.
+     - ``trim`` (CI, 0d20c83): goals 1.32 and 1.21. Pending.
 
 Range crossings
 ---------------

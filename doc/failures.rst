@@ -849,6 +849,75 @@ Fix
    Any plate that leaves more than 0.03 points of margin on the second
    stimulus lets code 0 pass at tt, where ff_hot draws 1.21 times tt's
    supply at equal code and ss_cold needs code 6. The trimmed supply goals
-   are met only because the even tap holds tt at code 2. The plate stays at
-   20 um, the row tap_error_second_stimulus holds the second stimulus at tt,
-   and the margin stands in the pending list.
+   were met only because the even tap held tt at code 2; with the kit's
+   cells extracted, tt passes at code 0 with the plate unchanged
+   (Standard-cell junctions at ss_cold). The plate stays at 20 um, the row
+   tap_error_second_stimulus holds the second stimulus at tt, and the
+   margin stands in the pending list.
+
+Standard-cell junctions at ss_cold
+----------------------------------
+
+Symptom
+   The kit's standard-cell netlists carry no junction areas, so clockgen,
+   the delay's decode and its 2A load switch were simulated without them.
+   With every cell simulated from a Magic extraction of the kit's layout
+   (``python3 -m krihad.cells``) and clockgen unchanged, the trim at
+   ss_cold (``signoff sim`` of ``trim`` on a copy of commit cc0bd71 with
+   the extracted cells, run not kept) needed code 7, the default, which
+   read 0.492 % at 0.748 mA, 0.008 points inside the main tap limit, with
+   code 6 at 0.579 %; the CI run of commit 8fa9b0b, on the kit's netlists,
+   had needed code 6 (0.44 %).
+
+Cause
+   The junctions and the wiring inside the cells slow clockgen by about
+   half. ``clockgen_loads`` read the shortest non-overlap at 3.18 ns,
+   3.84 ns and 2.35 ns at tt, ss_cold and ff_hot, against 2.31 ns, 2.81 ns
+   and 1.73 ns on the kit's netlists (commit cc0bd71), and the early lead
+   at 1.60 ns to 1.66 ns at tt and 1.71 ns to 1.77 ns at ss_cold, over the
+   plan's 1.5 ns. Phase 1A starts only after 2B's fall and 1A's rise have
+   each run the request, hold, delay and driver chain, so the phases at
+   ss_cold lost that time to settling. A deck of single cells on one
+   inverter's load (not kept) gave the dlygate4sd3 0.46 ns, 0.66 ns and
+   0.65 ns at ff_hot, tt and ss_cold, and the dlygate4sd1 0.19 ns,
+   0.28 ns and 0.50 ns: the long-channel cell moves least over the corners.
+
+Fix
+   Three attempts on clockgen's delay chains, each with ``clockgen_loads``
+   at the three corners (``signoff sim`` in copies, runs not kept):
+
+   1. The hold chain's dlygate4sd3 and the main chain's second one swapped
+      for dlygate4sd1: non-overlap 2.39 ns, 3.56 ns and 1.81 ns, early lead
+      1.57 ns to 1.62 ns at ss_cold, still over 1.5 ns, because the
+      dlygate4sd1 is slowest just where the time is needed. Left out.
+   2. One dlygate4sd3 in each chain: non-overlap 2.33 ns, 2.93 ns and
+      1.74 ns, early lead 0.99 ns to 1.04 ns, 1.13 ns to 1.19 ns and
+      0.72 ns to 0.79 ns.
+   3. As 2, with the grant feeding the delay cell straight, without the
+      two inverters between them: non-overlap 2.23 ns, 2.74 ns and
+      1.66 ns, early lead 0.86 ns to 0.92 ns, 0.94 ns to 1.00 ns and
+      0.63 ns to 0.69 ns (``clockgen_reset``: shortest non-overlap
+      1.57 ns and early lead 0.52 ns at ff_hot). Kept.
+
+   The taps runs of attempts 2 and 3 in the copies (0.459 % and 0.435 % at
+   ss_cold and code 6) ran every inv_1 and nor2_1 of the macro from the
+   kit's netlists. The taps fixture instantiated those two cells for the
+   next stage's switch at its top level, so sign-off listed the kit's
+   netlists of them ahead of the blocks, and ngspice keeps a subcircuit's
+   first definition; the trim and model commands, which take the blocks
+   alone, ran the extracted view. The fixture now holds those gates in a
+   subcircuit of its own, so the blocks come first, and the taps deck at
+   tt reads 0.22346 % against 0.22345 % in the model bench's own taps run.
+
+   With attempt 3 the CI run of commit 0d20c83 reads the worst tap at
+   0.223 %, 0.344 % and 0.337 % at tt, ss_cold and ff_hot, and its trim
+   picks code 5 at ss_cold (0.497 %, 0.653 mA), with code 6 at 0.411 %.
+   The trim at tt, however, now passes at code 0 (0.271 %, 0.496 mA): its
+   worst tap is H0's even tap, a static error that moves little with the
+   code (Even tap at the typical corner on a second stimulus), so tt's pick
+   is the bottom of the trim range. The trimmed supply goals then read 1.32
+   at ss_cold and 1.21 at ff_hot, with ff_hot and tt both at code 0,
+   against 1.2. Not fixed: ss_cold would have to meet 0.5 % at 0.595 mA, where
+   code 4 (0.606 mA) reads 0.611 %, and ff_hot needs a bias whose current
+   spreads less over the corners (R33). Both goals stand in the pending
+   list.

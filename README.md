@@ -96,9 +96,9 @@ that failed is on the pending list.
   the whole run to `build/test_time.txt` and by bench to
   `build/cpu_table.md`.
 - `make sim` runs the taps bench at tt with `signoff sim` and prints the taps,
-  offsets and power. It takes about 13 minutes on one core (13.2 CPU
-  minutes in `signoff sim` of the taps bench at tt on commit 2dc13a9, with
-  three other runs on the machine).
+  offsets and power. It takes about 5 minutes on one core (280 CPU seconds
+  in `signoff sim` of the taps bench at tt on commit 0d20c83, with one
+  other run on the machine).
 - `make layout` builds the H0 section's GDS into `build/layout/` with Magic,
   and `make layout-png` draws `doc/h0_section_layout.png` from it. The test
   command builds the layout before sign-off.
@@ -153,39 +153,38 @@ The whole sign-off aims at 200 CPU minutes (user and system time of every
 process of `make test`), which would land within CI's 120 minutes on a
 machine of 2 cores. It does not meet that yet, and the row stands in
 `signoff/pending` as ci_time. The table below is `build/cpu_table.md` of
-the last whole CI run (clean clone of commit 8fa9b0b, empty HOME, 8 cores),
+the last whole CI run (clean clone of commit 0d20c83, empty HOME, 8 cores),
 which booked every ngspice process to its bench by its run folder. Rows
 without a configuration name are the planted-fault runs on patched copies.
 A taps run at a corner is 7.86 us of simulated time at a 0.2 ns maximum
 step, a mismatch sample's 3.06 us and the taps_seed11 run's 15.06 us; the
-trim bench runs three codes at a time and ran 16 codes in all.
+trim bench runs three codes at a time and ran 14 codes in all.
 
 | Bench | Runs | CPU min a run | CPU min |
 |---|---:|---:|---:|
-| krihad/taps | 43 | 5.52 | 237.4 |
-| krihad/trim | 16 | 13.26 | 212.1 |
-| krihad/model | 27 | 1.90 | 51.3 |
-| krihad/taps20 | 3 | 13.46 | 40.4 |
-| h0_section/h0_block | 3 | 8.87 | 26.6 |
-| krihad/taps_seed11 | 1 | 22.56 | 22.6 |
-| krihad/clockgen_loads | 3 | 4.05 | 12.1 |
-| krihad/logic | 1 | 3.51 | 3.5 |
-| krihad/stability | 3 | 0.79 | 2.4 |
-| logic | 1 | 1.90 | 1.9 |
-| krihad/headroom | 3 | 0.26 | 0.8 |
-| headroom | 3 | 0.22 | 0.6 |
-| krihad/stability_h0 | 3 | 0.11 | 0.3 |
+| krihad/taps | 43 | 2.37 | 102.1 |
+| krihad/trim | 14 | 5.93 | 83.0 |
+| krihad/model | 27 | 0.90 | 24.3 |
+| krihad/taps20 | 3 | 5.66 | 17.0 |
+| h0_section/h0_block | 3 | 3.79 | 11.4 |
+| krihad/taps_seed11 | 1 | 9.52 | 9.5 |
+| krihad/clockgen_loads | 3 | 1.76 | 5.3 |
+| krihad/stability | 3 | 1.01 | 3.0 |
+| krihad/logic | 1 | 1.23 | 1.2 |
+| logic | 1 | 1.18 | 1.2 |
+| krihad/headroom | 3 | 0.18 | 0.6 |
+| headroom | 3 | 0.15 | 0.4 |
+| krihad/stability_h0 | 3 | 0.07 | 0.2 |
 | startup | 3 | 0.01 | 0.0 |
 | krihad/startup | 3 | 0.01 | 0.0 |
-| remainder (tools, Python, runs under 0.2 s) | | | 4.8 |
-| total | 116 | | 616.9 |
+| remainder (tools, Python, runs under 0.2 s) | | | 2.7 |
+| total | 114 | | 261.9 |
 
-The run took 617 CPU minutes against the 200 aimed at, and 87 minutes of
-wall time on 8 cores, with both configurations side by side. The machine
-ran the same decks about twice as slowly as in the runs of the design
-review's profile (a taps run at ss_cold alone took 16.5 CPU minutes against
-8.1), so the CPU minutes of the earlier tables (584 minutes for commit
-0a6acd4) are not comparable run for run. The CI run of commit daa10a6, on
-the same circuits and benches, took 575 CPU minutes and 82 minutes of wall
-time: its trim bench ran 15 codes at 12.13 CPU minutes each against 16 at
-13.26 here, and its taps_seed11 run took 20.1 CPU minutes against 22.6.
+The run took 262 CPU minutes against the 200 aimed at, and 39 minutes of
+wall time on 8 cores, with both configurations side by side; on 2 cores it
+would take at least 131 minutes. The machine of this run was about twice as
+fast as that of the CI run of commit 8fa9b0b (617 CPU minutes, 87 minutes of
+wall time): the taps deck at tt, run with `signoff sim` side by side on this
+machine, took 275 CPU seconds on commit cc0bd71 and 280 on commit 0d20c83,
+so the circuits of this revision cost about as much as the last ones, and
+the CPU minutes of the earlier tables are not comparable run for run.
