@@ -150,9 +150,8 @@ def merged(lines):
         key = (frozenset((drain, source)), gate, body, model, values["w"], values["l"])
         groups.setdefault(key, []).append((drain, source, values))
     out = []
-    for number_, fingers in enumerate(groups.values()):
+    for index, ((_, gate, body, model, _, _), fingers) in enumerate(groups.items()):
         drain, source, first = fingers[0]
-        gate, body, model = next(key[1:4] for key in groups if groups[key] is fingers)
         total = dict.fromkeys(JUNCTION, 0.0)
         for finger_drain, _, values in fingers:
             same = finger_drain == drain
@@ -163,7 +162,7 @@ def merged(lines):
         count = len(fingers)
         sizes = " ".join(f"{key}={number(first[key])}" for key in SIZES)
         junction = " ".join(f"{key}={number(total[key] / count)}" for key in JUNCTION)
-        line = f"X{number_} {drain} {gate} {source} {body} {model} {sizes} {junction}"
+        line = f"X{index} {drain} {gate} {source} {body} {model} {sizes} {junction}"
         if count > 1:
             line += f" m={count} mult={count}"
         out.append(line)

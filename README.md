@@ -187,4 +187,7 @@ fast as that of the CI run of commit 8fa9b0b (617 CPU minutes, 87 minutes of
 wall time): the taps deck at tt, run with `signoff sim` side by side on this
 machine, took 275 CPU seconds on commit cc0bd71 and 280 on commit 0d20c83,
 so the circuits of this revision cost about as much as the last ones, and
-the CPU minutes of the earlier tables are not comparable run for run.
+the CPU minutes of the earlier tables are not comparable run for run. The
+CI run of commit 010c382, which changed documents only, printed the same
+verdicts and the same figures for its misses in 267.3 CPU minutes and
+39.3 minutes of wall time.
