@@ -42,14 +42,14 @@ save vtail_r#branch vtail_d#branch vramp#branch
 + @m.xramp.xstart.msky130_fd_pr__nfet_01v8[id]
 tran 20n 20u uic
 
-* code 7: IREF = I_T x 10 / 14
+* code 7: IREF = I_T x 10 / 12.5
 meas tran tail_ramp find vtail_r#branch at=20u
 meas tran tail_dead find vtail_d#branch at=20u
 meas tran supply    find vramp#branch   at=20u
 meas tran start     find @m.xramp.xstart.msky130_fd_pr__nfet_01v8[id] at=20u
 
-let iref_ramp_ua = -tail_ramp * 1e6 * 10 / 14
-let iref_dead_ua = -tail_dead * 1e6 * 10 / 14
+let iref_ramp_ua = -tail_ramp * 1e6 * 10 / 12.5
+let iref_dead_ua = -tail_dead * 1e6 * 10 / 12.5
 let iref_ua      = iref_ramp_ua
 if iref_dead_ua < iref_ramp_ua
   let iref_ua = iref_dead_ua

@@ -7,61 +7,64 @@
 .subckt bias VDD VSS VCM TRIM0 TRIM1 TRIM2 VBN
 
 * ------------------------------------------------------------------ core
-* The resistor carries the threshold difference between an lvt device and a
-* regular one of equal W/L (about 0.107 V). Unlike the PTAT drop of a loop
-* of one threshold type, it holds within 1 % from -20 C to 85 C, so IREF
-* moves less than 3 % over that range where such a loop moves about 25 %.
-* What remains is the resistor corner.
+* The resistor carries the threshold difference between a regular device
+* and an lvt device of a fifth its W/L (about 94 mV at 11 uA). The regular
+* device's short L makes the difference fall at fast process, and the W/L
+* ratio makes it fall with temperature, against the resistor's corner and
+* its rise with temperature, so IREF at ss_cold and ff_hot stays within
+* about 6 % of tt's where one of equal W/L moves from -15 % to +18 %.
 
-* diode, regular threshold, W/L 32 for moderate inversion at 11 uA
-xn1 nbias nbias VSS   VSS sky130_fd_pr__nfet_01v8     w=32 l=1   nf=8
-+ ad=4.64 as=5.8 pd=18.3 ps=30.9
-* lvt at the same W/L, L 1.5 balances process against temperature drift
-xn2 pbias nbias degen VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1.5 nf=8
-+ ad=6.96 as=8.7 pd=26.3 ps=44.9
+* diode, regular threshold, short L for the falling threshold difference at ff
+xn1 nbias nbias VSS   VSS sky130_fd_pr__nfet_01v8     w=32 l=0.5 nf=16
++ ad=4.64 as=5.22 pd=20.64 ps=27.22
+* lvt, W/L a fifth of the diode's for the falling difference with temperature
+xn2 pbias nbias degen VSS sky130_fd_pr__nfet_01v8_lvt w=51.2 l=4 nf=8
++ ad=7.424 as=9.28 pd=27.92 ps=47.7
 
-* about 9 kohm, sets IREF
-xr  degen VSS VSS sky130_fd_pr__res_high_po_0p69 l=19.2
+* about 8.4 kohm, sets IREF
+xr  degen VSS VSS sky130_fd_pr__res_high_po_0p69 l=16.9
 
-* PMOS mirror, ten 2/4 units each
-* The small W/L holds pbias below nbias in operation, so the start-up
-* device stays off.
-xp3 nbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 nf=10
-+ ad=2.9 as=3.48 pd=12.9 ps=19.5
-xp4 pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 nf=10
-+ ad=2.9 as=3.48 pd=12.9 ps=19.5
+* PMOS mirror, twenty 1/4 fingers each, the trim's finger
+* The small W/L keeps pbias low in operation, so the start-up device
+* stays off.
+xp3 nbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 nf=20
++ ad=2.9 as=3.19 pd=15.8 ps=19.38
+xp4 pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 nf=20
++ ad=2.9 as=3.19 pd=15.8 ps=19.38
 
 * ------------------------------------------------------------------ start-up
 * Conducts from pbias into nbias only while the loop is dead (pbias near
-* VDD, nbias near VSS). Running, pbias - nbias is -0.05 V at tt and 0.23 V
+* VDD, nbias near VSS). Running, pbias - nbias is -0.02 V at tt and 0.29 V
 * at ff_hot, well below its threshold. Minimum size is enough, as the dead
 * loop draws tens of microamps through it.
 xstart pbias pbias nbias VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------ trim
-* Units of IREF/10 (2/4, as in the mirror) from pbias: 7 fixed, 1, 2 and 4
-* switched by series NMOS switches of 0.5 um per unit. The fixed branch has
-* an always-on switch of the same width per unit, so every unit sees the
-* same drain voltage.
+* Units of IREF/10 from pbias, each two of the mirror's 1/4 fingers: 9 fixed,
+* 0.5, 1 and 2 switched, so the codes run from 9 to 12.5 units in steps of
+* 0.5. Every branch is made of the same finger, as a 1 um finger does not
+* carry half of a 2 um one's current at equal gate voltage. Each unit has a
+* series NMOS switch of 1 um per unit; the fixed branch's is always on, so
+* every unit sees the same drain voltage.
 
-xu7 unit7 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=4 nf=7
-+ ad=2.32 as=2.32 pd=12.3 ps=12.3
-xk7 unit7 VDD   VBN VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15
-+ ad=1.01 as=1.01 pd=7.58 ps=7.58
+xu9 unit9 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=4 nf=18
++ ad=2.61 as=2.9 pd=14.22 ps=17.8
+xk9 unit9 VDD   VBN VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15
++ ad=2.61 as=2.61 pd=18.58 ps=18.58
 
-xu1 unit1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xu1 unit1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 xk1 unit1 TRIM0 VBN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-xu2 unit2 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2
-+ ad=0.58 as=1.16 pd=2.58 ps=9.16
+xu2 unit2 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=2
++ ad=0.29 as=0.58 pd=1.58 ps=5.16
 xk2 unit2 TRIM1 VBN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xu4 unit4 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4
-+ ad=1.16 as=1.74 pd=5.16 ps=11.7
+xu4 unit4 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=4
++ ad=0.58 as=0.87 pd=3.16 ps=6.74
 xk4 unit4 TRIM2 VBN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -85,7 +88,7 @@ xcmode4 VCM VSS unitcap
 cw_nbias nbias VSS 6f
 cw_pbias pbias VSS 12f
 cw_degen degen VSS 3f
-cw_unit7 unit7 VSS 3f
+cw_unit9 unit9 VSS 3f
 cw_unit1 unit1 VSS 3f
 cw_unit2 unit2 VSS 3f
 cw_unit4 unit4 VSS 3f

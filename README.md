@@ -51,7 +51,7 @@ The macro has the ports below.
 | VIN | input | 0.4 V to 1.4 V full scale; held while CLK is high, changes only while CLK is low |
 | CLK | input | 10 MHz, 50 % duty |
 | RST_N | input | active low, synchronised in clockgen; the frame sequence starts with 1A at the first CLK rise after the release |
-| TRIM[2:0] | input | static; tail current = Iunit x (7 + code), default code 7 |
+| TRIM[2:0] | input | static; tail current = Iunit x (9 + code / 2), default code 7 |
 | OUT0, OUT1 | output | 1.0 V p-p about VCM, driven in 1A only and valid at its end |
 | FRAME | output | 0 throughout 1A and 1 throughout 1B, changes only while CLK is low |
 

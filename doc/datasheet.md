@@ -57,7 +57,7 @@ The macro has the pins below.
 | VIN | input | 0.4 V to 1.4 V for full scale; held while CLK is high, changes only while CLK is low |
 | CLK | input | 10 MHz, 50 % duty |
 | RST_N | input | active low, asynchronous assertion, synchronised in clockgen |
-| TRIM[2:0] | input | static; OTA tail current = Iunit x (7 + code), default code 7 |
+| TRIM[2:0] | input | static; OTA tail current = Iunit x (9 + code / 2), default code 7 |
 | OUT0, OUT1 | output | 1.0 V p-p about VCM, driven only in 1A and valid at its end |
 | FRAME | output | 0 throughout 1A, 1 throughout 1B, changes only while CLK is low |
 
