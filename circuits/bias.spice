@@ -12,7 +12,15 @@
 * device's short L makes the difference fall at fast process, and the W/L
 * ratio makes it fall with temperature, against the resistor's corner and
 * its rise with temperature, so IREF at ss_cold and ff_hot stays within
-* about 6 % of tt's where one of equal W/L moves from -15 % to +18 %.
+* about 8 % of tt's where one of equal W/L moves from -15 % to +18 %.
+*
+* Per device at tt / ss_cold / ff_hot, 11 uA, from an operating-point deck
+* of the core (scratch, not kept); IC as in ota.spice:
+*   xn1  IC 0.56 / 0.74 / 0.47   gm/ID 21 / 24 / 19   vdsat 56 / 47 / 66 mV
+*   xn2  IC 1.2 / 1.4 / 0.9      gm/ID 18 / 20 / 16   vdsat 86 / 73 / 102 mV
+*        vds 0.46 / 0.21 / 0.72 V
+*   difference across the resistor 94 / 96 / 89 mV
+*   n UT ln 0.2 = -54 mV at 27 C, -0.18 mV/K
 
 * diode, regular threshold, short L for the falling threshold difference at ff
 xn1 nbias nbias VSS   VSS sky130_fd_pr__nfet_01v8     w=32 l=0.5 nf=16

@@ -397,13 +397,11 @@ name the work that they wait for and stand in ``signoff/pending``.
      - Not built here. krihad_seq is to hold SAMPLE low in power-down.
      - None in this revision.
    * - R33
-     - The ff_hot supply is 1.21 times tt's at every code, so the ff_hot
-       ratio goal holds only while tt fails at code 0.
+     - IREF 0.84 to 1.20 times tt's; tt trims to the range floor.
      - blocks two goals
-     - Not closed here. The full trim table is a make target read by the
-       datasheet (``make trim-table``); narrowing the bias spread is the
-       next work.
-     - ``make trim-table`` at the three corners, recorded in ``doc/trim/``.
+     - Threshold difference falling at ff and with heat; trim 9 to 12.5
+       units.
+     - ``trim`` (CI, 63218bb): 1.07, 1.10. Met.
    * - R34
      - A wake bench that compares frames with the taps' prediction cannot
        resolve a wake error under the fit residual.
@@ -472,7 +470,7 @@ name the work that they wait for and stand in ``signoff/pending``.
        time at ss_cold, and tt trims to code 0.
      - blocks two goals
      - Extracted cell view; one dlygate4sd3 per delay chain.
-     - ``trim`` (CI, 0d20c83): goals 1.32 and 1.21. Pending.
+     - ``trim`` (CI, 0d20c83): goals 1.32 and 1.21. Closed in R33.
 
 Range crossings
 ---------------
@@ -480,10 +478,8 @@ Range crossings
 Each block's shortest decks were run once at the crossings of the supply,
 temperature and passive ranges with ``make crossings`` (configuration
 ``review/crossings.toml``, schematic H0 section). The table below gives the
-figures that the project's rows judge at the three named corners, from the
-revision with the 27/0.5 pair, except the two ``clockgen_loads`` rows, which
-are from the revision with the delay's 2A load plate and were not run again
-(the crossing ff, 1.98 V, -20 C has none).
+figures that the project's rows judge at the three named corners, from
+``make crossings`` on the circuits of commit 63218bb.
 
 .. list-table::
    :header-rows: 1
@@ -495,50 +491,50 @@ are from the revision with the delay's 2A load plate and were not run again
      - ff, 1.98 V, -20 C, passives low
      - ff, 1.98 V, 85 C, passives high
    * - IREF after start-up (``startup``)
-     - 11.6 uA
-     - 11.2 uA
-     - 12.3 uA
-     - 9.0 uA
+     - 10.5 uA
+     - 11.9 uA
+     - 12.5 uA
+     - 8.2 uA
    * - Lowest OTA gain, both window ends (``headroom``)
-     - 9.6 V/V
-     - 22.0 V/V
-     - 33.3 V/V
-     - 17.1 V/V
+     - 11.8 V/V
+     - 22.8 V/V
+     - 33.7 V/V
+     - 17.5 V/V
    * - OTA tail margin (``headroom``)
-     - 79 mV
-     - 38 mV
-     - 67 mV
-     - 107 mV
+     - 98 mV
+     - 41 mV
+     - 74 mV
+     - 124 mV
    * - Unit capacitor over the OTA input gate capacitance (``headroom``)
-     - 10.5
+     - 10.6
      - 10.4
-     - 10.2
-     - 13.5
+     - 10.3
+     - 13.6
    * - Worst phase margin (``stability``, ``stability_h0``)
-     - 80.4 deg
-     - 64.9 deg
+     - 79.0 deg
+     - 65.5 deg
+     - 73.9 deg
      - 74.2 deg
-     - 74.9 deg
    * - Worst edge and skew at the switch gates (``clockgen_loads``)
-     - 0.47 ns, 0.15 ns
-     - 0.59 ns, 0.12 ns
-     - not run
-     - 0.36 ns, 0.10 ns
+     - 0.48 ns, 0.14 ns
+     - 0.61 ns, 0.15 ns
+     - 0.35 ns, 0.08 ns
+     - 0.37 ns, 0.08 ns
    * - Non-overlap, shortest (``clockgen_loads``)
-     - 2.30 ns
-     - 2.47 ns
-     - not run
-     - 1.62 ns
+     - 2.20 ns
+     - 2.41 ns
+     - 1.43 ns
+     - 1.54 ns
    * - Delay gain error and held offset (``delay_hold``)
-     - -0.19 %, 10.8 mV
-     - 0.03 %, -0.8 mV
-     - -0.02 %, 5.1 mV
-     - -0.05 %, 7.3 mV
+     - -0.15 %, 11.8 mV
+     - 0.05 %, -0.6 mV
+     - -0.01 %, 6.5 mV
+     - -0.05 %, 8.9 mV
    * - Odd tap, H0 and H1 (``sections_vd``)
-     - 0.5011, -0.5003
+     - 0.5003, -0.5009
      - 0.5011, -0.5005
-     - 0.5001, -0.5016
-     - 0.5009, -0.5007
+     - 0.5011, -0.5009
+     - 0.5007, -0.5015
 
 Every block started and ran at every crossing. The OTA gain misses its own
 limit of 40 V/V at all four, worst at fast process with the low supply,
@@ -550,8 +546,8 @@ taps read high on the schematic H0 section because its Cf_e is sized on the
 extraction.
 
 The taps deck with the extracted H0 section was run once at four low-supply
-crossings with ``make taps-crossings`` on commit ba11d0d (configuration
-``review/taps_crossings.toml``, the circuits of commit 17c3563). The table below
+crossings with ``make taps-crossings`` (configuration
+``review/taps_crossings.toml``) on the circuits of commit 63218bb. The table below
 gives H0's two taps and the worst tap error.
 
 .. list-table::
@@ -564,24 +560,27 @@ gives H0's two taps and the worst tap error.
      - Worst tap error
      - Worst tap
    * - tt, 1.62 V, -20 C
-     - 0.50156
-     - 0.50047
-     - 0.31 %
+     - 0.50149
+     - 0.50057
+     - 0.30 %
      - H0 tap 0
    * - ff, 1.62 V, 85 C, passives low
-     - 0.50051
-     - 0.49827
-     - 0.35 %
+     - 0.50084
+     - 0.49863
+     - 0.27 %
      - H0 tap 1
    * - ss, 1.62 V, 85 C, passives high
-     - 0.50074
-     - 0.49919
-     - 0.26 %
+     - 0.50036
+     - 0.49858
+     - 0.44 %
      - H1 tap 1
    * - ss, 1.62 V, -20 C, passives low
-     - 0.50113
-     - 0.49974
-     - 0.23 %
+     - 0.50107
+     - 0.49988
+     - 0.21 %
      - H0 tap 0
 
-Every crossing keeps the 0.5 % limit of the corners.
+Every crossing keeps the 0.5 % limit of the corners. The slow, hot crossing
+is the closest: the bias current falls with temperature, and there it reads
+0.44 %, against 0.26 % on the circuits of commit 17c3563, which had the
+previous bias core and the kit's own cell netlists.

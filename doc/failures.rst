@@ -921,3 +921,60 @@ Fix
    code 4 (0.606 mA) reads 0.611 %, and ff_hot needs a bias whose current
    spreads less over the corners (R33). Both goals stand in the pending
    list.
+
+Trimmed supply spread over the corners
+--------------------------------------
+
+Symptom
+   After trim the supply current at ss_cold and ff_hot read 1.32 and 1.21
+   times the trimmed typical one, against 0.8 to 1.2 (trim, CI run of
+   commit 0d20c83): tt code 0 at 0.496 mA, ss_cold code 5 at 0.653 mA,
+   ff_hot code 0 at 0.600 mA.
+
+Cause
+   Two things. First, IREF spread widely over the corners: ``startup`` read
+   9.99 uA, 8.40 uA and 11.97 uA at tt, ss_cold and ff_hot (``signoff
+   sim`` on commit 1569067, runs not kept). An operating-point deck of the
+   core alone at each corner (scratch, not kept) split that into the
+   resistor, 1.10 and 0.90 times tt's (its corner and a rise of about 3 %
+   from 27 C to 85 C), and the threshold difference across it, 0.94 and
+   1.06 times tt's: the lvt device's threshold falls more than the
+   regular one's at fast process. Second, tt's worst tap is H0's even tap,
+   a static error, so tt passes at the bottom of the trim range, 7 units,
+   while ss_cold needs about 10 units of tt's current to settle within
+   0.5 %. With tt at the floor, ss_cold's ratio is its need over the floor
+   and ff_hot's is the spread itself.
+
+Fix
+   The same deck over the devices' lengths and W/L ratio gave the lowest
+   spread with the regular diode short and the lvt device long and weak:
+   at equal W/L the best pair, 2/2 um, still read 0.88 and 1.13; with the
+   lvt W/L at a fifth of the diode's the difference falls with temperature
+   (n UT ln 0.2, about -54 mV at 27 C) and with a diode at L 0.5 it falls
+   at fast process too. Two attempts, each with ``trim`` by ``signoff sim``
+   at the three corners (runs not kept):
+
+   1. Core 32/0.5 and lvt 51.2/4, resistor l = 16.9 um; trim of 9 fixed
+      units and 0.5, 1 and 2 switched (9 to 12.5 units), the half unit a
+      1/4 PMOS beside the 2/4 units. tt code 0, 0.261 %, 0.608 mA;
+      ss_cold code 4, 0.499 %, 0.653 mA (1.07); ff_hot code 0, 0.291 %,
+      0.669 mA (1.10). The steps at tt were 0.037 mA and 0.020 mA, as a
+      1 um finger does not carry half of a 2 um one's current. Left out.
+   2. As 1, with every trim branch and the mirror made of one 1/4 finger.
+      tt code 0, 0.250 %, 0.609 mA, codes 1 and 2 at 0.638 mA and
+      0.667 mA; ss_cold code 4, 0.497 %, 0.655 mA (1.07); ff_hot code 0,
+      0.293 %, 0.670 mA (1.10). Kept.
+
+   The CI run of commit 63218bb reads the goals at 1.07 and 1.10, IREF
+   (``startup``) at 0.92 and 1.08 times tt's, and the taps at the default
+   code at 0.226 %, 0.368 % and 0.314 % at tt, ss_cold and ff_hot (0.223 %,
+   0.344 % and 0.337 % before). ``make crossings`` on its circuits gives the
+   lowest OTA gain at the four crossings at 11.8, 22.8, 33.7 and 17.5 V/V
+   (9.6, 22.0, 33.3 and 17.1 before) and the tail margin at ss, 1.62 V,
+   -20 C, passives low at 41.2 mV (37.6 mV before). The default code now
+   carries 11 % and 20 % less tail current at tt and ff_hot, and the
+   20 MS/s stretch row reads 3.20 % and 1.25 % there, against 2.25 % and
+   0.60 %; its worst, at ss_cold, reads 12.90 % against 12.57 %. As IREF
+   falls with temperature, ``make taps-crossings`` on the same circuits
+   reads 0.44 % at ss, 1.62 V, 85 C, passives high, the closest of its four
+   crossings to 0.5 % (0.26 % on the circuits of commit 17c3563).

@@ -96,9 +96,9 @@ that failed is on the pending list.
   the whole run to `build/test_time.txt` and by bench to
   `build/cpu_table.md`.
 - `make sim` runs the taps bench at tt with `signoff sim` and prints the taps,
-  offsets and power. It takes about 5 minutes on one core (280 CPU seconds
-  in `signoff sim` of the taps bench at tt on commit 0d20c83, with one
-  other run on the machine).
+  offsets and power. It takes about 5 to 7 minutes on one core (422 CPU
+  seconds in `signoff sim` of the taps bench at tt on commit 63218bb, with
+  other runs on the machine).
 - `make layout` builds the H0 section's GDS into `build/layout/` with Magic,
   and `make layout-png` draws `doc/h0_section_layout.png` from it. The test
   command builds the layout before sign-off.
@@ -153,41 +153,40 @@ The whole sign-off aims at 200 CPU minutes (user and system time of every
 process of `make test`), which would land within CI's 120 minutes on a
 machine of 2 cores. It does not meet that yet, and the row stands in
 `signoff/pending` as ci_time. The table below is `build/cpu_table.md` of
-the last whole CI run (clean clone of commit 0d20c83, empty HOME, 8 cores),
+the last whole CI run (clean clone of commit 63218bb, empty HOME, 8 cores),
 which booked every ngspice process to its bench by its run folder. Rows
 without a configuration name are the planted-fault runs on patched copies.
 A taps run at a corner is 7.86 us of simulated time at a 0.2 ns maximum
 step, a mismatch sample's 3.06 us and the taps_seed11 run's 15.06 us; the
-trim bench runs three codes at a time and ran 14 codes in all.
+trim bench runs three codes at a time and ran 12 codes in all.
 
 | Bench | Runs | CPU min a run | CPU min |
 |---|---:|---:|---:|
-| krihad/taps | 43 | 2.37 | 102.1 |
-| krihad/trim | 14 | 5.93 | 83.0 |
-| krihad/model | 27 | 0.90 | 24.3 |
-| krihad/taps20 | 3 | 5.66 | 17.0 |
-| h0_section/h0_block | 3 | 3.79 | 11.4 |
-| krihad/taps_seed11 | 1 | 9.52 | 9.5 |
-| krihad/clockgen_loads | 3 | 1.76 | 5.3 |
-| krihad/stability | 3 | 1.01 | 3.0 |
-| krihad/logic | 1 | 1.23 | 1.2 |
-| logic | 1 | 1.18 | 1.2 |
-| krihad/headroom | 3 | 0.18 | 0.6 |
-| headroom | 3 | 0.15 | 0.4 |
-| krihad/stability_h0 | 3 | 0.07 | 0.2 |
-| startup | 3 | 0.01 | 0.0 |
+| krihad/taps | 43 | 3.64 | 156.5 |
+| krihad/trim | 12 | 10.06 | 120.7 |
+| krihad/model | 27 | 1.30 | 35.2 |
+| krihad/taps20 | 3 | 9.51 | 28.5 |
+| h0_section/h0_block | 3 | 6.16 | 18.5 |
+| krihad/taps_seed11 | 1 | 15.39 | 15.4 |
+| krihad/clockgen_loads | 3 | 3.20 | 9.6 |
+| krihad/stability | 3 | 0.63 | 1.9 |
+| krihad/logic | 1 | 1.43 | 1.4 |
+| logic | 1 | 1.11 | 1.1 |
+| krihad/headroom | 3 | 0.14 | 0.4 |
+| headroom | 3 | 0.11 | 0.3 |
+| krihad/stability_h0 | 3 | 0.08 | 0.2 |
 | krihad/startup | 3 | 0.01 | 0.0 |
-| remainder (tools, Python, runs under 0.2 s) | | | 2.7 |
-| total | 114 | | 261.9 |
+| startup | 3 | 0.00 | 0.0 |
+| remainder (tools, Python, runs under 0.2 s) | | | 3.2 |
+| total | 112 | | 393.1 |
 
-The run took 262 CPU minutes against the 200 aimed at, and 39 minutes of
+The run took 393 CPU minutes against the 200 aimed at, and 58 minutes of
 wall time on 8 cores, with both configurations side by side; on 2 cores it
-would take at least 131 minutes. The machine of this run was about twice as
-fast as that of the CI run of commit 8fa9b0b (617 CPU minutes, 87 minutes of
-wall time): the taps deck at tt, run with `signoff sim` side by side on this
-machine, took 275 CPU seconds on commit cc0bd71 and 280 on commit 0d20c83,
-so the circuits of this revision cost about as much as the last ones, and
-the CPU minutes of the earlier tables are not comparable run for run. The
-CI run of commit 010c382, which changed documents only, printed the same
-verdicts and the same figures for its misses in 267.3 CPU minutes and
-39.3 minutes of wall time.
+would take at least 197 minutes. The machine of this run was slower than
+that of the CI run of commit 0d20c83 (262 CPU minutes, 39 minutes of wall
+time): the taps deck at tt, run with `signoff sim` side by side on this
+machine after the CI run, beside other runs, took 407 CPU seconds on commit 1569067 and 422 on
+commit 63218bb, against 280 on commit 0d20c83 on that machine, so the
+circuits of this revision cost about 4 % more a taps run than the last
+ones, and the machine took about 1.45 times as long. The CPU minutes of
+the earlier tables are not comparable run for run.

@@ -10,7 +10,7 @@ decimated to 5 MS/s:
 
 Tap 0 weights the newer sample x[2m] of frame m and tap 1 the older sample
 x[2m-1]. The four OTAs are plain five-transistor amplifiers with a gain of
-only 17 V/V to 64 V/V (headroom at the window ends, and the model bench's
+only 18 V/V to 64 V/V (headroom at the window ends, and the model bench's
 open-loop sweep at tt). Every sampled charge exists twice, and an auxiliary
 capacitor Ca stores the OTA input error while the estimate copy settles,
 then sits in series with the OTA input while the output copy settles, so the
@@ -114,11 +114,11 @@ OUT0 and OUT1 are driven only during 1A and settle before its end. The next
 stage must sample them within the CLK-high half of the A period and open its
 switch on the CLK falling edge, which comes at least 1.42 ns before the
 macro's own 1A line falls (logic bench on the transistor-level clockgen at
-tt, CI run of commit 0d20c83). The macro's output is read 0.5 ns before that edge in every bench. The
+tt, CI run of commit 63218bb). The macro's output is read 0.5 ns before that edge in every bench. The
 plot below shows OUT0 and OUT1 in the 1A with the largest step at tt, as the
 distance from their value at the read edge (taps, extracted H0, in the
 sign-off run of CI before the delay's output switch and hold driver
-changed; the CI run of commit 0d20c83 reads a tail of 0.28 mV at tt). After a full-scale step of OUT0, both outputs are
+changed; the CI run of commit 63218bb reads a tail of 0.30 mV at tt). After a full-scale step of OUT0, both outputs are
 within 0.5 mV from 41.3 ns after the CLK rise and move by less than 0.3 mV
 over the last 5 ns.
 
@@ -136,8 +136,8 @@ acts on nothing inside the macro.
 
 The table below gives every row of the specification, with the H0 section
 simulated from its extracted layout where the run says so. Every figure
-comes from the sign-off run of the CI run of commit 0d20c83 on a clean
-clone with an empty HOME (`make test`, 39 minutes on 8 cores, README
+comes from the sign-off run of the CI run of commit 63218bb on a clean
+clone with an empty HOME (`make test`, 58 minutes on 8 cores, README
 Section 4.1), and the H0 section's own row from the same run's H0
 sign-off. The 40 mismatch samples run the taps deck on its own shorter
 stimulus, six frames a branch (README Section 4), and the tap rows at the
@@ -146,36 +146,36 @@ of stimulus on its second seed with 36 frames a branch, at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| Worst tap error | at most 0.5 % | 0.22 % | 0.34 % | 0.34 % | taps, extracted H0 |
-| Worst tap error, typical | at most 0.3 % | 0.22 % | | | taps, extracted H0 |
+| Worst tap error | at most 0.5 % | 0.23 % | 0.37 % | 0.31 % | taps, extracted H0 |
+| Worst tap error, typical | at most 0.3 % | 0.23 % | | | taps, extracted H0 |
 | Worst tap error, typical, second stimulus | at most 0.3 % | 0.27 % | | | taps_seed11, extracted H0 |
 | Taps within 1 %, 40 mismatch samples | at least 95 % | | 40 of 40 | | taps, extracted H0 |
-| H0 offset, 40 samples, mean +- 3 sigma | within 4 mV | | -2.7 mV to 0.4 mV | | taps, extracted H0 |
+| H0 offset, 40 samples, mean +- 3 sigma | within 4 mV | | -2.7 mV to 0.5 mV | | taps, extracted H0 |
 | H1 offset, 40 samples, mean +- 3 sigma | within 4 mV | | 0.0 mV to 3.4 mV | | taps, extracted H0 |
-| H0 systematic offset | within 4 mV | 0.79 mV | -1.11 mV | 2.96 mV | taps, extracted H0 |
-| H1 systematic offset | within 4 mV | -1.97 mV | 1.50 mV | -3.42 mV | taps, extracted H0 |
-| Phase margin, every loop phase | at least 55 deg | 78.9 deg | 67.6 deg | 75.0 deg | stability and stability_h0, extracted H0 |
-| Reference current after start-up | at least 2 uA | 9.99 uA | 8.40 uA | 11.97 uA | startup |
-| Supply power, code 7 | at most 3.0 mW | 1.62 mW | | | taps, extracted H0 |
-| Worst tap at the trimmed code | at most 0.5 % | 0.27 % (code 0) | 0.497 % (code 5) | 0.26 % (code 0) | trim, extracted H0 |
-| Trimmed supply over tt (goal) | 0.8 to 1.2 | | 1.32, unmet | 1.21, unmet | trim, extracted H0 |
-| H0 section alone, worst tap | at most 0.5 % | 0.19 % | 0.28 % | 0.33 % | h0_block, extracted |
-| OTA gain at both window ends | at least 40 V/V | 30.2 V/V | 26.4 V/V | 17.5 V/V | headroom, schematic OTA |
-| OTA tail margin | at least 50 mV | 71.9 mV | 57.3 mV | 81.4 mV | headroom, schematic OTA |
-| Unit capacitor over the OTA input gate capacitance | at least 10 | 11.9 | 13.4 | 10.4 | headroom, schematic OTA |
+| H0 systematic offset | within 4 mV | 1.01 mV | -1.08 mV | 3.46 mV | taps, extracted H0 |
+| H1 systematic offset | within 4 mV | -1.90 mV | 1.52 mV | -3.25 mV | taps, extracted H0 |
+| Phase margin, every loop phase | at least 55 deg | 78.4 deg | 68.4 deg | 74.0 deg | stability and stability_h0, extracted H0 |
+| Reference current after start-up | at least 2 uA | 9.93 uA | 9.16 uA | 10.71 uA | startup |
+| Supply power, code 7 | at most 3.0 mW | 1.46 mW | | | taps, extracted H0 |
+| Worst tap at the trimmed code | at most 0.5 % | 0.25 % (code 0) | 0.497 % (code 4) | 0.29 % (code 0) | trim, extracted H0 |
+| Trimmed supply over tt (goal) | 0.8 to 1.2 | | 1.07 | 1.10 | trim, extracted H0 |
+| H0 section alone, worst tap | at most 0.5 % | 0.17 % | 0.29 % | 0.31 % | h0_block, extracted |
+| OTA gain at both window ends | at least 40 V/V | 30.6 V/V | 26.8 V/V | 17.8 V/V | headroom, schematic OTA |
+| OTA tail margin | at least 50 mV | 81.1 mV | 59.1 mV | 101.9 mV | headroom, schematic OTA |
+| Unit capacitor over the OTA input gate capacitance | at least 10 | 12.0 | 13.4 | 10.5 | headroom, schematic OTA |
 | Phase edge at the switch gates | under 1 ns | 0.61 ns | 0.94 ns | 0.52 ns | clockgen_loads, extracted H0 |
 | True to complement skew | within 0.2 ns | 0.09 ns | 0.14 ns | 0.08 ns | clockgen_loads, extracted H0 |
-| Model against transistors, worst tap | at most 0.1 points | 0.035 | 0.057 | 0.097 | model, extracted H0 |
+| Model against transistors, worst tap | at most 0.1 points | 0.037 | 0.051 | 0.086 | model, extracted H0 |
 | Logic bench failures | 0 | 0 of 17064 checks | | | logic |
 | Unknown outputs after reset | 0 | 0 | | | logic |
 | Routed setup slack, slow and fast Liberty | at least 0 ns | 9.388 ns | | | flow |
 | Routed hold slack, slow and fast Liberty | at least 0 ns | 0.171 ns | | | flow |
 | Routing and antenna violations | 0 | 0 | | | flow |
-| Worst tap error at 20 MS/s (stretch) | at most 0.5 % | 2.25 % | 12.57 % | 0.60 % | taps20, extracted H0 |
-| SNR estimate, full-scale sine (stretch) | at least 60 dB | 59.0 dB | 60.4 dB | 57.6 dB | model, extracted H0 |
+| Worst tap error at 20 MS/s (stretch) | at most 0.5 % | 3.20 % | 12.90 % | 1.25 % | taps20, extracted H0 |
+| SNR estimate, full-scale sine (stretch) | at least 60 dB | 59.1 dB | 60.4 dB | 57.8 dB | model, extracted H0 |
 
 The trimmed tap at ss_cold reads 0.497 %, just inside the limit, because
-the trim picks the lowest code that passes; code 6 reads 0.41 % there
+the trim picks the lowest code that passes; code 5 reads 0.45 % there
 (Section 6).
 
 The logic, flow and trim-ratio rows have no transistor corner of their own.
@@ -185,45 +185,44 @@ by the RST_N input bound, the CLK paths having about 42 ns.
 
 ## 6 Trim
 
-TRIM[2:0] sets the OTA tail current in eight steps. The trim bench of the
-sign-off run scans the codes up from 0 at each corner, three at a time in
-code order, and picks the lowest that meets the corner's tap limit (0.3 %
-at tt, 0.5 % elsewhere); codes above it that had already started are run
-out and listed. The table below gives what the scan ran in the CI run of
-commit 0d20c83 (trim, extracted H0), with the picked code in bold. A picked
-code holds only at the supply and temperature where it was picked;
-elsewhere the macro runs at the default code 7, whose taps Section 5 gives.
+TRIM[2:0] sets the OTA tail current in eight steps of 0.5 units from 9
+units at code 0 to 12.5 at code 7. The trim bench of the sign-off run scans
+the codes up from 0 at each corner, three at a time in code order, and picks
+the lowest that meets the corner's tap limit (0.3 % at tt, 0.5 %
+elsewhere); codes above it that had already started are run out and
+listed. The table below gives what the scan ran in the CI run of commit
+63218bb (trim, extracted H0), with the picked code in bold. A picked code
+holds only at the supply and temperature where it was picked; elsewhere the
+macro runs at the default code 7, whose taps Section 5 gives.
 
 | Code | tt error | tt supply | ss_cold error | ss_cold supply | ff_hot error | ff_hot supply |
 |---|---|---|---|---|---|---|
-| 0 | **0.27 %** | **0.496 mA** | 1.79 % | 0.413 mA | **0.26 %** | **0.600 mA** |
-| 1 | 0.28 % | 0.555 mA | 1.29 % | 0.461 mA | 0.29 % | 0.671 mA |
-| 2 | 0.24 % | 0.613 mA | 0.98 % | 0.510 mA | 0.30 % | 0.742 mA |
-| 3 | | | 0.76 % | 0.557 mA | | |
-| 4 | | | 0.61 % | 0.606 mA | | |
-| 5 | | | **0.497 %** | **0.653 mA** | | |
-| 6 | | | 0.41 % | 0.700 mA | | |
-| 7 | | | 0.34 % | 0.746 mA | | |
+| 0 | **0.25 %** | **0.609 mA** | 0.79 % | 0.551 mA | **0.29 %** | **0.670 mA** |
+| 1 | 0.25 % | 0.638 mA | 0.70 % | 0.577 mA | 0.29 % | 0.702 mA |
+| 2 | 0.26 % | 0.667 mA | 0.62 % | 0.603 mA | 0.30 % | 0.734 mA |
+| 3 | | | 0.56 % | 0.628 mA | | |
+| 4 | | | **0.497 %** | **0.655 mA** | | |
+| 5 | | | 0.45 % | 0.680 mA | | |
 
-At ss_cold code 5 reads 0.497 %, and code 6, the next, 0.41 %. At tt every
-code that ran meets the typical limit, code 0 included. The worst tap there
-is H0's even tap, a static error that moves by only 0.03 points from code 0
-to code 2, so tt's pick is the bottom of the range, and the goals compare
-against its supply. At equal code ff_hot draws 1.21 times the typical
-supply. The supply current at the picked code is therefore 1.32 times the
-typical one at ss_cold and 1.21 times at ff_hot, outside the goal of 0.8 to
-1.2; both goals are unmet (Section 10). The whole corner by code table is
-`make trim-table`, recorded in `doc/trim/` and read by `make datasheet`. It
-has not been run on this revision, so no table is recorded yet, and the
-plot below is that of an earlier revision's trim bench, which ran every
-code; it predates this revision's OTA pair and the extracted standard
+At tt every code that ran meets the typical limit, code 0 included: the
+worst tap there is H0's even tap, a static error that moves by at most
+0.015 points over codes 0 to 2, so tt's pick is the bottom of the range.
+The range's floor is set so that ss_cold settles within 0.5 % a few steps
+above it, and the bias current moves by -8 % to +8 % from tt at equal code
+(startup, Section 5), so the supply current at the picked code is 1.07
+times the typical one at ss_cold and 1.10 times at ff_hot, within the goal
+of 0.8 to 1.2. The whole corner by code table is `make trim-table`,
+recorded in `doc/trim/` and read by `make datasheet`. It has not been run
+on this revision, so no table is recorded yet, and the plot below is that
+of an earlier revision's trim bench, which ran every code; it predates this
+revision's trim range, bias core, OTA pair and the extracted standard
 cells.
 
 ![Tap error and supply current against trim code](tap_error_by_code.png)
 
 ## 7 Power
 
-At tt, 1.80 V and the default code 7 the macro draws 1.62 mW (taps), clock
+At tt, 1.80 V and the default code 7 the macro draws 1.46 mW (taps), clock
 generator included. At the trimmed codes the supply current is given in
 Section 6.
 
@@ -241,21 +240,21 @@ plate through its two switches where charge is transferred, the RC of VD
 onto H0's odd plates in 1B, and the RC of each output through the pin onto
 the next stage's plate in 1A. The model bench runs the taps deck itself and
 compares the two tap by tap. The table below gives both at each corner
-(model bench, extracted H0, CI run of commit 0d20c83).
+(model bench, extracted H0, CI run of commit 63218bb).
 
 | Tap | Model tt | Transistors tt | Model ss_cold | Transistors ss_cold | Model ff_hot | Transistors ff_hot |
 |---|---|---|---|---|---|---|
-| H0 tap 0 | 0.50108 | 0.50112 | 0.49988 | 0.49967 | 0.50023 | 0.50018 |
-| H0 tap 1 | 0.50021 | 0.50015 | 0.49845 | 0.49828 | 0.49880 | 0.49831 |
-| H1 tap 0 | 0.50067 | 0.50066 | 0.49887 | 0.49864 | 0.49979 | 0.49962 |
-| H1 tap 1 | -0.50084 | -0.50067 | -0.49905 | -0.49876 | -0.49957 | -0.49961 |
-| H0 offset (mV) | -5.41 | 0.79 | 1.36 | -1.11 | -14.62 | 2.96 |
-| H1 offset (mV) | -3.92 | -1.97 | 1.80 | 1.50 | -11.92 | -3.42 |
+| H0 tap 0 | 0.50105 | 0.50113 | 0.49978 | 0.49959 | 0.50026 | 0.50017 |
+| H0 tap 1 | 0.50020 | 0.50011 | 0.49833 | 0.49816 | 0.49886 | 0.49843 |
+| H1 tap 0 | 0.50064 | 0.50066 | 0.49872 | 0.49853 | 0.49980 | 0.49963 |
+| H1 tap 1 | -0.50081 | -0.50062 | -0.49890 | -0.49865 | -0.49961 | -0.49967 |
+| H0 offset (mV) | -5.39 | 1.01 | 1.37 | -1.08 | -14.59 | 3.46 |
+| H1 offset (mV) | -3.90 | -1.90 | 1.82 | 1.52 | -11.91 | -3.25 |
 
 The model bench's gap, the difference between the model's and the
-transistors' worst tap error, is 0.035 points at tt, 0.057 at ss_cold and
-0.097 at ff_hot (model bench, extracted H0), against 0.1; the widest single
-tap is H0's older tap at ff_hot, 0.00049 apart. The offsets are not yet
+transistors' worst tap error, is 0.037 points at tt, 0.051 at ss_cold and
+0.086 at ff_hot (model bench, extracted H0), against 0.1; the widest single
+tap is H0's older tap at ff_hot, 0.00043 apart. The offsets are not yet
 predicted: the model takes the switch charge from isolated switches onto
 1 pF and has no phase-line coupling of the drawn H0.
 
@@ -284,13 +283,13 @@ has no periodic noise analysis, so these figures are estimates.
 
 | Corner | OUT0 noise | OUT1 noise | SNR, full-scale sine |
 |---|---|---|---|
-| tt | 371 uV rms | 395 uV rms | 59.0 dB |
-| ss_cold | 316 uV rms | 337 uV rms | 60.4 dB |
-| ff_hot | 432 uV rms | 464 uV rms | 57.6 dB |
+| tt | 368 uV rms | 392 uV rms | 59.1 dB |
+| ss_cold | 316 uV rms | 336 uV rms | 60.4 dB |
+| ff_hot | 426 uV rms | 458 uV rms | 57.8 dB |
 
 The largest terms at tt, for OUT0 and OUT1, are the noise frozen on Ca and
-Cf_o at the end of the estimate phase 2B (275 uV and 299 uV) and the noise
-of the output phase 1A at the next stage's capacitor (219 uV and 230 uV). The OTA's
+Cf_o at the end of the estimate phase 2B (273 uV and 297 uV) and the noise
+of the output phase 1A at the next stage's capacitor (217 uV and 227 uV). The OTA's
 flicker noise is counted in both, although correlated double sampling
 between 2B and 1A cancels most of it, so the estimate errs high.
 
@@ -308,25 +307,22 @@ extraction. The sequencer krihad_seq is placed and routed on sky130hd in a
 ## 10 Unmet rows
 
 The rows below are not met. Each stays on the pending list that CI prints.
-The sign-off run of the CI run of commit 0d20c83 gave SIGNOFF OPEN: of its
-24 spec items it missed one, ota_gain (17.5 V/V at ff_hot, against
-40 V/V), and of its four goals the two trimmed supply ratios (1.32 at
-ss_cold and 1.21 at ff_hot, against 1.2), all three pending, and it passed
-the three planted faults; the stretch rows (20 MS/s taps, SNR estimate) are
+The sign-off run of the CI run of commit 63218bb gave SIGNOFF OPEN: of its
+24 spec items it missed one, ota_gain (17.8 V/V at ff_hot, against
+40 V/V), which is pending, and it passed its four goals and the three
+planted faults; the stretch rows (20 MS/s taps, SNR estimate) are
 printed as notes, and the project's own rows below that carry no sign-off
 key are not judged by it.
 
 | Row | Best figure | Reason |
 |---|---|---|
-| OTA gain at both window ends | 30.2 V/V at tt, 26.4 V/V at ss_cold, 17.5 V/V at ff_hot, against 40 V/V | The pair runs out of drain-source room at a 0.4 V output at ff_hot and the lvt mirror out of headroom at 1.4 V at ss_cold. The compensation keeps every tap within its limit at this gain. |
-| Trimmed supply at ss_cold over tt (goal) | 0.653 mA at code 5 over 0.496 mA at code 0, 1.32, against 0.8 to 1.2 | With the standard cells' junctions the trim at tt passes at code 0, the bottom of the range, because its worst tap is H0's even tap, a static error that moves little with the code; ss_cold needs 1.32 times that current for 0.5 %. |
-| Trimmed supply at ff_hot over tt (goal) | 0.600 mA over 0.496 mA, both at code 0, 1.21, against 0.8 to 1.2 | At equal code ff_hot draws 1.21 times tt's supply, so with tt at code 0 no ff_hot code is low enough; the bias current spreads too widely over the corners. |
-| OTA tail margin at the range crossings (design review) | 37.6 mV at ss, 1.62 V, -20 C, passives low, against 50 mV; 57.3 mV at ss_cold | The pair, narrowed for the unit capacitor's ten times, needs more gate-source voltage, and the low resistor raises the tail current. |
-| SNR estimate (stretch) | 59.0 dB at tt, 60.4 dB at ss_cold, 57.6 dB at ff_hot | The OTA noise frozen on Ca in 2B is the largest term. |
-| Worst tap at 20 MS/s (stretch) | 2.25 % at tt, 12.57 % at ss_cold, 0.60 % at ff_hot, against 0.5 % | At 20 MHz each phase lasts under 25 ns, and the outputs are still moving over the last 5 ns before the read. The macro is designed for 10 MS/s. |
-| VD sampling and output tail (design review) | H0 tap 1 0.076 points under tap 0 on the block alone at ss_cold, against 0.05, and an output tail of 2.74 mV at ss_cold, against 0.5 mV | The gap lies in the drawn H0's odd path. The tail is the sections' own settling in 1A. |
+| OTA gain at both window ends | 30.6 V/V at tt, 26.8 V/V at ss_cold, 17.8 V/V at ff_hot, against 40 V/V | The pair runs out of drain-source room at a 0.4 V output at ff_hot and the lvt mirror out of headroom at 1.4 V at ss_cold. The compensation keeps every tap within its limit at this gain. |
+| OTA tail margin at the range crossings (design review) | 41.2 mV at ss, 1.62 V, -20 C, passives low, against 50 mV; 59.1 mV at ss_cold | The pair, narrowed for the unit capacitor's ten times, needs more gate-source voltage, and the low resistor raises the tail current. |
+| SNR estimate (stretch) | 59.1 dB at tt, 60.4 dB at ss_cold, 57.8 dB at ff_hot | The OTA noise frozen on Ca in 2B is the largest term. |
+| Worst tap at 20 MS/s (stretch) | 3.20 % at tt, 12.90 % at ss_cold, 1.25 % at ff_hot, against 0.5 % | At 20 MHz each phase lasts under 25 ns, and the outputs are still moving over the last 5 ns before the read. The macro is designed for 10 MS/s. The default code carries 11 % and 20 % less tail current at tt and ff_hot than with the previous bias core, which read 2.25 % and 0.60 % there (CI run of commit 0d20c83). |
+| VD sampling and output tail (design review) | H0 tap 1 0.076 points under tap 0 on the block alone at ss_cold, against 0.05, and an output tail of 2.90 mV at ss_cold, against 0.5 mV | The gap lies in the drawn H0's odd path. The tail is the sections' own settling in 1A. |
 | Taps against a second stimulus seed (design review) | 0.076 points at tt and 0.167 points at ss_cold on H0 tap 1, against 0.03 (make seeds on the revision with the 54/0.5 pair, not run on this one) | The fit of 18 frames a branch does not hold the outputs' history, whose weight is about 0.001. |
 | Taps deck step (design review) | 0.72 mV at tt and 0.67 mV at ff_hot on the H0 offset between the 0.2 ns and 0.1 ns steps, against 0.1 mV; the taps agree within 0.02 points (make convergence on the revision with the 54/0.5 pair, not run on this one) | A tighter charge tolerance took about 2.4 times the CPU time. |
 | Switch charge balance (design review) | 1.1 fC in the N channel against 10 fC in the P at 0.9 V | A balancing N would be 43 um wide. The dummies are sized to the charge that each gate leaves. |
-| Typical tap margin (design review) | 0.223 % on the taps stimulus and 0.274 % on its second seed at tt, against 0.3 % | A larger Cf_e plate lowers both H0 taps, but moves the odd tap at ss_cold and ff_hot towards its limit. |
-| CI time | 262 CPU minutes and 39 minutes on 8 cores (CI run of commit 0d20c83), against 200 CPU minutes | 43 taps runs (40 of them on the mismatch samples' shorter stimulus), one taps_seed11 run of twice a corner run's length, 14 trim runs and 27 model runs; on 2 cores this would take at least 131 minutes, over CI's 120 (README, Section 4.1). |
+| Typical tap margin (design review) | 0.226 % on the taps stimulus and 0.275 % on its second seed at tt, against 0.3 % | A larger Cf_e plate lowers both H0 taps, but moves the odd tap at ss_cold and ff_hot towards its limit. |
+| CI time | 393 CPU minutes and 58 minutes on 8 cores (CI run of commit 63218bb), against 200 CPU minutes | 43 taps runs (40 of them on the mismatch samples' shorter stimulus), one taps_seed11 run of twice a corner run's length, 12 trim runs and 27 model runs; on 2 cores this would take at least 197 minutes, over CI's 120. The machine of that run took about 1.45 times as long for a taps run as that of the CI run of commit 0d20c83, 262 CPU minutes (README, Section 4.1). |
