@@ -12,7 +12,8 @@
 * device's short L makes the difference fall at fast process, and the W/L
 * ratio makes it fall with temperature, against the resistor's corner and
 * its rise with temperature, so IREF at ss_cold and ff_hot stays within
-* about 8 % of tt's where one of equal W/L moves from -15 % to +18 %.
+* about 8 % of tt's (startup, CI run of commit 63218bb) where the core of
+* equal W/L moved from -15 % to +18 % (the scratch deck below).
 *
 * Per device at tt / ss_cold / ff_hot, 11 uA, from an operating-point deck
 * of the core (scratch, not kept); IC as in ota.spice:
@@ -56,21 +57,26 @@ xstart pbias pbias nbias VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1
 * series NMOS switch of 1 um per unit; the fixed branch's is always on, so
 * every unit sees the same drain voltage.
 
+* fixed 9 units, the floor that tt trims to
 xu9 unit9 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=4 nf=18
 + ad=2.61 as=2.9 pd=14.22 ps=17.8
+* always on, 1 um per unit
 xk9 unit9 VDD   VBN VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15
 + ad=2.61 as=2.61 pd=18.58 ps=18.58
 
+* TRIM0, half a unit, one finger
 xu1 unit1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xk1 unit1 TRIM0 VBN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* TRIM1, one unit
 xu2 unit2 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=2
 + ad=0.29 as=0.58 pd=1.58 ps=5.16
 xk2 unit2 TRIM1 VBN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* TRIM2, two units
 xu4 unit4 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=4
 + ad=0.58 as=0.87 pd=3.16 ps=6.74
 xk4 unit4 TRIM2 VBN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15

@@ -193,7 +193,10 @@ Cause
    the middle codes, so the lowest passing code does not follow the current.
 
 Fix
-   Open, with the corner work. The trim goals stay on the pending list.
+   The trim bench no longer bisects: it scans the codes up from 0, so a
+   curve that is not monotonic still gives the lowest passing code. The
+   cause was not looked into further. The trim goals were met later
+   (Trimmed supply spread over the corners).
 
 OTA input common mode from a replica
 ------------------------------------

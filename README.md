@@ -189,4 +189,7 @@ machine after the CI run, beside other runs, took 407 CPU seconds on commit 1569
 commit 63218bb, against 280 on commit 0d20c83 on that machine, so the
 circuits of this revision cost about 4 % more a taps run than the last
 ones, and the machine took about 1.45 times as long. The CPU minutes of
-the earlier tables are not comparable run for run.
+the earlier tables are not comparable run for run. The CI run of commit
+1adb352, which changed documents, comments and fault patches only, printed
+the same verdicts and figures in 413.8 CPU minutes and 60.6 minutes of
+wall time.
