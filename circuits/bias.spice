@@ -8,30 +8,29 @@
 
 * ------------------------------------------------------------------ core
 * The resistor carries the threshold difference between a regular device
-* and an lvt device of a fifth its W/L (about 94 mV at 11 uA). The regular
-* device's short L makes the difference fall at fast process, and the W/L
-* ratio makes it fall with temperature, against the resistor's corner and
-* its rise with temperature, so IREF at ss_cold and ff_hot stays within
-* about 8 % of tt's (startup, CI run of commit 63218bb) where the core of
-* equal W/L moved from -15 % to +18 % (the scratch deck below).
+* and an lvt device of 0.35 times its W/L (about 131 mV at 11 uA). The
+* regular device's short L makes the difference fall at fast process,
+* against the resistor's corner, and the W/L ratio makes it fall with
+* temperature, against the resistor's rise with temperature.
 *
-* Per device at tt / ss_cold / ff_hot, 11 uA, from an operating-point deck
-* of the core (scratch, not kept); IC as in ota.spice:
-*   xn1  IC 0.56 / 0.74 / 0.47   gm/ID 21 / 24 / 19   vdsat 56 / 47 / 66 mV
-*   xn2  IC 1.2 / 1.4 / 0.9      gm/ID 18 / 20 / 16   vdsat 86 / 73 / 102 mV
-*        vds 0.46 / 0.21 / 0.72 V
-*   difference across the resistor 94 / 96 / 89 mV
-*   n UT ln 0.2 = -54 mV at 27 C, -0.18 mV/K
+* Per device at tt / ss_cold / ff_hot, 11.1 / 10.2 / 12.2 uA, from an
+* operating-point deck of the bias block (scratch, not kept); IC as in
+* ota.spice:
+*   xn1  IC 0.60 / 0.81 / 0.48   gm/ID 21 / 23 / 18   vdsat 55 / 47 / 66 mV
+*   xn2  IC 0.72 / 0.90 / 0.57   gm/ID 20 / 22 / 18   vdsat 71 / 60 / 85 mV
+*        vds 0.46 / 0.22 / 0.71 V
+*   difference across the resistor 131 / 132 / 129 mV
+*   n UT ln 0.35 = -35 mV at 27 C, -0.12 mV/K
 
 * diode, regular threshold, short L for the falling threshold difference at ff
-xn1 nbias nbias VSS   VSS sky130_fd_pr__nfet_01v8     w=32 l=0.5 nf=16
-+ ad=4.64 as=5.22 pd=20.64 ps=27.22
-* lvt, W/L a fifth of the diode's for the falling difference with temperature
-xn2 pbias nbias degen VSS sky130_fd_pr__nfet_01v8_lvt w=51.2 l=4 nf=8
-+ ad=7.424 as=9.28 pd=27.92 ps=47.7
+xn1 nbias nbias VSS   VSS sky130_fd_pr__nfet_01v8     w=22.4 l=0.35 nf=16
++ ad=3.248 as=3.654 pd=15.84 ps=20.62
+* lvt, W/L 0.35 times the diode's for the fall of the difference with temperature
+xn2 pbias nbias degen VSS sky130_fd_pr__nfet_01v8_lvt w=89.6 l=4 nf=8
++ ad=12.992 as=16.24 pd=47.12 ps=81.3
 
-* about 8.4 kohm, sets IREF
-xr  degen VSS VSS sky130_fd_pr__res_high_po_0p69 l=16.9
+* about 11.8 kohm, sets IREF
+xr  degen VSS VSS sky130_fd_pr__res_high_po_0p69 l=24.0
 
 * PMOS mirror, twenty 1/4 fingers each, the trim's finger
 * The small W/L keeps pbias low in operation, so the start-up device
@@ -43,7 +42,7 @@ xp4 pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 nf=20
 
 * ------------------------------------------------------------------ start-up
 * Conducts from pbias into nbias only while the loop is dead (pbias near
-* VDD, nbias near VSS). Running, pbias - nbias is -0.02 V at tt and 0.29 V
+* VDD, nbias near VSS). Running, pbias - nbias is -0.03 V at tt and 0.28 V
 * at ff_hot, well below its threshold. Minimum size is enough, as the dead
 * loop draws tens of microamps through it.
 xstart pbias pbias nbias VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1
