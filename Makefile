@@ -101,17 +101,14 @@ taps-crossings: layout
 	  echo "=== $$corner"; grep -E 'tap|offset' build/taps_crossings-$$corner.log; \
 	done
 
-# the trim bench at tt and at the crossings of 1.62 V and 1.98 V with -20 C
-# and 85 C that the sign-off corners leave out, fast and slow; prints each
+# the trim bench at the three corners and at the other crossings of 1.62 V
+# and 1.98 V with -20 C and 85 C, fast and slow, all at once; prints each
 # pick and its supply current over tt's trimmed supply
-TRIM_CROSSINGS := ff_low_supply_cold ff_low_supply ff_cold_passives_low ss_high_supply_cold ss_low_supply_hot ss_high_supply_hot
+TRIM_CROSSINGS := tt ss_cold ff_hot ff_low_supply_cold ff_low_supply ff_cold_passives_low ss_high_supply_cold ss_low_supply_hot ss_high_supply_hot
 trim-crossings: layout
-	@signoff sim signoff/krihad.toml trim --corner tt --samples 0 \
-	  --out build/trim_crossings/tt > build/trim_crossings-tt.log 2>&1 & \
-	signoff sim review/trim_crossings.toml trim -j 2 --corner $(subst $(eval) ,$(comma),$(TRIM_CROSSINGS)) \
-	  --samples 0 --out build/trim_crossings/crossings > build/trim_crossings-crossings.log 2>&1 & \
-	wait; \
-	grep -h -E '^trim [a-z_]+:' build/trim_crossings-tt.log build/trim_crossings-crossings.log \
+	@signoff sim review/trim_crossings.toml trim -j 9 --corner $(subst $(eval) ,$(comma),$(TRIM_CROSSINGS)) \
+	  --samples 0 --out build/trim_crossings > build/trim_crossings.log 2>&1; \
+	grep -E '^trim [a-z_]+:' build/trim_crossings.log \
 	  | awk -F'[ :,=]+' '{ for (i = 3; i < NF; i += 2) v[$$i] = $$(i + 1); \
 	      if ($$2 == "tt") tt = v["supply_ma"]; \
 	      line[++n] = sprintf("%-22s code %s  worst tap %.3f %%  supply %.4f mA", $$2, v["trim_code"], v["tap_error_pct"], v["supply_ma"]); \

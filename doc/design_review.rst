@@ -397,11 +397,11 @@ name the work that they wait for and stand in ``signoff/pending``.
      - Not built here. krihad_seq is to hold SAMPLE low in power-down.
      - None in this revision.
    * - R33
-     - IREF 0.84 to 1.20 times tt's; tt trims to the range floor.
-     - blocks two goals
-     - Threshold difference falling at ff and with heat; trim 9 to 12.5
-       units.
-     - ``trim`` (CI, 63218bb): 1.07, 1.10. Met.
+     - tt and fast dies trim to the floor; fast and cold read 1.23.
+     - blocks three goals
+     - Diode L 0.35, lvt W/L 0.35 times its; trim 9 to 12.5 units.
+     - ``make trim-crossings`` (027669e): 0.894 to 1.184 over every
+       crossing. Met.
    * - R34
      - A wake bench that compares frames with the taps' prediction cannot
        resolve a wake error under the fit residual.
@@ -479,7 +479,7 @@ Each block's shortest decks were run once at the crossings of the supply,
 temperature and passive ranges with ``make crossings`` (configuration
 ``review/crossings.toml``, schematic H0 section). The table below gives the
 figures that the project's rows judge at the three named corners, from
-``make crossings`` on the circuits of commit 63218bb.
+``make crossings`` on the circuits of commit 027669e.
 
 .. list-table::
    :header-rows: 1
@@ -491,30 +491,30 @@ figures that the project's rows judge at the three named corners, from
      - ff, 1.98 V, -20 C, passives low
      - ff, 1.98 V, 85 C, passives high
    * - IREF after start-up (``startup``)
-     - 10.5 uA
+     - 10.9 uA
      - 11.9 uA
-     - 12.5 uA
-     - 8.2 uA
+     - 12.0 uA
+     - 8.4 uA
    * - Lowest OTA gain, both window ends (``headroom``)
-     - 11.8 V/V
+     - 11.4 V/V
      - 22.8 V/V
-     - 33.7 V/V
+     - 33.9 V/V
      - 17.5 V/V
    * - OTA tail margin (``headroom``)
-     - 98 mV
+     - 95 mV
      - 41 mV
-     - 74 mV
-     - 124 mV
+     - 77 mV
+     - 123 mV
    * - Unit capacitor over the OTA input gate capacitance (``headroom``)
-     - 10.6
+     - 10.5
      - 10.4
      - 10.3
      - 13.6
    * - Worst phase margin (``stability``, ``stability_h0``)
-     - 79.0 deg
-     - 65.5 deg
-     - 73.9 deg
-     - 74.2 deg
+     - 79.3 deg
+     - 65.1 deg
+     - 73.8 deg
+     - 74.3 deg
    * - Worst edge and skew at the switch gates (``clockgen_loads``)
      - 0.48 ns, 0.14 ns
      - 0.61 ns, 0.15 ns
@@ -526,15 +526,15 @@ figures that the project's rows judge at the three named corners, from
      - 1.43 ns
      - 1.54 ns
    * - Delay gain error and held offset (``delay_hold``)
-     - -0.15 %, 11.8 mV
-     - 0.05 %, -0.6 mV
+     - -0.17 %, 11.8 mV
+     - 0.04 %, -0.6 mV
      - -0.01 %, 6.5 mV
-     - -0.05 %, 8.9 mV
+     - -0.05 %, 8.8 mV
    * - Odd tap, H0 and H1 (``sections_vd``)
-     - 0.5003, -0.5009
+     - 0.5003, -0.5008
      - 0.5011, -0.5005
-     - 0.5011, -0.5009
-     - 0.5007, -0.5015
+     - 0.5005, -0.5013
+     - 0.5005, -0.5016
 
 Every block started and ran at every crossing. The OTA gain misses its own
 limit of 40 V/V at all four, worst at fast process with the low supply,
@@ -547,7 +547,7 @@ extraction.
 
 The taps deck with the extracted H0 section was run once at four low-supply
 crossings with ``make taps-crossings`` (configuration
-``review/taps_crossings.toml``) on the circuits of commit 63218bb. The table below
+``review/taps_crossings.toml``) on the circuits of commit 027669e. The table below
 gives H0's two taps and the worst tap error.
 
 .. list-table::
@@ -560,19 +560,19 @@ gives H0's two taps and the worst tap error.
      - Worst tap error
      - Worst tap
    * - tt, 1.62 V, -20 C
-     - 0.50149
-     - 0.50057
+     - 0.50148
+     - 0.50053
      - 0.30 %
      - H0 tap 0
    * - ff, 1.62 V, 85 C, passives low
-     - 0.50084
-     - 0.49863
-     - 0.27 %
+     - 0.50082
+     - 0.49855
+     - 0.29 %
      - H0 tap 1
    * - ss, 1.62 V, 85 C, passives high
-     - 0.50036
-     - 0.49858
-     - 0.44 %
+     - 0.50054
+     - 0.49885
+     - 0.35 %
      - H1 tap 1
    * - ss, 1.62 V, -20 C, passives low
      - 0.50107
@@ -581,6 +581,9 @@ gives H0's two taps and the worst tap error.
      - H0 tap 0
 
 Every crossing keeps the 0.5 % limit of the corners. The slow, hot crossing
-is the closest: the bias current falls with temperature, and there it reads
-0.44 %, against 0.26 % on the circuits of commit 17c3563, which had the
-previous bias core and the kit's own cell netlists.
+is the closest, at 0.35 %: the bias current falls with temperature.
+
+The trim bench at the three corners and at the other crossings of the
+supply and temperature ends, ``make trim-crossings`` on the circuits of
+commit 027669e, keeps the trimmed supply within 0.894 to 1.184 times tt's;
+the datasheet's trim section gives each corner's code and figures.

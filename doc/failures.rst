@@ -981,3 +981,62 @@ Fix
    falls with temperature, ``make taps-crossings`` on the same circuits
    reads 0.44 % at ss, 1.62 V, 85 C, passives high, the closest of its four
    crossings to 0.5 % (0.26 % on the circuits of commit 17c3563).
+   These trim runs covered the three corners only; at ff, 1.98 V, -20 C
+   the ratio read 1.231 (Trimmed supply at fast and cold).
+
+Trimmed supply at fast and cold
+-------------------------------
+
+Symptom
+   The trim bench at ff, 1.98 V, -20 C, passives low (``signoff sim`` of
+   ``trim`` at ff_hot with temp = -20 on commit a5bf8f3, run not kept)
+   picked code 0 at 0.750 mA, 1.231 times the trimmed typical 0.609 mA
+   (CI run of commit 63218bb), against 0.8 to 1.2. The goals at ss_cold
+   and ff_hot read 1.07 and 1.10 in the same CI run.
+
+Cause
+   tt and every fast die trim to code 0, tt because its worst tap is a
+   static error and a fast die because it settles easily, so a fast die's
+   ratio is the bias current's spread at equal code. With the lvt W/L at a
+   fifth of the diode's, the n UT ln 0.2 term made that current fall by
+   about 14 % from -20 C to 85 C at each process, so the spread was highest
+   at fast and cold. The trim bench and its goals ran at the three corners
+   only, where fast is hot. An operating-point deck of the bias block with
+   a tail finger at 0.25 V, at the three corners and the eight crossings
+   of 1.62 V and 1.98 V with -20 C and 85 C (scratch, not kept), read the
+   code-0 tail current over tt's at 1.257 at ff, 1.98 V, -20 C and 1.079
+   at ff_hot; it rises by about 2 % from 1.62 V to 1.98 V, as pbias
+   follows the supply and the lvt device's drain with it.
+
+Fix
+   The same deck over the W/L ratio (0.2 to 1.0), the diode's L (0.15 to
+   1.0 um), the lvt's L (2, 4, 8 um) and the mirror's L (4, 8 um), with
+   the resistor set for tt's current each time: a larger ratio trades
+   fast-cold current for fast-hot and slow-cold current, and a shorter
+   diode lowers the fast spread at every temperature. Below L 0.25 the
+   kit's model bins gave jumps of several percent. A longer lvt device or
+   mirror moved the supply dependence by 0.1 point at most. One attempt:
+
+   1. Diode 22.4/0.35, lvt 89.6/4 at 0.35 times the diode's W/L, resistor
+      l = 24.0 um (commit 027669e). On the deck: 1.204 at ff, 1.98 V,
+      -20 C, 1.114 at ff_hot, 0.905 at ss_cold (0.923 before). ``make
+      trim-crossings`` (run not kept) reads the trimmed supply over tt's
+      0.609 mA at 1.096 at ss_cold (code 5) and 1.132 at ff_hot (code 0);
+      at ff, code 0 each, 1.148 at 1.62 V, -20 C, 1.098 at 1.62 V, 85 C
+      and 1.184 at 1.98 V, -20 C; at ss, 0.923 at 1.98 V, -20 C (code 0),
+      1.055 at 1.62 V, 85 C (code 5) and 0.894 at 1.98 V, 85 C (code 0).
+      The highest is ff, 1.98 V, -20 C, passives low at 1.184 and the
+      lowest ss, 1.98 V, 85 C at 0.894, both within 0.8 to 1.2. Kept.
+
+   On the same circuits, with ``signoff sim`` at the corners (runs not
+   kept), IREF (``startup``) reads 9.93, 8.98 and 11.06 uA at tt, ss_cold
+   and ff_hot (9.93, 9.16 and 10.71 before), the taps at the default code
+   0.386 % and 0.320 % at ss_cold and ff_hot (0.368 % and 0.314 %), and the
+   20 MS/s stretch row 13.16 % at ss_cold (12.90 %). The lowest OTA gain
+   at ff, 1.62 V, 85 C reads 11.4 V/V (11.8 before) and the tail margin at
+   ss, 1.62 V, -20 C, passives low 41.3 mV (41.2 before), both from ``make
+   crossings``; ``make taps-crossings`` reads 0.30 %, 0.29 %, 0.35 % and
+   0.21 % (0.30 %, 0.27 %, 0.44 % and 0.21 % before). At tt IREF reads
+   9.930 uA as before, and the trim bench 0.248 % and 0.609 mA at code 0
+   (0.250 % and 0.609 mA); tt's taps at the default code and on the second
+   stimulus were not run here.

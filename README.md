@@ -118,6 +118,10 @@ that failed is on the pending list.
   (`review/crossings.toml`), and `make review` the design-review decks.
 - `make taps-crossings` runs the taps deck with the extracted H0 section at
   four low-supply crossings, side by side (`review/taps_crossings.toml`).
+- `make trim-crossings` runs the trim bench at the three corners and at the
+  other crossings of 1.62 V and 1.98 V with -20 C and 85 C, fast and slow
+  (`review/trim_crossings.toml`), and prints each pick's supply current
+  over tt's.
 
 Three benches of the sign-off run are commands rather than decks. The
 `model` bench (`python3 -m krihad.modelbench`) runs short block decks at the
@@ -192,4 +196,7 @@ ones, and the machine took about 1.45 times as long. The CPU minutes of
 the earlier tables are not comparable run for run. The CI run of commit
 1adb352, which changed documents, comments and fault patches only, printed
 the same verdicts and figures in 413.8 CPU minutes and 60.6 minutes of
-wall time.
+wall time. The goal on the trimmed supply at ff, 1.98 V, -20 C, which came
+after these runs, adds one trim run at that corner; it ran three codes in
+47.7 CPU minutes under `signoff sim` on commit a5bf8f3, beside other runs,
+and is not in the table above.

@@ -135,34 +135,38 @@ acts on nothing inside the macro.
 ## 5 Performance
 
 The table below gives every row of the specification, with the H0 section
-simulated from its extracted layout where the run says so. Every figure
-comes from the sign-off run of the CI run of commit 63218bb on a clean
+simulated from its extracted layout where the run says so. The figures
+come from the sign-off run of the CI run of commit 63218bb on a clean
 clone with an empty HOME (`make test`, 58 minutes on 8 cores, README
 Section 4.1), and the H0 section's own row from the same run's H0
-sign-off. The 40 mismatch samples run the taps deck on its own shorter
+sign-off, except where the Run column names commit 027669e: the bias core
+changed after that CI run (Section 6), and the rows that it moves were read
+again with `signoff sim` on the circuits of that commit, at the corners
+that the cell gives. The 40 mismatch samples run the taps deck on its own shorter
 stimulus, six frames a branch (README Section 4), and the tap rows at the
 corners on the whole grid of 18. The second-stimulus row runs the same kind
 of stimulus on its second seed with 36 frames a branch, at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| Worst tap error | at most 0.5 % | 0.23 % | 0.37 % | 0.31 % | taps, extracted H0 |
+| Worst tap error | at most 0.5 % | 0.23 % | 0.39 % | 0.32 % | taps, extracted H0; ss_cold and ff_hot on 027669e |
 | Worst tap error, typical | at most 0.3 % | 0.23 % | | | taps, extracted H0 |
 | Worst tap error, typical, second stimulus | at most 0.3 % | 0.27 % | | | taps_seed11, extracted H0 |
 | Taps within 1 %, 40 mismatch samples | at least 95 % | | 40 of 40 | | taps, extracted H0 |
 | H0 offset, 40 samples, mean +- 3 sigma | within 4 mV | | -2.7 mV to 0.5 mV | | taps, extracted H0 |
 | H1 offset, 40 samples, mean +- 3 sigma | within 4 mV | | 0.0 mV to 3.4 mV | | taps, extracted H0 |
-| H0 systematic offset | within 4 mV | 1.01 mV | -1.08 mV | 3.46 mV | taps, extracted H0 |
-| H1 systematic offset | within 4 mV | -1.90 mV | 1.52 mV | -3.25 mV | taps, extracted H0 |
-| Phase margin, every loop phase | at least 55 deg | 78.4 deg | 68.4 deg | 74.0 deg | stability and stability_h0, extracted H0 |
-| Reference current after start-up | at least 2 uA | 9.93 uA | 9.16 uA | 10.71 uA | startup |
+| H0 systematic offset | within 4 mV | 1.01 mV | -1.06 mV | 3.34 mV | taps, extracted H0; ss_cold and ff_hot on 027669e |
+| H1 systematic offset | within 4 mV | -1.90 mV | 1.54 mV | -3.24 mV | taps, extracted H0; ss_cold and ff_hot on 027669e |
+| Phase margin, every loop phase | at least 55 deg | 78.4 deg | 68.3 deg | 74.1 deg | stability and stability_h0, extracted H0, 027669e |
+| Reference current after start-up | at least 2 uA | 9.93 uA | 8.98 uA | 11.06 uA | startup, 027669e |
 | Supply power, code 7 | at most 3.0 mW | 1.46 mW | | | taps, extracted H0 |
-| Worst tap at the trimmed code | at most 0.5 % | 0.25 % (code 0) | 0.497 % (code 4) | 0.29 % (code 0) | trim, extracted H0 |
-| Trimmed supply over tt (goal) | 0.8 to 1.2 | | 1.07 | 1.10 | trim, extracted H0 |
+| Worst tap at the trimmed code | at most 0.5 % | 0.25 % (code 0) | 0.47 % (code 5) | 0.30 % (code 0) | trim, extracted H0, make trim-crossings on 027669e |
+| Trimmed supply over tt (goal) | 0.8 to 1.2 | | 1.10 | 1.13 | trim, extracted H0, make trim-crossings on 027669e |
+| Trimmed supply over tt, highest and lowest of the corners and crossings (goal at ff, 1.98 V, -20 C) | 0.8 to 1.2 | 1.184 at ff, 1.98 V, -20 C, passives low, and 0.894 at ss, 1.98 V, 85 C; both meet the goal | | | trim, extracted H0, make trim-crossings on 027669e |
 | H0 section alone, worst tap | at most 0.5 % | 0.17 % | 0.29 % | 0.31 % | h0_block, extracted |
-| OTA gain at both window ends | at least 40 V/V | 30.6 V/V | 26.8 V/V | 17.8 V/V | headroom, schematic OTA |
-| OTA tail margin | at least 50 mV | 81.1 mV | 59.1 mV | 101.9 mV | headroom, schematic OTA |
-| Unit capacitor over the OTA input gate capacitance | at least 10 | 12.0 | 13.4 | 10.5 | headroom, schematic OTA |
+| OTA gain at both window ends | at least 40 V/V | 30.6 V/V | 27.1 V/V | 17.7 V/V | headroom, schematic OTA, 027669e |
+| OTA tail margin | at least 50 mV | 81.1 mV | 60.4 mV | 99.0 mV | headroom, schematic OTA, 027669e |
+| Unit capacitor over the OTA input gate capacitance | at least 10 | 12.0 | 13.4 | 10.5 | headroom, schematic OTA, 027669e |
 | Phase edge at the switch gates | under 1 ns | 0.61 ns | 0.94 ns | 0.52 ns | clockgen_loads, extracted H0 |
 | True to complement skew | within 0.2 ns | 0.09 ns | 0.14 ns | 0.08 ns | clockgen_loads, extracted H0 |
 | Model against transistors, worst tap | at most 0.1 points | 0.037 | 0.051 | 0.086 | model, extracted H0 |
@@ -171,12 +175,12 @@ of stimulus on its second seed with 36 frames a branch, at tt.
 | Routed setup slack, slow and fast Liberty | at least 0 ns | 9.388 ns | | | flow |
 | Routed hold slack, slow and fast Liberty | at least 0 ns | 0.171 ns | | | flow |
 | Routing and antenna violations | 0 | 0 | | | flow |
-| Worst tap error at 20 MS/s (stretch) | at most 0.5 % | 3.20 % | 12.90 % | 1.25 % | taps20, extracted H0 |
+| Worst tap error at 20 MS/s (stretch) | at most 0.5 % | 3.20 % | 13.16 % | 1.25 % | taps20, extracted H0; ss_cold on 027669e |
 | SNR estimate, full-scale sine (stretch) | at least 60 dB | 59.1 dB | 60.4 dB | 57.8 dB | model, extracted H0 |
 
-The trimmed tap at ss_cold reads 0.497 %, just inside the limit, because
-the trim picks the lowest code that passes; code 5 reads 0.45 % there
-(Section 6).
+The trimmed tap at ss_cold reads 0.47 %, inside the limit by a small
+margin, because the trim picks the lowest code that passes; code 4 reads
+0.52 % there (Section 6).
 
 The logic, flow and trim-ratio rows have no transistor corner of their own.
 The flow times the routed sequencer at the kit's ss_n40C_1v60 and
@@ -186,32 +190,42 @@ by the RST_N input bound, the CLK paths having about 42 ns.
 ## 6 Trim
 
 TRIM[2:0] sets the OTA tail current in eight steps of 0.5 units from 9
-units at code 0 to 12.5 at code 7. The trim bench of the sign-off run scans
-the codes up from 0 at each corner, three at a time in code order, and picks
-the lowest that meets the corner's tap limit (0.3 % at tt, 0.5 %
-elsewhere); codes above it that had already started are run out and
-listed. The table below gives what the scan ran in the CI run of commit
-63218bb (trim, extracted H0), with the picked code in bold. A picked code
-holds only at the supply and temperature where it was picked; elsewhere the
-macro runs at the default code 7, whose taps Section 5 gives.
+units at code 0 to 12.5 at code 7. The trim bench scans the codes up from 0
+at each corner, three at a time in code order, and picks the lowest that
+meets the corner's tap limit (0.3 % at tt, 0.5 % elsewhere); codes above it
+that had already started are run out and listed. The sign-off run holds
+tt, ss_cold, ff_hot and ff, 1.98 V, -20 C, passives low. `make
+trim-crossings` runs the same bench at the three corners and at the other
+crossings of 1.62 V and 1.98 V with -20 C and 85 C, fast and slow
+transistors with the passives following their process. The table below
+gives that run on the circuits of commit 027669e (trim, extracted H0; its
+ss_cold and ff_hot ran in a second `signoff sim` call of the same
+configuration). A
+picked code holds only at the supply and temperature where it was picked;
+elsewhere the macro runs at the default code 7, whose taps Section 5
+gives.
 
-| Code | tt error | tt supply | ss_cold error | ss_cold supply | ff_hot error | ff_hot supply |
-|---|---|---|---|---|---|---|
-| 0 | **0.25 %** | **0.609 mA** | 0.79 % | 0.551 mA | **0.29 %** | **0.670 mA** |
-| 1 | 0.25 % | 0.638 mA | 0.70 % | 0.577 mA | 0.29 % | 0.702 mA |
-| 2 | 0.26 % | 0.667 mA | 0.62 % | 0.603 mA | 0.30 % | 0.734 mA |
-| 3 | | | 0.56 % | 0.628 mA | | |
-| 4 | | | **0.497 %** | **0.655 mA** | | |
-| 5 | | | 0.45 % | 0.680 mA | | |
+| Corner | Code | Worst tap | Supply | Over tt |
+|---|---|---|---|---|
+| tt, 1.80 V, 27 C | 0 | 0.25 % | 0.609 mA | 1 |
+| ss_cold: ss, 1.62 V, -20 C, passives high | 5 | 0.47 % | 0.668 mA | 1.096 |
+| ss, 1.98 V, -20 C, passives high | 0 | 0.23 % | 0.563 mA | 0.923 |
+| ss, 1.62 V, 85 C, passives high | 5 | 0.48 % | 0.643 mA | 1.055 |
+| ss, 1.98 V, 85 C, passives high | 0 | 0.22 % | 0.545 mA | 0.894 |
+| ff, 1.62 V, -20 C, passives low | 0 | 0.33 % | 0.699 mA | 1.148 |
+| ff, 1.98 V, -20 C, passives low | 0 | 0.12 % | 0.721 mA | 1.184 |
+| ff, 1.62 V, 85 C, passives low | 0 | 0.23 % | 0.669 mA | 1.098 |
+| ff_hot: ff, 1.98 V, 85 C, passives low | 0 | 0.30 % | 0.690 mA | 1.132 |
 
+At ss_cold codes 0 to 4 read 0.83 %, 0.74 %, 0.65 %, 0.58 % and 0.52 %.
 At tt every code that ran meets the typical limit, code 0 included: the
 worst tap there is H0's even tap, a static error that moves by at most
-0.015 points over codes 0 to 2, so tt's pick is the bottom of the range.
-The range's floor is set so that ss_cold settles within 0.5 % a few steps
-above it, and the bias current moves by -8 % to +8 % from tt at equal code
-(startup, Section 5), so the supply current at the picked code is 1.07
-times the typical one at ss_cold and 1.10 times at ff_hot, within the goal
-of 0.8 to 1.2. The whole corner by code table is `make trim-table`,
+0.012 points over codes 0 to 2, so tt's pick is the bottom of the range,
+and so is every fast die's, which settles easily. A fast die's ratio is
+therefore the bias current's spread at equal code. The trimmed supply is
+highest at ff, 1.98 V, -20 C, passives low, at 1.184 times tt's, and lowest
+at ss, 1.98 V, 85 C, at 0.894: every corner and crossing meets the goal of
+0.8 to 1.2. The whole corner by code table is `make trim-table`,
 recorded in `doc/trim/` and read by `make datasheet`. It has not been run
 on this revision, so no table is recorded yet, and the plot below is that
 of an earlier revision's trim bench, which ran every code; it predates this
@@ -312,15 +326,19 @@ The sign-off run of the CI run of commit 63218bb gave SIGNOFF OPEN: of its
 40 V/V), which is pending, and it passed its four goals and the three
 planted faults; the stretch rows (20 MS/s taps, SNR estimate) are
 printed as notes, and the project's own rows below that carry no sign-off
-key are not judged by it.
+key are not judged by it. The goal on the trimmed supply at ff, 1.98 V,
+-20 C, passives low came after that run; on the circuits of commit 027669e
+it reads 1.184, within 1.2 (Section 6), and it is not among the unmet rows.
+Figures below that name commit 027669e come from `signoff sim` and the
+make targets on its circuits.
 
 | Row | Best figure | Reason |
 |---|---|---|
-| OTA gain at both window ends | 30.6 V/V at tt, 26.8 V/V at ss_cold, 17.8 V/V at ff_hot, against 40 V/V | The pair runs out of drain-source room at a 0.4 V output at ff_hot and the lvt mirror out of headroom at 1.4 V at ss_cold. The compensation keeps every tap within its limit at this gain. |
-| OTA tail margin at the range crossings (design review) | 41.2 mV at ss, 1.62 V, -20 C, passives low, against 50 mV; 59.1 mV at ss_cold | The pair, narrowed for the unit capacitor's ten times, needs more gate-source voltage, and the low resistor raises the tail current. |
+| OTA gain at both window ends | 30.6 V/V at tt, 27.1 V/V at ss_cold, 17.7 V/V at ff_hot (027669e), against 40 V/V | The pair runs out of drain-source room at a 0.4 V output at ff_hot and the lvt mirror out of headroom at 1.4 V at ss_cold. The compensation keeps every tap within its limit at this gain. |
+| OTA tail margin at the range crossings (design review) | 41.3 mV at ss, 1.62 V, -20 C, passives low, against 50 mV; 60.4 mV at ss_cold (027669e) | The pair, narrowed for the unit capacitor's ten times, needs more gate-source voltage, and the low resistor raises the tail current. |
 | SNR estimate (stretch) | 59.1 dB at tt, 60.4 dB at ss_cold, 57.8 dB at ff_hot | The OTA noise frozen on Ca in 2B is the largest term. |
-| Worst tap at 20 MS/s (stretch) | 3.20 % at tt, 12.90 % at ss_cold, 1.25 % at ff_hot, against 0.5 % | At 20 MHz each phase lasts under 25 ns, and the outputs are still moving over the last 5 ns before the read. The macro is designed for 10 MS/s. The default code carries 11 % and 20 % less tail current at tt and ff_hot than with the previous bias core, which read 2.25 % and 0.60 % there (CI run of commit 0d20c83). |
-| VD sampling and output tail (design review) | H0 tap 1 0.076 points under tap 0 on the block alone at ss_cold, against 0.05, and an output tail of 2.90 mV at ss_cold, against 0.5 mV | The gap lies in the drawn H0's odd path. The tail is the sections' own settling in 1A. |
+| Worst tap at 20 MS/s (stretch) | 3.20 % at tt, 13.16 % at ss_cold (027669e), 1.25 % at ff_hot, against 0.5 % | At 20 MHz each phase lasts under 25 ns, and the outputs are still moving over the last 5 ns before the read. The macro is designed for 10 MS/s. The default code carries 11 % and 20 % less tail current at tt and ff_hot than with the previous bias core, which read 2.25 % and 0.60 % there (CI run of commit 0d20c83). |
+| VD sampling and output tail (design review) | H0 tap 1 0.076 points under tap 0 on the block alone at ss_cold, against 0.05, and an output tail of 3.02 mV at ss_cold (027669e), against 0.5 mV | The gap lies in the drawn H0's odd path. The tail is the sections' own settling in 1A. |
 | Taps against a second stimulus seed (design review) | 0.076 points at tt and 0.167 points at ss_cold on H0 tap 1, against 0.03 (make seeds on the revision with the 54/0.5 pair, not run on this one) | The fit of 18 frames a branch does not hold the outputs' history, whose weight is about 0.001. |
 | Taps deck step (design review) | 0.72 mV at tt and 0.67 mV at ff_hot on the H0 offset between the 0.2 ns and 0.1 ns steps, against 0.1 mV; the taps agree within 0.02 points (make convergence on the revision with the 54/0.5 pair, not run on this one) | A tighter charge tolerance took about 2.4 times the CPU time. |
 | Switch charge balance (design review) | 1.1 fC in the N channel against 10 fC in the P at 0.9 V | A balancing N would be 43 um wide. The dummies are sized to the charge that each gate leaves. |
