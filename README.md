@@ -157,46 +157,41 @@ The whole sign-off aims at 200 CPU minutes (user and system time of every
 process of `make test`), which would land within CI's 120 minutes on a
 machine of 2 cores. It does not meet that yet, and the row stands in
 `signoff/pending` as ci_time. The table below is `build/cpu_table.md` of
-the last whole CI run (clean clone of commit 63218bb, empty HOME, 8 cores),
+the last whole CI run (clean clone of commit 8d8957e, empty HOME, 8 cores),
 which booked every ngspice process to its bench by its run folder. Rows
 without a configuration name are the planted-fault runs on patched copies.
 A taps run at a corner is 7.86 us of simulated time at a 0.2 ns maximum
 step, a mismatch sample's 3.06 us and the taps_seed11 run's 15.06 us; the
-trim bench runs three codes at a time and ran 12 codes in all.
+trim bench runs three codes at a time and ran 17 codes in all, at tt,
+ss_cold, ff_hot and ff, 1.98 V, -20 C.
 
 | Bench | Runs | CPU min a run | CPU min |
 |---|---:|---:|---:|
-| krihad/taps | 43 | 3.64 | 156.5 |
-| krihad/trim | 12 | 10.06 | 120.7 |
-| krihad/model | 27 | 1.30 | 35.2 |
-| krihad/taps20 | 3 | 9.51 | 28.5 |
-| h0_section/h0_block | 3 | 6.16 | 18.5 |
-| krihad/taps_seed11 | 1 | 15.39 | 15.4 |
-| krihad/clockgen_loads | 3 | 3.20 | 9.6 |
-| krihad/stability | 3 | 0.63 | 1.9 |
-| krihad/logic | 1 | 1.43 | 1.4 |
-| logic | 1 | 1.11 | 1.1 |
-| krihad/headroom | 3 | 0.14 | 0.4 |
-| headroom | 3 | 0.11 | 0.3 |
-| krihad/stability_h0 | 3 | 0.08 | 0.2 |
+| krihad/taps | 43 | 7.45 | 320.5 |
+| krihad/trim | 17 | 17.67 | 300.5 |
+| krihad/model | 27 | 2.52 | 68.2 |
+| krihad/taps20 | 3 | 17.38 | 52.1 |
+| krihad/taps_seed11 | 1 | 32.60 | 32.6 |
+| h0_section/h0_block | 3 | 10.21 | 30.6 |
+| krihad/clockgen_loads | 3 | 5.49 | 16.5 |
+| krihad/logic | 1 | 4.25 | 4.3 |
+| logic | 1 | 2.78 | 2.8 |
+| krihad/stability | 3 | 0.89 | 2.7 |
+| krihad/headroom | 3 | 0.30 | 0.9 |
+| headroom | 3 | 0.21 | 0.6 |
+| krihad/stability_h0 | 3 | 0.17 | 0.5 |
 | krihad/startup | 3 | 0.01 | 0.0 |
-| startup | 3 | 0.00 | 0.0 |
-| remainder (tools, Python, runs under 0.2 s) | | | 3.2 |
-| total | 112 | | 393.1 |
+| startup | 3 | 0.01 | 0.0 |
+| remainder (tools, Python, runs under 0.2 s) | | | 6.6 |
+| total | 117 | | 839.5 |
 
-The run took 393 CPU minutes against the 200 aimed at, and 58 minutes of
-wall time on 8 cores, with both configurations side by side; on 2 cores it
-would take at least 197 minutes. The machine of this run was slower than
-that of the CI run of commit 0d20c83 (262 CPU minutes, 39 minutes of wall
-time): the taps deck at tt, run with `signoff sim` side by side on this
-machine after the CI run, beside other runs, took 407 CPU seconds on commit 1569067 and 422 on
-commit 63218bb, against 280 on commit 0d20c83 on that machine, so the
-circuits of this revision cost about 4 % more a taps run than the last
-ones, and the machine took about 1.45 times as long. The CPU minutes of
-the earlier tables are not comparable run for run. The CI run of commit
-1adb352, which changed documents, comments and fault patches only, printed
-the same verdicts and figures in 413.8 CPU minutes and 60.6 minutes of
-wall time. The goal on the trimmed supply at ff, 1.98 V, -20 C, which came
-after these runs, adds one trim run at that corner; it ran three codes in
-47.7 CPU minutes under `signoff sim` on commit a5bf8f3, beside other runs,
-and is not in the table above.
+The run took 839.5 CPU minutes against the 200 aimed at, and 116 minutes
+of wall time on 8 cores, with both configurations side by side; on 2 cores
+it would take at least 420 minutes, far over CI's 120, and on a machine like
+this one it came within 5 minutes of a 120-minute limit even on 8 cores. The
+CI run of commit 63218bb took 393 CPU minutes and 58 minutes of wall time.
+Most of the rise is the machine: the H0 block alone, which the bias change
+of commit 027669e does not touch, took 10.21 CPU minutes a run against
+6.16, and a taps run 7.45 against 3.64. The rest is the trim bench, 17 runs
+against 12: three for the goal at ff, 1.98 V, -20 C, and two more at
+ss_cold, whose scan now runs to code 7.

@@ -343,4 +343,4 @@ make targets on its circuits.
 | Taps deck step (design review) | 0.72 mV at tt and 0.67 mV at ff_hot on the H0 offset between the 0.2 ns and 0.1 ns steps, against 0.1 mV; the taps agree within 0.02 points (make convergence on the revision with the 54/0.5 pair, not run on this one) | A tighter charge tolerance took about 2.4 times the CPU time. |
 | Switch charge balance (design review) | 1.1 fC in the N channel against 10 fC in the P at 0.9 V | A balancing N would be 43 um wide. The dummies are sized to the charge that each gate leaves. |
 | Typical tap margin (design review) | 0.226 % on the taps stimulus and 0.275 % on its second seed at tt, against 0.3 % | A larger Cf_e plate lowers both H0 taps, but moves the odd tap at ss_cold and ff_hot towards its limit. |
-| CI time | 393 CPU minutes and 58 minutes on 8 cores (CI run of commit 63218bb), against 200 CPU minutes | 43 taps runs (40 of them on the mismatch samples' shorter stimulus), one taps_seed11 run of twice a corner run's length, 12 trim runs and 27 model runs; on 2 cores this would take at least 197 minutes, over CI's 120. The machine of that run took about 1.45 times as long for a taps run as that of the CI run of commit 0d20c83, 262 CPU minutes (README, Section 4.1). |
+| CI time | 839.5 CPU minutes and 116 minutes on 8 cores (CI run of commit 8d8957e), against 200 CPU minutes; 393 and 58 in the CI run of commit 63218bb | 43 taps runs (40 of them on the mismatch samples' shorter stimulus), one taps_seed11 run, 17 trim runs and 27 model runs; on 2 cores this would take at least 420 minutes, over CI's 120. The H0 block alone, which the bias change does not touch, took 10.21 CPU minutes a run against 6.16, so most of the rise is the machine (README, Section 4.1). |
